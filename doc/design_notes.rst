@@ -1,0 +1,94 @@
+Design notes
+============
+
+Each entry is a failure met while the macro was designed, with its cause and
+the fix. Figures name the run that gave them.
+
+Sense amplifier resolved toward the read bit line
+-------------------------------------------------
+
+With SAE driving both the isolation pfets and the latch foot, the foot turned
+on near 0.5 V of SAE while the isolation pair stayed on until SAE reached about
+VDD - |Vtp|. During that overlap the latch pulled on RBL (about 30 fF) and on
+VREF (1 pF behind 200 ohm) at once, so the soft RBL side always fell first.
+In the first column_read trial at tt a stored 0, read with RBL 336 mV above
+VREF, came out as 1. The foot now takes a local copy of SAE through an inverter
+whose trip point is skewed towards VDD (pfet 1.68 um against nfet 0.42 um) and
+a second inverter, so the latch fires only once the isolation pair is off. The
+same trial then read both values correctly.
+
+Latch pull-ups would have loaded RBL and VREF
+---------------------------------------------
+
+With the latch pfets tied straight to VDD, a stored 1 that pulls RBL low turns
+on the pfet of the VREF side, which then drives VREF from VDD through the
+isolation device. With 16 columns this is milliamperes into the 1 pF reference
+before SAE. A header pfet gated by the inverse of SAE keeps the latch off RBL
+and VREF until the amplifier fires. This was found on paper, before the first
+simulation.
+
+Node names that differ only by case
+-----------------------------------
+
+ngspice folds the case of node names, so the first core netlist joined the
+port A0 to the flip-flop output a0 and every D pin to its own register output.
+The output latch had the same slip between its port Q and an inner node q.
+The generator now names register outputs a0_q, d0_q and so on, and the latch's
+inner nodes were renamed.
+
+SAE driver of the wrong polarity
+--------------------------------
+
+The first control netlist followed the SAE NAND3 with two inverters, which
+gives SAE low during the read. The NAND3 now drives one large inverter. This
+was caught on reading the netlist, before simulation.
+
+Time steps across the latch regeneration
+----------------------------------------
+
+With ngspice's default truncation-error tolerance and a 0.5 ns step limit, one
+time step spanned the whole regeneration of the sense latch, and near a small
+input the latch resolved the wrong way (RBL 1.906 V against VREF 1.960 V read
+as 0, and 1.909 V against 1.800 V read as 1). With trtol=1 both came out
+right. column_read sets trtol=1. The whole-macro benches read with at least
+300 mV at the amplifier and keep the default.
+
+Subcircuit expansion time grows faster than the device count
+------------------------------------------------------------
+
+ngspice expands the kit's device subcircuits in a time that grows roughly with
+the square of the device count: 500 devices took 5 s, 1000 took 21 s and 2000
+took 105 s in a chain of inverters. The whole macro, about 4600 devices, takes
+about 8 minutes before its first time step. The kit's other model files were
+slower still (206 s for 2000 devices). Whole-macro benches therefore carry
+minutes = 90, and the column_read search reuses one expanded circuit by
+altering the VREF source between transients instead of reparsing.
+
+Control-loop vectors lost after a transient
+-------------------------------------------
+
+Every tran command opens a new plot, so the bisection variables of the first
+column_read search disappeared after one step. They now live in the const
+plot, and the measured values are read back as tran.NAME.
+
+Bit cell fault through a size slip
+----------------------------------
+
+No single size slip in bearf_cell moved hold SNM under 100 mV. At 1.2 V the
+inverters switch near threshold, where a device's strength moves the trip
+point only logarithmically (one pull-down at w=600 still gave 176.6 mV at
+sf_hot). The planted cell fault is therefore a wiring slip, the gate of one
+pull-down typed as qb instead of q.
+
+Sequencer in ngspice
+--------------------
+
+With XSPICE bridges ngspice stopped with "Timestep too small" on breakpoints a
+few ulps ahead, at clock edges and at the output ramps; seq_cosim.spice sets
+minbreak=1e-13. It also stopped when the last step landed just short of the
+final time, so decks that include the sequencer end 3 ps off their step grid.
+An Icarus image runs once per ngspice session, so those decks run one analysis
+and quit. The reset test first passed a register with no reset, because the
+state machine's default branch mapped an unknown state to RESET; the default
+branch was removed. A case statement on a string broke Icarus and was replaced
+by an enumeration.

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading the specification,
+the limits, the kit's model files and the sign-off tool's help. The reviews ran
+no simulation. Each case below was fixed in the plan or the design, and the last
+column names the bench or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The skewed corners were swapped. In this kit fs has slow nfets and fast
+       pfets, so a cell sized to write at the corner then called sf_cold had its
+       easiest corner, and at fs the pass gate has about 0.4 of that drive.
+     - serious
+     - Corners named by what the models do. The write ratio is sized at
+       fs_hot (1.62 V, 70 C), holding and leakage at sf_hot. The crossings fs
+       at 0 C, ff at 70 C and 1.62 V, and sf at 0 C run once outside CI.
+     - checkerboard and inverse at fs_hot; crossing runs in the design notes
+   * - The RBL swing was budgeted at ss_cold, but with an all-nfet read stack
+       and a partly pfet delay chain the swing is smallest at fs_hot, and with
+       a 1/0.15 um sense pair the margin fell to 86 to 95 mV.
+     - serious
+     - The SAE delay chain takes its delay from nfet pull-downs (long-channel
+       nfets in every falling stage), so it tracks the read stack. The sense
+       pair is 2/0.3 um nfets and 1.5/0.3 um pfets.
+     - read_margin at all five corners; column_read prints the swing of every
+       sample
+   * - Nothing gated the clock in retention. 22 flip-flops clocked at 50 MHz
+       draw about 27 uA at ff_hot against the 3 uA row.
+     - serious
+     - CLAMP_N gates CLK ahead of every flip-flop and the chopper inside
+       bearf_ctrl. The sequencer stops its own clock in retention through one
+       clock-gating cell that the fall of SLEEP reopens.
+     - retention with CLK running at 50 MHz
+   * - CLAMP was not registered, so a clamp set just after a read edge cut the
+       predecoders before RWL rose, and a write at that edge lost its word
+       line.
+     - serious
+     - The sequencer launches CLAMP on the falling edge. Every access window
+       ends by 8 ns after the rising edge (7.0 ns at ss_cold in the control
+       block's own run), and CLAMP_N gates the clock only while CLK is low.
+     - wakeup writes the retained word in the cycle in which SLEEP rises and
+       reads it back after wake-up
+   * - Data preloaded with .ic on nodes inside bearf_column is dropped with a
+       warning once the column is drawn, because signoff renames only paths
+       that start at a deck-level instance.
+     - serious
+     - No bench sets .ic or .nodeset. Every bench starts from a supply ramp
+       and writes its data.
+     - every whole-macro bench and column_read
+   * - The CPU budget missed the 30-minute aim on its own numbers.
+     - moderate
+     - Short power, retention and wake-up runs, and each bench's CPU time at
+       tt, ss_cold and ff_hot recorded.
+     - the CPU table in the design notes
+   * - No bench wrote a 0 over a 1. Every cell powers up in the same state, so
+       a dead BL pull-down passes both pattern benches at every corner.
+     - serious
+     - checkerboard and inverse first write the complement pattern to all 16
+       words, then the pattern, then read it, so every cell is written both
+       ways in each bench.
+     - checkerboard and inverse
+   * - Retention current is judged on the transistors alone, without the
+       sequencer's share, and active power likewise.
+     - serious
+     - Not fixed yet. The sequencer has no flow run, so its power report does
+       not exist. The retention bench prints that its figure covers the
+       transistors only, and the item stays on the pending list.
+     - retention (transistors only); pending
+   * - A user who stops CLK once READY falls leaves both headers off and the
+       array rail floating, because RET_EN needs one more falling edge.
+     - serious
+     - The port table requires CLK to run for at least four cycles after
+       READY falls. The sequencer turns RET_EN on at the second falling edge
+       after READY falls, and its Icarus bench checks that.
+     - sequencer bench
+   * - The wake-up bench accepted wrong reads after READY and never read the
+       second word back.
+     - serious
+     - wakeup fails when any read accepted with READY high returns wrong data
+       or Q moves before READY, and reads both written words after wake-up.
+     - wakeup readout and its tests

@@ -1,0 +1,89 @@
+# BEARF
+
+BEARF is a 16-word by 16-bit register-file hard macro in SKY130 for the
+always-on sequencer of a power-management chip. Each cell is a 10T cell: a
+6T latch written through WL, BL and BLB, and a buffered four-transistor read
+port on RWL and RBL. Because the read port of an unselected row holds its
+inner node at the array rail and cuts its path to ground, the leakage on a read
+bit line does not depend on the data in unselected rows. The array sits on its
+own rail, VDDA, which two pfet headers move between VDD and a 1.2 V retention
+rail, VRET, under a SystemVerilog power sequencer. Every block is a
+hand-written ngspice subcircuit on nfet_01v8 and pfet_01v8.
+
+## Block diagram
+
+```
+ CLK EN WE A[3:0] D[15:0]                         SLEEP RST_N
+   |                                                 |
+   v                                                 v
+ bearf_ctrl (clock gate on CLAMP_N) <------ CLAMP -- bearf_seq (SystemVerilog, d_cosim)
+   |  GCLK             PRE_N WLEN RLEN SAE WEP       | ACT_EN RET_EN READY
+   v                      |                          v
+ bearf_dff x22 (A, EN, WE, D)                        bearf_header (VDD, VRET -> VDDA)
+   |                      v
+   +------------> bearf_decoder (CLAMP_N) --WL0..15, RWL0..15--+
+                      |                                            |
+                      v                                            v
+   16 x [ bearf_write | bearf_column = 16 bearf_cell + RBL precharge + bearf_sense ] <-- VREF
+                      |
+                      v
+              16 x bearf_outlatch --> Q[15:0]
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | Clock, 50 MHz; the rising edge starts an access |
+| EN, WE | in | Access enable and write select, registered at the rising edge |
+| A[3:0] | in | Word address, registered |
+| D[15:0] | in | Write data, registered |
+| Q[15:0] | out | Read data, held until the next read and through retention |
+| VREF | in | Sense reference, 250 mV below VDD, through about 200 ohm |
+| SLEEP | in | Retention request, asynchronous |
+| RST_N | in | Sequencer reset, active low |
+| READY | out | Array powered and accesses accepted |
+| VDD, VRET, VSS | supply | 1.62 to 1.98 V, 1.2 V, ground |
+
+CLK must keep running for at least four cycles after READY falls. The
+sequencer turns the retention header on at the second falling edge after
+READY falls, and a clock stopped before then leaves the array rail floating.
+An access requested while READY is low is ignored.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the tools of this machine image: ngspice 45 with its XSPICE
+code models and the Icarus shim for d_cosim, Icarus Verilog, the OpenROAD flow
+scripts for the sequencer flow, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. Only a run whose last line reads
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
+on the pending list in `signoff/pending`.
+
+Set up and run the main job, a checkerboard write and read at the typical
+corner:
+
+```
+python3 -m pip install pytest numpy && make checkerboard
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | One subcircuit per block; bearf_core.spice and bearf_decoder.spice are generated |
+| rtl/, tb/ | The sequencer and its Icarus testbenches |
+| benches/ | ngspice decks, the column_read command and the readout scripts |
+| scripts/ | Generators, the sequencer build, testbench and flow scripts |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the project's own measurements and generators |
+| doc/ | Design review, design notes and the CPU table |
