@@ -2,11 +2,13 @@
 .subckt bearf_ctrl CLK CLAMP_N EN WE GCLK PRE_N WLEN RLEN SAE WEP VDD VSS
 
 * clock gate, CLAMP_N changes only while CLK is low
-xg_p1 gclk_b CLK     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
-xg_p2 gclk_b CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+* Every pfet here has l=0.18, because an off pfet at l=0.15 leaks about 30 nA/um at ff_hot
+* and most drivers sit off in retention.
+xg_p1 gclk_b CLK     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+xg_p2 gclk_b CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
 xg_n1 gclk_b CLK     g1  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 stack, 2x
 xg_n2 g1     CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 stack, 2x
-xgd_p GCLK gclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 flip-flop clocks and wire, 80 fF
+xgd_p GCLK gclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 flip-flop clocks and wire, 80 fF
 xgd_n GCLK gclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 22 flip-flop clocks and wire, 80 fF
 cw_gclk GCLK VSS 13f $ estimated wire, 100 um
 
@@ -27,11 +29,11 @@ xc7_p c7 c6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 xc7_n c7 c6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=1 delay stage
 
 * access pulse ACC = GCLK and not delayed GCLK
-xa_p1 acc_b GCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
-xa_p2 acc_b c7   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+xa_p1 acc_b GCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+xa_p2 acc_b c7   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
 xa_n1 acc_b GCLK a1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 stack, 2x
 xa_n2 a1    c7   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 stack, 2x
-xai_p acc acc_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the ACC_D chain and three gates
+xai_p acc acc_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the ACC_D chain and three gates
 xai_n acc acc_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the ACC_D chain and three gates
 
 * address settle delay ACC_D, two long-channel inverters
@@ -41,75 +43,75 @@ xd2_p acc_d d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xd2_n acc_d d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=1 delay stage
 
 * word-line window WIN = ACC and ACC_D
-xw_p1 win_b acc   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
-xw_p2 win_b acc_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+xw_p1 win_b acc   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
+xw_p2 win_b acc_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
 xw_n1 win_b acc   w1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 stack, 2x
 xw_n2 w1    acc_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 stack, 2x
-xwi_p win win_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the SAE chain and three gates
+xwi_p win win_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the SAE chain and three gates
 xwi_n win win_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the SAE chain and three gates
 
 * precharge release PRE_N = ACC or ACC_D, so the precharge returns only after the word lines fall
-xp_p1 pre_b acc   p1  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 stack, 2x
-xp_p2 p1    acc_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 stack, 2x
+xp_p1 pre_b acc   p1  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 stack, 2x
+xp_p2 p1    acc_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 stack, 2x
 xp_n1 pre_b acc   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xp_n2 pre_b acc_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xpd_p PRE_N pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 48 precharge gates and wire, 90 fF
+xpd_p PRE_N pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 48 precharge gates and wire, 90 fF
 xpd_n PRE_N pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 48 precharge gates and wire, 90 fF
 cw_pre PRE_N VSS 13f $ estimated wire, 100 um
 
 * write enables WLEN and WEP = WIN and EN and WE
-xe_p1 wr_b win VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
-xe_p2 wr_b EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
-xe_p3 wr_b WE  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
+xe_p1 wr_b win VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
+xe_p2 wr_b EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
+xe_p3 wr_b WE  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
 xe_n1 wr_b win e1  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ NAND3 stack, 3x
 xe_n2 e1   EN  e2  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ NAND3 stack, 3x
 xe_n3 e2   WE  VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ NAND3 stack, 3x
-xwl_p WLEN wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row NAND3 inputs and wire, 40 fF
+xwl_p WLEN wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row NAND3 inputs and wire, 40 fF
 xwl_n WLEN wr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 row NAND3 inputs and wire, 40 fF
-xwe_p WEP wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 write stacks and wire, 70 fF
+xwe_p WEP wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 write stacks and wire, 70 fF
 xwe_n WEP wr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 write stacks and wire, 70 fF
 cw_wlen WLEN VSS 8f $ estimated wire, 60 um
 cw_wep WEP VSS 8f $ estimated wire, 60 um
 
 * read select, EN and not WE
-xr_p web WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two gate loads
+xr_p web WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two gate loads
 xr_n web WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * sense delay from WIN, slow edges on nfet pull-downs to track the read stack
-xs1_p s1 win VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
+xs1_p s1 win VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
 xs1_n s1 win VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay
-xs2_p s2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
+xs2_p s2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
 xs2_n s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xs3_p s3 s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
+xs3_p s3 s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
 xs3_n s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay
-xs4_p s4 s3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
+xs4_p s4 s3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
 xs4_n s4 s3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xs5_p s5 s4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
+xs5_p s5 s4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
 xs5_n s5 s4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay
-xs6_p s6 s5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
+xs6_p s6 s5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
 xs6_n s6 s5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * SAE = delayed WIN and EN and not WE
-xsa_p1 sae_b s6  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
-xsa_p2 sae_b EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
-xsa_p3 sae_b web VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
+xsa_p1 sae_b s6  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
+xsa_p2 sae_b EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
+xsa_p3 sae_b web VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
 xsa_n1 sae_b s6  sa1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
 xsa_n2 sa1   EN  sa2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
 xsa_n3 sa2   web VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
-xsd_p SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 amplifiers and wire, 140 fF
+xsd_p SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 amplifiers and wire, 140 fF
 xsd_n SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifiers and wire, 140 fF
 cw_sae SAE VSS 8f $ estimated wire, 60 um
 
 * read word-line enable RLEN = WIN and EN and not WE, cut once SAE has fired
-xrl_p1 rd_b win   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
-xrl_p2 rd_b EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
-xrl_p3 rd_b web   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
-xrl_p4 rd_b sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
+xrl_p1 rd_b win   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
+xrl_p2 rd_b EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
+xrl_p3 rd_b web   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
+xrl_p4 rd_b sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up
 xrl_n1 rd_b win   r1  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
 xrl_n2 r1   EN    r2  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
 xrl_n3 r2   web   r3  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
 xrl_n4 r3   sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
-xrd_p RLEN rd_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row NAND3 inputs and wire, 40 fF
+xrd_p RLEN rd_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row NAND3 inputs and wire, 40 fF
 xrd_n RLEN rd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 row NAND3 inputs and wire, 40 fF
 cw_rlen RLEN VSS 8f $ estimated wire, 60 um
 .ends bearf_ctrl

@@ -27,8 +27,8 @@ def core_lines():
         f".subckt bearf_core {' '.join(ports)}",
         "",
         "* clamp inverter, the sequencer output drives only this gate",
-        "xcl_p clamp_n CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 "
-        "ad=0.49 as=0.49 pd=3.94 ps=3.94 $ clock gate and eight predecoder gates, 20 fF",
+        "xcl_p clamp_n CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 "
+        "ad=0.49 as=0.49 pd=3.94 ps=3.94 $ clock gate and eight predecoder gates, 20 fF, l=0.18 because it is off in retention",
         "xcl_n clamp_n CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 "
         "ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clock gate and eight predecoder gates, 20 fF",
         "",
