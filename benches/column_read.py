@@ -182,15 +182,15 @@ def margin_from(rbl_pre, rbl_one, vref_one, rbl_zero, vref_zero, search, vdd):
     undecided = [step for step in search if step[4] < -0.5]
     if len(ones) + len(zeros) + len(undecided) != len(search):
         raise ColumnReadError("a search step has no valid decision")
-    # a step the amplifier left undecided lies at its threshold, below every 1
+    # an undecided step lies near the threshold; it bounds it from below only when no 0 does
     if not ones or not (zeros or undecided):
         raise ColumnReadError("the amplifier does not flip inside the VREF search range")
     hi = min(ones, key=lambda step: step[1])
-    lo = max(zeros + undecided, key=lambda step: step[1])
+    lo = max(zeros or undecided, key=lambda step: step[1])
     if lo[1] > hi[1]:
         raise ColumnReadError("the amplifier's decisions are not monotonic in VREF")
-    floor = max((step[1] for step in zeros), default=-1.0)
-    if any(step[1] < floor for step in undecided):
+    centre = (lo[1] + hi[1]) / 2
+    if any(abs(step[1] - centre) > SEARCH_SPAN / 2 for step in undecided):
         raise ColumnReadError("the amplifier stayed undecided away from its threshold")
     rbl_search = (lo[2] + hi[2]) / 2
     # the search moves the source; the amplifier sees VREF at its pin

@@ -50,8 +50,12 @@ With ngspice's default truncation-error tolerance and a 0.5 ns step limit, one
 time step spanned the whole regeneration of the sense latch, and near a small
 input the latch resolved the wrong way (RBL 1.906 V against VREF 1.960 V read
 as 0, and 1.909 V against 1.800 V read as 1). With trtol=1 both came out
-right. column_read sets trtol=1. The whole-macro benches read with at least
-300 mV at the amplifier and keep the default.
+right. The whole macro showed the same fault with a large input: the first
+checkerboard run at ss_cold read word 8 as FFFF (8 bit errors) although RBL
+stood 330 mV above VREF when SAE rose, and a rerun that saved the column's
+inner nodes showed both latch nodes falling together when the foot turned on,
+with the higher one losing, as in the slice. Every bench with a sense
+amplifier in it now sets trtol=1.
 
 Subcircuit expansion time grows faster than the device count
 ------------------------------------------------------------

@@ -133,3 +133,14 @@ def test_undecided_step_serves_as_the_lower_bound():
     steps = [(0, 1.80, 1.8, 1.80, 1), (1, 1.76, 1.8, 1.76, -1), (2, 1.78, 1.8, 1.78, 1), (3, 1.77, 1.8, 1.77, 1)]
     figures = column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
     assert figures["offset"] == pytest.approx(0.035, abs=0.001)
+
+
+def test_undecided_step_below_a_zero_is_ignored():
+    print("checking a slow decision 6 mV under the threshold, as seen at ss_cold")
+    steps = [(0, 1.69046, 1.68983, 1.69085, 1), (1, 1.67046, 1.68982, 1.67084, 0),
+             (2, 1.68046, 1.68973, 1.68084, -1), (3, 1.68546, 1.68985, 1.68585, 0),
+             (4, 1.68796, 1.69017, 1.68836, 1), (5, 1.68671, 1.68982, 1.68710, 1)]
+    figures = column_read.margin_from(1.62, 0.0127, 1.3702, 1.69046, 1.37021, steps, 1.62)
+    # threshold between VREF 1.68585 and 1.68710 at the pin, RBL about 1.68984
+    assert figures["offset"] == pytest.approx(1.68984 - 1.686475, abs=0.0005)
+    assert figures["resolution"] == pytest.approx(0.00125, abs=1e-5)

@@ -52,7 +52,30 @@ An access requested while READY is low is ignored.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` runs of single benches on the schematic, before the
+whole sign-off run. The column is not drawn yet, so no figure is extracted.
+
+| Row | Limit | Figure | Corner | Netlist |
+|---|---|---|---|---|
+| pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | schematic |
+| inverse errors | 0 bits | 0 | tt | schematic |
+| access_time | 6 ns | 3.25 ns, 4.11 ns | tt, fs_hot | schematic |
+| read_margin, mean - 3 sigma of 20 samples | 100 mV | 290 mV | tt | schematic |
+| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV (worst, sf_hot) | all five | schematic |
+| hold_snm_1v0 (stretch) | 60 mV | 217 mV (worst, sf_hot) | all five | schematic |
+| wake_time | 500 ns | 108 ns | tt | schematic |
+| retention_current, transistors only | 3 uA | 0.26 uA | ff_hot | schematic |
+| active_power | 0.5 mW | 0.28 mW | tt | schematic |
+| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | schematic |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
+| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | routed |
+
+The first checkerboard run at ss_cold read one word wrong through a
+simulator time-step fault described in doc/design_notes.rst; the benches
+now set trtol=1, and the whole sign-off run is the first to run them so.
+The retention figure leaves out the sequencer, whose flow reports about
+1.8 uA at ff, 100 C and 1.95 V. The read-margin model and its agreement row
+are not built yet; signoff/pending lists every open item.
 
 ## Running it
 
