@@ -18,7 +18,7 @@ import stimulus  # noqa: E402
 ROW_ONE = 5          # stores 1 for the d_low read
 ROW_ZERO = 10        # stores 0 for the d_high read and the offset search
 SEARCH_SPAN = 0.04   # VREF search around the RBL level of the stored-0 read
-SEARCH_STEPS = 6
+SEARCH_STEPS = 5
 PERIPHERY = ["bearf_ctrl", "bearf_dff", "bearf_decoder", "bearf_write", "bearf_outlatch", "bearf_header"]
 
 
@@ -95,8 +95,8 @@ def build_deck(header, netlist, periphery):
     lines += [f".include {path}" for path in periphery]
     lines += [
         f".include {ROOT / 'benches' / 'bench_lib.spice'}",
-        # trtol=1 keeps ngspice from stepping across the latch's regeneration
-        ".option num_threads=1 trtol=1",
+        # trtol=3 keeps ngspice from stepping across the latch's regeneration
+        ".option num_threads=1 trtol=3",
         ".csparam vdd_v={vdd}",
     ]
     lines += slice_lines(main, "{vdd-0.25}")

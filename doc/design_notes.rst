@@ -49,13 +49,15 @@ Time steps across the latch regeneration
 With ngspice's default truncation-error tolerance and a 0.5 ns step limit, one
 time step spanned the whole regeneration of the sense latch, and near a small
 input the latch resolved the wrong way (RBL 1.906 V against VREF 1.960 V read
-as 0, and 1.909 V against 1.800 V read as 1). With trtol=1 both came out
-right. The whole macro showed the same fault with a large input: the first
+as 0, and 1.909 V against 1.800 V read as 1). With trtol=1 or trtol=3 both
+came out right, while method=gear and a 0.1 ns step limit did not mend the
+first. The whole macro showed the same fault with a large input: the first
 checkerboard run at ss_cold read word 8 as FFFF (8 bit errors) although RBL
 stood 330 mV above VREF when SAE rose, and a rerun that saved the column's
 inner nodes showed both latch nodes falling together when the foot turned on,
 with the higher one losing, as in the slice. Every bench with a sense
-amplifier in it now sets trtol=1.
+amplifier in it now sets trtol=3, which costs less time than trtol=1; the
+whole sign-off run is the first to run the macro benches with it.
 
 Subcircuit expansion time grows faster than the device count
 ------------------------------------------------------------

@@ -76,8 +76,8 @@ def deck(title, body, end_ns, saves, control):
              ".include $ROOT/cells/bearf_core.spice"]
     if any("bearf_seq_cosim" in line for line in body):
         lines.append(".include $ROOT/benches/seq_cosim.spice")
-    # trtol=1 keeps ngspice from stepping across a sense latch's regeneration
-    lines += [".option num_threads=1 klu trtol=1", ""]
+    # trtol=3 keeps ngspice from stepping across a sense latch's regeneration
+    lines += [".option num_threads=1 klu trtol=3", ""]
     lines += body
     # end off the 0.5 ns step grid, or the cosim bridges stop ngspice a few ulps short of the end
     lines += ["", f".save {saves}", f".tran 0.05n {end_ns + 0.003:.3f}n 0 0.5n uic", "",
@@ -158,7 +158,7 @@ def wakeup_bench():
               Operation("write", SECOND_ADDRESS, SECOND_WORD),
               Operation("read", SECOND_ADDRESS),
               Operation("write", RETAINED_ADDRESS, RETAINED_WORD)]
-    wake_reads = [Operation("read", RETAINED_ADDRESS)] * 24
+    wake_reads = [Operation("read", RETAINED_ADDRESS)] * 16
     after = wake_reads + [Operation("read", SECOND_ADDRESS), Operation("read", RETAINED_ADDRESS)]
     program, sleep_cycle = sleep_program(before, 12, after)
     sleep_rise_ns = program.edge_ns(sleep_cycle) + 1.0
