@@ -18,7 +18,7 @@ import stimulus  # noqa: E402
 ROW_ONE = 5          # stores 1 for the d_low read
 ROW_ZERO = 10        # stores 0 for the d_high read and the offset search
 SEARCH_SPAN = 0.04   # VREF search around the RBL level of the stored-0 read
-SEARCH_STEPS = 5
+SEARCH_STEPS = 6
 PERIPHERY = ["bearf_ctrl", "bearf_dff", "bearf_decoder", "bearf_write", "bearf_outlatch", "bearf_header"]
 
 
