@@ -3,7 +3,11 @@ CPU time of the benches
 
 Each figure is the CPU time of one run of one bench at one corner, measured
 once with ``signoff sim signoff/bearf.toml BENCH --corner CORNER`` on the
-8-core machine of this project while five to seven other runs shared it. A
+8-core machine of this project while five to seven other runs shared it. The
+whole-macro figures are from runs with ngspice's default time-step tolerance;
+the committed decks set trtol=3, and a checkerboard run with trtol=1 had not
+finished after 32 minutes, so expect the committed decks to take longer than
+the table shows. column_read was measured with trtol=1. A
 whole-macro run spends about eight minutes expanding the kit's device
 subcircuits before its first time step (see the design notes). column_read is
 given per mismatch sample, and its rows run 20 samples at each of five
@@ -46,4 +50,8 @@ corners.
      - about 10 s
 
 checkerboard also took 751 s at fs_hot. The entries marked "not run alone"
-were run only inside the whole sign-off run, whose total is given below.
+were not measured on their own; they run only inside the whole sign-off run.
+The whole sign-off run is well over the 30-minute aim, because every
+whole-macro run first spends about eight minutes expanding the kit's
+subcircuits and then runs 48 to 50 clock cycles with a tight time-step
+tolerance.

@@ -52,30 +52,40 @@ An access requested while READY is low is ignored.
 
 ## Results
 
-Figures from `signoff sim` runs of single benches on the schematic, before the
-whole sign-off run. The column is not drawn yet, so no figure is extracted.
+Every figure below is on the schematic (the column is not drawn yet) and comes
+from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
+2026-12-24. The runs differ in the netlist they saw:
 
-| Row | Limit | Figure | Corner | Netlist |
+- run A: before the control and sense drivers were lengthened to l=0.18 for
+  leakage, with ngspice's default time-step tolerance;
+- run B: after that change, default tolerance;
+- run C: after that change, column_read with trtol=1;
+- run D: the cell benches hold_snm and leak_ratio, before that change, which
+  does not touch the cell;
+- run E: the sequencer's Icarus benches and flow.
+
+The committed benches set trtol=3, which no run above used; the whole
+sign-off run in CI is the first to run them so.
+
+| Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | schematic |
-| inverse errors | 0 bits | 0 | tt | schematic |
-| access_time | 6 ns | 3.25 ns, 4.11 ns | tt, fs_hot | schematic |
-| read_margin, mean - 3 sigma of 20 samples | 100 mV | 290 mV | tt | schematic |
-| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV (worst, sf_hot) | all five | schematic |
-| hold_snm_1v0 (stretch) | 60 mV | 217 mV (worst, sf_hot) | all five | schematic |
-| wake_time | 500 ns | 108 ns | tt | schematic |
-| retention_current, transistors only | 3 uA | 0.26 uA | ff_hot | schematic |
-| active_power | 0.5 mW | 0.28 mW | tt | schematic |
-| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | schematic |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | RTL |
-| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | routed |
+| pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | A |
+| checkerboard errors | 0 bits | 8 (word 8 read as FFFF, a time-step fault, see the design notes) | ss_cold | A |
+| inverse errors | 0 bits | 0 | tt | A |
+| access_time | 6 ns | 3.25 ns, 4.11 ns | tt, fs_hot | A |
+| read_margin, mean - 3 sigma of 20 samples | 100 mV | 290 mV | tt | C |
+| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV (worst, sf_hot) | all five | D |
+| hold_snm_1v0 (stretch) | 60 mV | 217 mV (worst, sf_hot) | all five | D |
+| wake_time | 500 ns | 108 ns | tt | A |
+| retention_current, transistors only | 3 uA | 0.26 uA | ff_hot | B |
+| active_power | 0.5 mW | 0.28 mW | tt | A |
+| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | D |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | E |
+| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | E |
 
-The first checkerboard run at ss_cold read one word wrong through a
-simulator time-step fault described in doc/design_notes.rst; the benches
-now set trtol=1, and the whole sign-off run is the first to run them so.
-The retention figure leaves out the sequencer, whose flow reports about
-1.8 uA at ff, 100 C and 1.95 V. The read-margin model and its agreement row
-are not built yet; signoff/pending lists every open item.
+The retention figure leaves out the sequencer, whose flow reports 3.5 uW
+(about 1.8 uA) at ff, 100 C and 1.95 V. The read-margin model and its
+agreement row are not built yet. signoff/pending lists every open item.
 
 ## Running it
 
