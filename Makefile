@@ -4,6 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bearf.toml
 
+# Run at most six simulations at once: a whole-macro ngspice run holds 3.4 GB
+# while it expands the kit's subcircuits, and eight of them exhaust 24 GB.
+SIGNOFF_JOBS ?= 6
+
 .PHONY: all rtl netlists test signoff checkerboard check clean
 
 all: rtl netlists
@@ -25,7 +29,7 @@ test:
 
 # Whole sign-off run at every corner
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # Main job: checkerboard write and read at the typical corner
 checkerboard: all

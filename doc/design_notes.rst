@@ -70,6 +70,15 @@ slower still (206 s for 2000 devices). Whole-macro benches therefore carry
 minutes = 90, and the column_read search reuses one expanded circuit by
 altering the VREF source between transients instead of reparsing.
 
+Whole-macro runs exhaust memory eight at a time
+-----------------------------------------------
+
+Each whole-macro ngspice run holds about 3.4 GB once the kit's subcircuits are
+expanded. In the first whole sign-off run eight of them ran at once on the
+24 GB machine, and the kernel killed four (checkerboard at tt and fs_hot,
+inverse at tt and ss_cold), which would have failed those rows. The Makefile
+now runs signoff with -j 6, so at most six simulations run side by side.
+
 Control-loop vectors lost after a transient
 -------------------------------------------
 
