@@ -56,8 +56,9 @@ checkerboard run at ss_cold read word 8 as FFFF (8 bit errors) although RBL
 stood 330 mV above VREF when SAE rose, and a rerun that saved the column's
 inner nodes showed both latch nodes falling together when the foot turned on,
 with the higher one losing, as in the slice. Every bench with a sense
-amplifier in it now sets trtol=3, which costs less time than trtol=1; the
-whole sign-off run is the first to run the macro benches with it.
+amplifier in it now sets trtol=3, which costs less time than trtol=1. In a
+whole sign-off run with trtol=3, checkerboard at ss_cold read every word
+correctly, with an access time of 5.06 ns.
 
 Subcircuit expansion time grows faster than the device count
 ------------------------------------------------------------

@@ -62,16 +62,20 @@ from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
 - run C: after that change, column_read with trtol=1;
 - run D: the cell benches hold_snm and leak_ratio, before that change, which
   does not touch the cell;
-- run E: the sequencer's Icarus benches and flow.
-
-The committed benches set trtol=3, which no run above used; the whole
-sign-off run in CI is the first to run them so.
+- run E: the sequencer's Icarus benches and flow;
+- run F: a whole `signoff run` of the committed decks (trtol=3), stopped
+  after the kernel killed four of its eight whole-macro runs for lack of
+  memory (see the design notes); the figures are those of the runs that
+  finished.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | A |
 | checkerboard errors | 0 bits | 8 (word 8 read as FFFF, a time-step fault, see the design notes) | ss_cold | A |
+| checkerboard errors, access_time | 0 bits, 6 ns | 0, 5.06 ns | ss_cold | F |
+| checkerboard errors, access_time | 0 bits, 6 ns | 0, 2.49 ns; 0, 2.99 ns | ff_hot; sf_hot | F |
 | inverse errors | 0 bits | 0 | tt | A |
+| inverse errors | 0 bits | 0 | ff_hot, fs_hot, sf_hot | F |
 | access_time | 6 ns | 3.25 ns, 4.11 ns | tt, fs_hot | A |
 | read_margin, mean - 3 sigma of 20 samples | 100 mV | 290 mV | tt | C |
 | hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV (worst, sf_hot) | all five | D |
