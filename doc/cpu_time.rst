@@ -60,7 +60,7 @@ With the committed decks (trtol=3) and eight runs side by side, the
 whole-macro runs of the first whole sign-off run took 1103 s (checkerboard,
 ss_cold), 1139 s (checkerboard, ff_hot), 1183 s (checkerboard, sf_hot),
 1138 s (inverse, ff_hot), 1047 s (inverse, fs_hot) and 1180 s (inverse,
-sf_hot) of wall time each, and column_read took about 170 s a sample. That run
+sf_hot) of wall time each. That run
 was stopped after four runs were killed for lack of memory, so it gives no
 total. From these figures the whole run at six simulations at once is
 estimated at about 100 minutes, which was not measured.
