@@ -66,12 +66,16 @@ from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
 - run F: a whole `signoff run` of the committed decks (trtol=3), stopped
   after the kernel killed four of its eight whole-macro runs for lack of
   memory (see the design notes); the figures are those of the runs that
-  finished.
+  finished;
+- run G: the whole `signoff run -j 6` of the committed decks, unfinished when
+  this table was written; the figures are those of the runs that had finished.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
 | pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | A |
 | checkerboard errors | 0 bits | 8 (word 8 read as FFFF, a time-step fault, see the design notes) | ss_cold | A |
+| checkerboard errors, access_time | 0 bits, 6 ns | 0, 3.33 ns; 0, 4.11 ns; 0, 5.06 ns | tt; fs_hot; ss_cold | G |
+| inverse errors, access_time | 0 bits, 6 ns | 0, 3.31 ns | tt | G |
 | checkerboard errors, access_time | 0 bits, 6 ns | 0, 5.06 ns | ss_cold | F |
 | checkerboard errors, access_time | 0 bits, 6 ns | 0, 2.49 ns; 0, 2.99 ns | ff_hot; sf_hot | F |
 | inverse errors | 0 bits | 0 | tt | A |
