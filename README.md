@@ -75,7 +75,7 @@ from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
 | pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | A |
 | checkerboard errors | 0 bits | 8 (word 8 read as FFFF, a time-step fault, see the design notes) | ss_cold | A |
 | checkerboard errors, access_time | 0 bits, 6 ns | 0, 3.33 ns; 0, 4.11 ns; 0, 5.06 ns | tt; fs_hot; ss_cold | G |
-| inverse errors, access_time | 0 bits, 6 ns | 0, 3.31 ns | tt | G |
+| inverse errors, access_time | 0 bits, 6 ns | 0 at every corner; 3.31 ns at tt, 5.05 ns at ss_cold | all five | G |
 | checkerboard errors, access_time | 0 bits, 6 ns | 0, 5.06 ns | ss_cold | F |
 | checkerboard errors, access_time | 0 bits, 6 ns | 0, 2.49 ns; 0, 2.99 ns | ff_hot; sf_hot | F |
 | inverse errors | 0 bits | 0 | tt | A |
