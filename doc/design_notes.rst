@@ -108,3 +108,15 @@ and quit. The reset test first passed a register with no reset, because the
 state machine's default branch mapped an unknown state to RESET; the default
 branch was removed. A case statement on a string broke Icarus and was replaced
 by an enumeration.
+
+Offset search window too narrow
+-------------------------------
+
+In the whole sign-off run with six simulations at once, 29 of the 100
+column_read runs (tt 7, ss_cold 11, fs_hot 5, sf_hot 4, ff_hot none) stopped
+with "the amplifier does not flip inside the VREF search range": the
+amplifier still read 0 with VREF 40 mV above the RBL level, so its offset in
+those samples lies beyond 40 mV, against a sigma of about 10 mV in the runs
+that finished. The cause is not found yet; the next step is a wider window and
+a look at the isolation pair's kickback on RBL at SAE. The row stays on the
+pending list with this reason.

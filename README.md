@@ -67,8 +67,8 @@ from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
   after the kernel killed four of its eight whole-macro runs for lack of
   memory (see the design notes); the figures are those of the runs that
   finished;
-- run G: the whole `signoff run -j 6` of the committed decks, unfinished when
-  this table was written; the figures are those of the runs that had finished.
+- run G: the whole `.ci/run` of the committed decks on a clean clone
+  (`signoff run -j 6`, 58 minutes, SIGNOFF OPEN).
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
@@ -82,6 +82,7 @@ from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
 | inverse errors | 0 bits | 0 | ff_hot, fs_hot, sf_hot | F |
 | access_time | 6 ns | 3.25 ns, 4.11 ns | tt, fs_hot | A |
 | read_margin, mean - 3 sigma of 20 samples | 100 mV | 290 mV | tt | C |
+| read_margin | 100 mV | no figure: 29 of 100 samples found no amplifier threshold in the search window; the other 71 gave 296 mV or more | all five | G |
 | hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV (worst, sf_hot) | all five | D |
 | hold_snm_1v0 (stretch) | 60 mV | 217 mV (worst, sf_hot) | all five | D |
 | wake_time | 500 ns | 108 ns | tt | A |
