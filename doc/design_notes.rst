@@ -80,6 +80,26 @@ expanded. In the first whole sign-off run eight of them ran at once on the
 inverse at tt and ss_cold), which would have failed those rows. The Makefile
 now runs signoff with -j 6, so at most six simulations run side by side.
 
+Retention current from off pfets at minimum length
+--------------------------------------------------
+
+The first retention run at ff_hot drew 1.71 uA from VDD with the transistors
+alone. Off pfets at l=0.15 leak about 30 nA/um at ff_hot, and in retention the
+control block's drivers, the clamp inverter and each sense amplifier's top and
+foot-driver pfets sit off (the sixteen top pfets alone are 32 um). Every pfet of
+bearf_ctrl, the clamp inverter's pfet and those two pfets of bearf_sense were
+lengthened to l=0.18, and the same bench then gave 0.26 uA.
+
+Interpolated output stopped a quarter of the way through
+--------------------------------------------------------
+
+With .options interp, a 0.05 ns print step and a 0.5 ns step limit, ngspice
+wrote output only to about a quarter of the run and then a single point at the
+end, with no error. The first power run therefore averaged zero current and
+printed power_mw = -0, and the first checkerboard readout found no clock edge
+at 680 ns. The decks no longer set interp; the readout works on the
+simulator's own time points.
+
 Control-loop vectors lost after a transient
 -------------------------------------------
 

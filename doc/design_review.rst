@@ -43,7 +43,7 @@ column names the bench or run that covers it now.
        line.
      - serious
      - The sequencer launches CLAMP on the falling edge. Every access window
-       ends by 8 ns after the rising edge (7.0 ns at ss_cold in the control
+       ends by 8 ns after the rising edge (7.2 ns at ss_cold in the control
        block's own run), and CLAMP_N gates the clock only while CLK is low.
      - wakeup writes the retained word in the cycle in which SLEEP rises and
        reads it back after wake-up

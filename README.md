@@ -52,49 +52,31 @@ An access requested while READY is low is ignored.
 
 ## Results
 
-Every figure below is on the schematic (the column is not drawn yet) and comes
-from one `signoff sim signoff/bearf.toml BENCH --corner CORNER` run on
-2026-12-24. The runs differ in the netlist they saw:
+Every figure below is on the schematic, because the column is not drawn yet.
+All come from one whole sign-off run, `bash .ci/run` on a clean clone of this
+repository on 2026-12-24 (`signoff run -j 6`, 58 minutes, verdict SIGNOFF
+OPEN). The stretch rows are printed and gate nothing.
 
-- run A: before the control and sense drivers were lengthened to l=0.18 for
-  leakage, with ngspice's default time-step tolerance;
-- run B: after that change, default tolerance;
-- run C: after that change, column_read with trtol=1;
-- run D: the cell benches hold_snm and leak_ratio, before that change, which
-  does not touch the cell;
-- run E: the sequencer's Icarus benches and flow;
-- run F: a whole `signoff run` of the committed decks (trtol=3), stopped
-  after the kernel killed four of its eight whole-macro runs for lack of
-  memory (see the design notes); the figures are those of the runs that
-  finished;
-- run G: the whole `.ci/run` of the committed decks on a clean clone
-  (`signoff run -j 6`, 58 minutes, SIGNOFF OPEN).
-
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| pattern_typical, checkerboard errors | 0 bits | 0 | tt, fs_hot | A |
-| checkerboard errors | 0 bits | 8 (word 8 read as FFFF, a time-step fault, see the design notes) | ss_cold | A |
-| checkerboard errors, access_time | 0 bits, 6 ns | 0, 3.33 ns; 0, 4.11 ns; 0, 5.06 ns | tt; fs_hot; ss_cold | G |
-| inverse errors, access_time | 0 bits, 6 ns | 0 at every corner; 3.31 ns at tt, 5.05 ns at ss_cold | all five | G |
-| checkerboard errors, access_time | 0 bits, 6 ns | 0, 5.06 ns | ss_cold | F |
-| checkerboard errors, access_time | 0 bits, 6 ns | 0, 2.49 ns; 0, 2.99 ns | ff_hot; sf_hot | F |
-| inverse errors | 0 bits | 0 | tt | A |
-| inverse errors | 0 bits | 0 | ff_hot, fs_hot, sf_hot | F |
-| access_time | 6 ns | 3.25 ns, 4.11 ns | tt, fs_hot | A |
-| read_margin, mean - 3 sigma of 20 samples | 100 mV | 290 mV | tt | C |
-| read_margin | 100 mV | no figure: 29 of 100 samples found no amplifier threshold in the search window; the other 71 gave 296 mV or more | all five | G |
-| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV (worst, sf_hot) | all five | D |
-| hold_snm_1v0 (stretch) | 60 mV | 217 mV (worst, sf_hot) | all five | D |
-| wake_time | 500 ns | 108 ns | tt | A |
-| retention_current, transistors only | 3 uA | 0.26 uA | ff_hot | B |
-| active_power | 0.5 mW | 0.28 mW | tt | A |
-| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | D |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | E |
-| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | E |
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| pattern_typical, checkerboard errors | 0 bits | 0 at every corner | all five |
+| inverse errors | 0 bits | 0 at every corner | all five |
+| access_time | 6 ns | 5.06 ns (2.49 to 5.06) | ss_cold |
+| read_margin, mean - 3 sigma of 20 samples | 100 mV | no figure: 29 of 100 runs found no amplifier threshold in the search window; the other 71 gave 296 mV or more | |
+| model_agreement | 15 % | not built | |
+| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot |
+| hold_snm_1v0 (stretch) | 60 mV | 217 mV | sf_hot |
+| wake_time | 500 ns | 110 ns (107 to 110) | ss_cold |
+| retention_current, transistors only | 3 uA | 0.26 uA | ff_hot |
+| active_power | 0.5 mW | 0.28 mW | tt |
+| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
+| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast |
 
 The retention figure leaves out the sequencer, whose flow reports 3.5 uW
 (about 1.8 uA) at ff, 100 C and 1.95 V. The read-margin model and its
-agreement row are not built yet. signoff/pending lists every open item.
+agreement row are not built yet. signoff/pending lists every open item, and
+doc/design_notes.rst the failures met on the way.
 
 ## Running it
 
