@@ -1,16 +1,18 @@
 # BEARF build and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bearf.toml
+CONFIGS := signoff/bearf.toml signoff/column.toml
 
-# Run at most six simulations at once: a whole-macro ngspice run holds 3.4 GB
-# while it expands the kit's subcircuits, and eight of them exhaust 24 GB.
+# Run at most six simulations at once, because a whole-macro ngspice run holds
+# about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
 SIGNOFF_JOBS ?= 6
 
-.PHONY: all rtl netlists test signoff checkerboard check clean
+.PHONY: all rtl netlists layout test signoff checkerboard check clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # Compile the sequencer for d_cosim
 rtl: build/rtl/bearf_seq.vvp
@@ -23,13 +25,20 @@ netlists:
 	$(PYTHON) scripts/gen_core.py cells/bearf_core.spice
 	$(PYTHON) scripts/gen_benches.py
 
+# Draw the column layout with klayout.db
+layout: build/gds/bearf_column.gds
+
+build/gds/bearf_column.gds: scripts/draw_column.py scripts/draw_sense.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) scripts/draw_column.py $@
+
 # Unit tests of the project's own measurements and generators
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off run at every corner
+# Whole sign-off run of every configuration at every corner
 signoff: all
-	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 # Main job: checkerboard write and read at the typical corner
 checkerboard: all

@@ -3,10 +3,12 @@
 
 Runs a one-bit slice of the macro (one bearf_column with the real control,
 decoder, flip-flops, write driver and output latch) for one corner and
-mismatch sample, and prints the read margin against VREF at sense enable.
+mismatch sample, and prints how far VREF can move from its nominal level
+before a read of either value fails.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,41 +17,107 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import stimulus  # noqa: E402
 
-ROW_ONE = 5          # stores 1 for the d_low read
-ROW_ZERO = 10        # stores 0 for the d_high read and the offset search
-SEARCH_SPAN = 0.04   # VREF search around the RBL level of the stored-0 read
-SEARCH_STEPS = 6
+ROW_ONE = 5          # stores 1 for the d_low read and the low side
+ROW_ZERO = 10        # stores 0 for the d_high read and the high side
 PERIPHERY = ["bearf_ctrl", "bearf_dff", "bearf_decoder", "bearf_write", "bearf_outlatch", "bearf_header"]
+LOW_PINS = ["A0", "A1", "A2", "A3", "D0"]
+
+# Timing of the slice, in ns
+RAMP_NS = 1.0
+CLAMP_RELEASE_NS = 4.0
+FIRST_EDGE_NS = 12.0
+ACCESS_NS = 7.0      # Q is checked this long after the read's clock edge
+DECISION_NS = 1.8    # the amplifier's outputs are sampled this long after SAE rises
+TAIL_NS = 0.2        # a search transient ends this long after the decision
+MIN_SAE_WIDTH_NS = 2.0
+
+# VREF search, in volts
+VREF_BELOW_VDD = 0.25
+RESOLUTION = 0.002
+FIRST_STEP = 0.008
+LIMIT_FRACTION = 0.25
+MAX_PROBES = 20
+TOLERANCE = 1e-6
+
+# Search status codes echoed by the deck
+FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, UNDECIDED, PROBES_EXHAUSTED, CHECKED = 1, 2, 3, 4, 5, 6
+STATUS_TEXT = {
+    NO_BRACKET: "no flip within a shift of a quarter of VDD",
+    FLIPPED_AT_NOMINAL: "the read fails already at the nominal VREF",
+    UNDECIDED: f"the amplifier was undecided {DECISION_NS} ns after SAE",
+    PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} transients",
+}
+
+# Sides of the search: the stored value read, and the value read once VREF has moved too far
+SIDES = {
+    "high": {"stored": 0, "flipped": 1, "sign": 1},
+    "low": {"stored": 1, "flipped": 0, "sign": -1},
+}
+
+MAIN_FIELDS = ["t_sae_zero", "t_sae_fall_zero", "t_sae_one", "rbl_pre", "rbl_one", "vref_one",
+               "latch_one", "rbl_zero", "vref_zero", "q_one", "q_zero"]
+PROBE_FIELDS = ["index", "shift", "rbl", "vref", "latch", "value"]
+PROBE_NODES = ["v(sae)", "v(xcol.rbl)", "v(vref)", "v(xcol.xsa.s)", "v(out)", "v(outb)", "v(q)"]
 
 
 class ColumnReadError(Exception):
     pass
 
 
-def slice_program(operations, first_edge_ns):
-    return stimulus.Program([stimulus.Operation(*operation) for operation in operations], first_edge_ns)
+def slice_program(operations):
+    return stimulus.Program([stimulus.Operation(*operation) for operation in operations], FIRST_EDGE_NS)
 
 
-def slice_lines(program, vref_param):
-    """Supplies, inputs and the slice for one program."""
+def main_program():
+    return slice_program([("write", ROW_ZERO, 0), ("read", ROW_ZERO), ("write", ROW_ONE, 1), ("read", ROW_ONE)])
+
+
+def low_program():
+    return slice_program([("write", ROW_ONE, 1), ("read", ROW_ONE)])
+
+
+def pin_points(program):
+    """Input steps of every pin, with the first operation applied from time zero."""
+    points = stimulus.input_points(program)
+    # Drop the idle level when the first launch falls at or before time zero, so that no PWL repeats a time
+    for pin, steps in points.items():
+        if len(steps) > 1 and steps[1][0] <= 0.0:
+            points[pin] = [(0.0, steps[1][1])] + steps[2:]
+    return points
+
+
+def source_pwl(points, vdd_expr):
+    """PWL of the source behind a driver inverter, which carries the complement of the pin."""
+    return stimulus.pwl([(time_ns, 1 - level) for time_ns, level in points], vdd_expr)
+
+
+def stimulus_lines(program):
+    """Supplies, VREF and every driven input of the slice."""
+    ramp = f"{RAMP_NS}n"
     lines = [
-        "vvdd vdd 0 pwl(0 0 2n {vdd})",
-        "vvdd_tb vdd_tb 0 pwl(0 0 2n {vdd})",
-        "vvret vret_src 0 pwl(0 0 2n {vret})",
+        f"vvdd vdd 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vvdd_tb vdd_tb 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vvret vret_src 0 pwl(0 0 {ramp} {{vret}})",
         "rvret vret_src vret 10",
-        f"vvref vref_src 0 pwl(0 0 2n {vref_param})",
+        f"vvref vref_src 0 pwl(0 0 {ramp} {{vdd-{VREF_BELOW_VDD}}})",
         "rvref vref_src vref 200",
         "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
     ]
     lines += stimulus.driven_input("clk", "clk", stimulus.clock_points(program))
-    points = stimulus.input_points(program)
+    points = pin_points(program)
     for pin in ["EN", "WE", "A0", "A1", "A2", "A3", "D0"]:
         lines += stimulus.driven_input(pin.lower(), pin.lower(), points[pin])
-    lines += stimulus.driven_input("clamp", "clamp_n_b", [(0.0, 1), (program.first_edge_ns - 15.0, 0)])
+    lines += stimulus.driven_input("clamp", "clamp_n_b", [(0.0, 1), (CLAMP_RELEASE_NS, 0)])
     lines += stimulus.driven_input("act_en", "act_en", [(0.0, 1)])
     lines += stimulus.driven_input("ret_en", "ret_en", [(0.0, 0)])
+    return lines
+
+
+def slice_lines(program):
+    """Stimulus and the slice for one program."""
     word_lines = " ".join(f"wl{k}" for k in range(stimulus.WORDS))
     read_lines = " ".join(f"rwl{k}" for k in range(stimulus.WORDS))
+    lines = stimulus_lines(program)
     lines += [
         "xclamp clamp_n_b clamp_n vdd_tb 0 bearf_tb_driver",
         "xctrl clk clamp_n en_q we_q gclk pre_n wlen rlen sae wep vdd 0 bearf_ctrl",
@@ -79,14 +147,184 @@ def slice_lines(program, vref_param):
     return lines
 
 
+def low_program_lines():
+    """Alter commands that turn the first two cycles into a write of 1 to ROW_ONE and its read."""
+    points = pin_points(low_program())
+    lines = []
+    for pin in LOW_PINS:
+        values = source_pwl(points[pin], "$&vdd_v")[len("pwl("):-1]
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
+    return lines
+
+
+def search_lines(side, seed, read_edge_ns):
+    """One side of the VREF search, as a loop in the const plot.
+
+    The first probe sits at the seed. Until a flip is seen the shift grows by a
+    step that doubles each time, and until a correct read is seen it shrinks the
+    same way; then the bracket is halved down to RESOLUTION. The low side first
+    reads at the high side's shift and stops there if that read is correct.
+    """
+    rule = SIDES[side]
+    flipped_test = "value > 0.5" if rule["flipped"] == 1 else "value < 0.5"
+    level = "nominal + shift" if rule["sign"] > 0 else "nominal - shift"
+    lines = [
+        f"* {side} side",
+        f"let seed = {seed}",
+        "let shift = seed",
+        "let step = first_step",
+        "let have_low = 0",
+        "let have_high = 0",
+        "let low = 0",
+        "let high = 0",
+        "let probes = 0",
+        "let status = 0",
+    ]
+    if side == "low":
+        lines.append("let shift = shift_high")
+    lines += [
+        "while status < 0.5",
+        f"  let level = {level}",
+        f"  alter @vvref[pwl] = [ 0 0 {RAMP_NS}n $&level ]",
+        "  tran 0.02n $&probe_end 0 0.5n uic",
+        f"  meas tran t_sae when v(sae)=$&const.vdd_v/2 rise=1 td={read_edge_ns:.3f}n",
+        "  let t_decide = t_sae + decision",
+        "  meas tran out_decide find v(out) at=$&t_decide",
+        "  meas tran outb_decide find v(outb) at=$&t_decide",
+        "  meas tran rbl_probe find v(xcol.rbl) at=t_sae",
+        "  meas tran vref_probe find v(vref) at=t_sae",
+        "  meas tran latch_probe find v(xcol.xsa.s) at=t_sae",
+        "  setplot const",
+        "  let value = -1",
+        "  if tran.out_decide > vdd_v / 2 and tran.outb_decide < vdd_v / 2",
+        "    let value = 1",
+        "  end",
+        "  if tran.outb_decide > vdd_v / 2 and tran.out_decide < vdd_v / 2",
+        "    let value = 0",
+        "  end",
+        f"  echo probe_{side} $&probes $&shift $&tran.rbl_probe $&tran.vref_probe $&tran.latch_probe $&value",
+        "  let probes = probes + 1",
+        "  if value < -0.5",
+        f"    let status = {UNDECIDED}",
+        "  else",
+        f"    if {flipped_test}",
+        "      let high = shift",
+        "      let have_high = 1",
+        "    else",
+        "      let low = shift",
+        "      let have_low = 1",
+        "    end",
+        "  end",
+    ]
+    if side == "low":
+        lines += [
+            "  if probes < 1.5 and have_low > 0.5",
+            f"    let status = {CHECKED}",
+            "  end",
+        ]
+    lines += [
+        "  if status < 0.5",
+        "    if have_low > 0.5 and have_high > 0.5",
+        "      if high - low < resolution + tolerance",
+        f"        let status = {FOUND}",
+        "      else",
+        "        let shift = (low + high) / 2",
+        "      end",
+        "    else",
+        "      if have_low > 0.5",
+        "        if low > limit - tolerance",
+        f"          let status = {NO_BRACKET}",
+        "        else",
+        "          let shift = low + step",
+        "          let step = 2 * step",
+        "          if shift < seed",
+        "            let shift = seed",
+        "          end",
+        "          if shift > limit",
+        "            let shift = limit",
+        "          end",
+        "        end",
+        "      else",
+        "        if high < tolerance",
+        f"          let status = {FLIPPED_AT_NOMINAL}",
+        "        else",
+        "          let shift = high - step",
+        "          let step = 2 * step",
+        "          if shift > seed",
+        "            let shift = seed",
+        "          end",
+        "          if shift < 0",
+        "            let shift = 0",
+        "          end",
+        "        end",
+        "      end",
+        "    end",
+        "  end",
+        f"  if status < 0.5 and probes > {MAX_PROBES - 0.5}",
+        f"    let status = {PROBES_EXHAUSTED}",
+        "  end",
+        "end",
+        f"echo search_end_{side} $&status $&probes",
+    ]
+    return lines
+
+
+def control_lines(program, main_end_ns):
+    """Main transient, then the high side, then the low side, in one session."""
+    read_zero = program.edge_ns(1)
+    read_one = program.edge_ns(3)
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(PROBE_NODES),
+        f"tran 0.02n {main_end_ns:.3f}n 0 0.5n uic",
+        f"meas tran t_sae_zero when v(sae)=$&vdd_v/2 rise=1 td={read_zero:.3f}n",
+        f"meas tran t_sae_fall_zero when v(sae)=$&vdd_v/2 fall=1 td={read_zero:.3f}n",
+        f"meas tran t_sae_one when v(sae)=$&vdd_v/2 rise=1 td={read_one:.3f}n",
+        f"meas tran rbl_pre find v(xcol.rbl) at={read_one - 0.5:.3f}n",
+        "meas tran rbl_one find v(xcol.rbl) at=t_sae_one",
+        "meas tran vref_one find v(vref) at=t_sae_one",
+        "meas tran latch_one find v(xcol.xsa.s) at=t_sae_one",
+        "meas tran rbl_zero find v(xcol.rbl) at=t_sae_zero",
+        "meas tran vref_zero find v(vref) at=t_sae_zero",
+        f"meas tran q_one find v(q) at={read_one + ACCESS_NS:.3f}n",
+        f"meas tran q_zero find v(q) at={read_zero + ACCESS_NS:.3f}n",
+        "echo main_result " + " ".join(f"$&{name}" for name in MAIN_FIELDS),
+        "rusage cputime",
+        # Keep the loop state in the const plot, because every tran opens a new plot
+        "setplot const",
+        f"let nominal = vdd_v - {VREF_BELOW_VDD}",
+        f"let resolution = {RESOLUTION}",
+        f"let first_step = {FIRST_STEP}",
+        f"let limit = {LIMIT_FRACTION} * vdd_v",
+        f"let tolerance = {TOLERANCE}",
+        f"let decision = {DECISION_NS}e-9",
+        f"let probe_end = tran1.t_sae_zero + {DECISION_NS + TAIL_NS}e-9",
+    ]
+    # Seed the high side where VREF meets the stored-0 RBL level of the main run
+    lines += search_lines("high", "tran1.rbl_zero - tran1.vref_zero", read_zero)
+    lines += [
+        "let shift_high = low",
+        "let high_status = status",
+        "if high_status < 1.5",
+    ]
+    # Read the stored 1 in the first two cycles, seeded at the latch input distance of the main run
+    lines += ["  " + line for line in low_program_lines()]
+    lines += ["  " + line for line in search_lines("low", "tran1.vref_one - tran1.latch_one", read_zero)]
+    lines += [
+        "end",
+        "rusage cputime",
+        ".endc",
+    ]
+    return lines
+
+
+def main_end_ns(program):
+    return program.edge_ns(3) + ACCESS_NS + 0.2
+
+
 def build_deck(header, netlist, periphery):
-    """The main run and the offset search in one ngspice session."""
-    main = slice_program([("write", ROW_ZERO, 0), ("read", ROW_ZERO),
-                          ("write", ROW_ONE, 1), ("read", ROW_ONE)], 20.0)
-    read_zero = main.edge_ns(1)
-    read_one = main.edge_ns(3)
-    # the search reruns the first two cycles up to the amplifier's decision, on the same sample
-    search_end = read_zero + 8.0
+    program = main_program()
     lines = [
         "BEARF column read slice",
         f".include {header}",
@@ -96,116 +334,151 @@ def build_deck(header, netlist, periphery):
     lines += [
         f".include {ROOT / 'benches' / 'bench_lib.spice'}",
         # trtol=3 keeps ngspice from stepping across the latch's regeneration
-        ".option num_threads=1 trtol=3",
+        ".option num_threads=1 trtol=3 klu",
         ".csparam vdd_v={vdd}",
     ]
-    lines += slice_lines(main, "{vdd-0.25}")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"tran 0.02n {main.end_ns():.1f}n 0 0.5n uic",
-        f"meas tran t_sae_one when v(sae)=$&vdd_v/2 rise=1 td={read_one:.1f}n",
-        f"meas tran t_sae_zero when v(sae)=$&vdd_v/2 rise=1 td={read_zero:.1f}n",
-        f"meas tran rbl_pre find v(xcol.rbl) at={read_one - 0.5:.1f}n",
-        "meas tran rbl_one find v(xcol.rbl) at=t_sae_one",
-        "meas tran vref_one find v(vref) at=t_sae_one",
-        "meas tran rbl_zero find v(xcol.rbl) at=t_sae_zero",
-        "meas tran vref_zero find v(vref) at=t_sae_zero",
-        f"meas tran q_one find v(q) at={read_one + 19.5:.1f}n",
-        f"meas tran q_zero find v(q) at={read_zero + 19.5:.1f}n",
-        "echo main_result $&t_sae_one $&t_sae_zero $&rbl_pre $&rbl_one $&vref_one $&rbl_zero $&vref_zero $&q_one $&q_zero",
-        # loop state lives in the const plot, because every tran opens a new plot
-        "setplot const",
-        f"let lo = tran1.rbl_zero - {SEARCH_SPAN}",
-        f"let hi = tran1.rbl_zero + {SEARCH_SPAN}",
-        "let iteration = 0",
-        f"while iteration < {SEARCH_STEPS}",
-        "  let level = (lo + hi) / 2",
-        "  let lo_kept = lo",
-        "  alter @vvref[pwl] = [ 0 0 2n $&level ]",
-        f"  tran 0.02n {search_end:.1f}n 0 0.5n uic",
-        f"  meas tran t_sae when v(sae)=$&const.vdd_v/2 rise=1 td={read_zero:.1f}n",
-        "  meas tran rbl_s find v(xcol.rbl) at=t_sae",
-        "  meas tran vref_s find v(vref) at=t_sae",
-        f"  meas tran out_s max v(out) from={read_zero:.1f}n to={search_end:.1f}n",
-        f"  meas tran outb_s max v(outb) from={read_zero:.1f}n to={search_end:.1f}n",
-        "  setplot const",
-        # an undecided step sits at the threshold, and moves the bracket like a 0
-        "  let decision = -1",
-        "  let lo = level",
-        "  if tran.out_s > vdd_v / 2 and tran.outb_s < vdd_v / 2",
-        "    let decision = 1",
-        "    let hi = level",
-        "    let lo = lo_kept",
-        "  end",
-        "  if tran.outb_s > vdd_v / 2 and tran.out_s < vdd_v / 2",
-        "    let decision = 0",
-        "    let lo = level",
-        "  end",
-        "  echo search_result $&iteration $&level $&tran.rbl_s $&tran.vref_s $&decision",
-        "  let iteration = iteration + 1",
-        "end",
-        ".endc",
-        ".end",
-    ]
+    lines += slice_lines(program)
+    lines += control_lines(program, main_end_ns(program))
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-NUMBER = r"[-+0-9.eE]+"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def number_lines(text, name, count):
+    """Every line that starts with name and holds exactly count numbers."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != name:
+            continue
+        values = fields[1:]
+        if len(values) != count or not all(re.fullmatch(NUMBER, value) for value in values):
+            raise ColumnReadError(f"garbled line: {line.strip()}")
+        rows.append([float(value) for value in values])
+    return rows
 
 
 def parse_results(text, vdd):
-    """Margin figures from the echo lines of one run."""
-    main = re.findall(r"^main_result" + rf"((?:\s+{NUMBER}){{9}})\s*$", text, re.M)
+    """Figures from the echo lines of one run."""
+    main = number_lines(text, "main_result", len(MAIN_FIELDS))
     if len(main) != 1:
-        raise ColumnReadError("no main_result line in the ngspice output")
-    t_one, t_zero, rbl_pre, rbl_one, vref_one, rbl_zero, vref_zero, q_one, q_zero = map(float, main[0].split())
-    if q_one < vdd / 2 or q_zero > vdd / 2:
-        raise ColumnReadError(f"the slice read back {q_one:.2f} V and {q_zero:.2f} V, not 1 and 0")
-    steps = re.findall(r"^search_result" + rf"((?:\s+{NUMBER}){{5}})\s*$", text, re.M)
-    if len(steps) != SEARCH_STEPS:
-        raise ColumnReadError(f"{len(steps)} search steps in the output, {SEARCH_STEPS} expected")
-    search = [tuple(map(float, step.split())) for step in steps]
-    return margin_from(rbl_pre, rbl_one, vref_one, rbl_zero, vref_zero, search, vdd)
+        raise ColumnReadError(f"{len(main)} main_result lines in the ngspice output, 1 expected")
+    measured = dict(zip(MAIN_FIELDS, main[0]))
+    probes = {}
+    for side in SIDES:
+        rows = number_lines(text, f"probe_{side}", len(PROBE_FIELDS))
+        probes[side] = [dict(zip(PROBE_FIELDS, row)) for row in rows]
+        ends = number_lines(text, f"search_end_{side}", 2)
+        if len(ends) > 1:
+            raise ColumnReadError(f"{len(ends)} search_end_{side} lines")
+        status = None
+        if ends:
+            status, count = ends[0]
+            if count != len(rows):
+                raise ColumnReadError(f"the {side} side reports {count:.0f} probes, {len(rows)} printed")
+        probes[f"{side}_status"] = status
+    return margin_from(measured, probes, vdd)
 
 
-def margin_from(rbl_pre, rbl_one, vref_one, rbl_zero, vref_zero, search, vdd):
-    """Distances at SAE, offset from the search, and the margin, all in volts.
+def check_status(side, status):
+    if status is None:
+        raise ColumnReadError(f"the {side} side of the search did not finish")
+    if status in STATUS_TEXT:
+        raise ColumnReadError(f"{side} side: {STATUS_TEXT[status]}")
+    allowed = {FOUND, CHECKED} if side == "low" else {FOUND}
+    if status not in allowed:
+        raise ColumnReadError(f"{side} side: unknown search status {status}")
 
-    Each search step is (iteration, VREF source level, RBL at SAE, VREF at SAE,
-    decision), the decision being 1 for a read of 1, 0 for a read of 0 and -1
-    when the amplifier gave neither. The offset is the amount by which RBL must
-    exceed VREF for the amplifier to read 0.
+
+def side_shift(side, probes, limit):
+    """The largest shift proven to read correctly, and the smallest proven to flip.
+
+    Every probe must be decided, every correct read must lie below every flip,
+    and the two must lie within RESOLUTION.
     """
-    ones = [step for step in search if step[4] > 0.5]
-    zeros = [step for step in search if -0.5 < step[4] < 0.5]
-    undecided = [step for step in search if step[4] < -0.5]
-    if len(ones) + len(zeros) + len(undecided) != len(search):
-        raise ColumnReadError("a search step has no valid decision")
-    # an undecided step lies near the threshold; it bounds it from below only when no 0 does
-    if not ones or not (zeros or undecided):
-        raise ColumnReadError("the amplifier does not flip inside the VREF search range")
-    hi = min(ones, key=lambda step: step[1])
-    lo = max(zeros or undecided, key=lambda step: step[1])
-    if lo[1] > hi[1]:
-        raise ColumnReadError("the amplifier's decisions are not monotonic in VREF")
-    centre = (lo[1] + hi[1]) / 2
-    if any(abs(step[1] - centre) > SEARCH_SPAN / 2 for step in undecided):
-        raise ColumnReadError("the amplifier stayed undecided away from its threshold")
-    rbl_search = (lo[2] + hi[2]) / 2
-    # the search moves the source; the amplifier sees VREF at its pin
-    vref_at_sae = (lo[3] + hi[3]) / 2
-    offset = rbl_search - vref_at_sae
-    d_high = rbl_zero - vref_zero
-    d_low = vref_one - rbl_one
-    return {
-        "d_high": d_high,
-        "d_low": d_low,
-        "offset": offset,
-        "swing": rbl_pre - rbl_one,
-        "margin": min(d_high - offset, d_low + offset),
-        "resolution": hi[1] - lo[1],
+    rule = SIDES[side]
+    for position, probe in enumerate(probes):
+        if probe["index"] != position:
+            raise ColumnReadError(f"{side} side: probe {position} is numbered {probe['index']:.0f}")
+        if probe["value"] not in (0.0, 1.0):
+            raise ColumnReadError(f"{side} side: undecided read at a shift of {probe['shift'] * 1e3:.1f} mV")
+        if probe["shift"] < -TOLERANCE or probe["shift"] > limit + TOLERANCE:
+            raise ColumnReadError(f"{side} side: probe at {probe['shift'] * 1e3:.1f} mV is outside 0 to VDD/4")
+    correct = [probe["shift"] for probe in probes if probe["value"] == rule["stored"]]
+    flipped = [probe["shift"] for probe in probes if probe["value"] == rule["flipped"]]
+    if not correct or not flipped:
+        raise ColumnReadError(f"{side} side: no bracket, {len(correct)} correct reads and {len(flipped)} flips")
+    if max(correct) >= min(flipped):
+        raise ColumnReadError(f"{side} side: decisions are not monotonic, a correct read at "
+                              f"{max(correct) * 1e3:.1f} mV above a flip at {min(flipped) * 1e3:.1f} mV")
+    if min(flipped) - max(correct) > RESOLUTION + TOLERANCE:
+        raise ColumnReadError(f"{side} side: the bracket from {max(correct) * 1e3:.1f} to "
+                              f"{min(flipped) * 1e3:.1f} mV is wider than {RESOLUTION * 1e3:.0f} mV")
+    return max(correct), min(flipped)
+
+
+def margin_from(measured, probes, vdd):
+    """Distances at SAE, the shift of each side, and the margin, all in volts.
+
+    A shift is the distance by which the VREF source moves from its nominal
+    level, upwards on the stored-0 read (high side) and downwards on the
+    stored-1 read (low side), while the read stays correct.
+    """
+    if measured["q_one"] < vdd / 2 or measured["q_zero"] > vdd / 2:
+        raise ColumnReadError(f"the slice read back {measured['q_one']:.2f} V and "
+                              f"{measured['q_zero']:.2f} V, not 1 and 0")
+    sae_width = measured["t_sae_fall_zero"] - measured["t_sae_zero"]
+    if sae_width < MIN_SAE_WIDTH_NS * 1e-9:
+        raise ColumnReadError(f"SAE is high for {sae_width * 1e9:.2f} ns, less than the "
+                              f"{MIN_SAE_WIDTH_NS} ns that the decision needs")
+    limit = LIMIT_FRACTION * vdd
+    check_status("high", probes["high_status"])
+    shift_high, _ = side_shift("high", probes["high"], limit)
+    check_status("low", probes["low_status"])
+    low = probes["low"]
+    if not low or abs(low[0]["shift"] - shift_high) > TOLERANCE:
+        raise ColumnReadError("the low side did not start at the high side's shift")
+    low_checked = low[0]["value"] == SIDES["low"]["stored"]
+    if low_checked != (probes["low_status"] == CHECKED) or (low_checked and len(low) != 1):
+        raise ColumnReadError("the low-side check and the low-side search disagree")
+    figures = {
+        "d_high": measured["rbl_zero"] - measured["vref_zero"],
+        "d_low": measured["vref_one"] - measured["rbl_one"],
+        "latch_one": measured["latch_one"],
+        "swing": measured["rbl_pre"] - measured["rbl_one"],
+        "shift_high": shift_high,
+        "shift_low": None,
+        "transients": len(probes["high"]) + len(low),
     }
+    if low_checked:
+        figures["margin"] = shift_high
+    else:
+        shift_low, _ = side_shift("low", low, limit)
+        figures["shift_low"] = shift_low
+        figures["margin"] = min(shift_high, shift_low)
+    return figures
+
+
+def report_lines(figures):
+    lines = [
+        f"swing_mv = {figures['swing'] * 1e3:.1f}",
+        f"d_high_mv = {figures['d_high'] * 1e3:.1f}",
+        f"d_low_mv = {figures['d_low'] * 1e3:.1f}",
+        f"latch_one_mv = {figures['latch_one'] * 1e3:.1f}",
+        f"shift_high_mv = {figures['shift_high'] * 1e3:.1f}",
+    ]
+    if figures["shift_low"] is None:
+        lines.append(f"low side read correctly at the high side's shift of {figures['shift_high'] * 1e3:.1f} mV, "
+                     "so it was not searched")
+    else:
+        lines.append(f"shift_low_mv = {figures['shift_low'] * 1e3:.1f}")
+    lines += [
+        f"search_transients = {figures['transients']}",
+        f"margin_mv = {figures['margin'] * 1e3:.1f}",
+    ]
+    return lines
 
 
 def main():
@@ -225,7 +498,9 @@ def main():
     deck = run_dir / "column_read.sp"
     deck.write_text(build_deck(header, netlist, periphery))
     print(f"running {deck}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (run_dir / "column_read.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
         print(f"column_read: ngspice failed, see {run_dir / 'column_read.log'}", file=sys.stderr)
@@ -235,12 +510,10 @@ def main():
     except ColumnReadError as error:
         print(f"column_read: {error}", file=sys.stderr)
         return 1
-    print(f"swing_mv = {figures['swing'] * 1e3:.1f}")
-    print(f"d_high_mv = {figures['d_high'] * 1e3:.1f}")
-    print(f"d_low_mv = {figures['d_low'] * 1e3:.1f}")
-    print(f"offset_mv = {figures['offset'] * 1e3:.2f}")
-    print(f"search_resolution_mv = {figures['resolution'] * 1e3:.2f}")
-    print(f"margin_mv = {figures['margin'] * 1e3:.1f}")
+    for line in report_lines(figures):
+        print(line)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

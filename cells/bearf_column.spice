@@ -27,8 +27,4 @@ xpre rbl PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * sense amplifier
 xsa rbl VREF SAE OUT OUTB VDD VSS bearf_sense
 
-* wiring
-cw_rbl rbl VSS 6f $ estimated wire, 45 um
-cw_bl  BL  VSS 6f $ estimated wire, 45 um
-cw_blb BLB VSS 6f $ estimated wire, 45 um
 .ends bearf_column

@@ -8,7 +8,7 @@ xiso_v sb SAE VREF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * local enables, the latch fires only once the isolation pair is off
 xsi_p saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4:1 over the nfet puts the trip near VDD - |Vtp|, where the isolation pair turns off
 xsi_n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, weak for the high trip point
-xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the foot, 5 fF, l=0.18 because it is off in retention
+xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and long, ramps the foot over about 0.4 ns so that regeneration spans many time steps
 xsd_n sae_d saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the foot, 5 fF
 
 * cross-coupled pair

@@ -98,9 +98,9 @@ def pattern_bench(name, title, inverse):
 
 
 def power_bench():
-    program = stimulus.alternating_program(6)
+    program = stimulus.alternating_program(5)
     start = program.edge_ns(2)
-    stop = program.edge_ns(12)
+    stop = program.edge_ns(10)
     body = supply_lines() + input_lines(program) + static_power_lines(20.0) + macro_lines()
     control = [
         f"meas tran i_vdd avg i(vvdd) from={start:.1f}n to={stop:.1f}n",
@@ -115,7 +115,8 @@ def power_bench():
 
 def sleep_program(before, retained_cycles, after):
     """Reset, idle, the writes and reads around retention, and the sleep request."""
-    operations = [Operation("idle")] * 5 + before
+    # the sequencer raises READY at the third falling edge after reset, before the fifth edge
+    operations = [Operation("idle")] * 4 + before
     sleep_cycle = len(operations) - 1
     operations += [Operation("idle")] * retained_cycles + after
     return Program(operations, 20.0), sleep_cycle
@@ -124,10 +125,11 @@ def sleep_program(before, retained_cycles, after):
 def retention_bench():
     before = [Operation("write", RETAINED_ADDRESS, RETAINED_WORD),
               Operation("write", SECOND_ADDRESS, SECOND_WORD)]
-    program, sleep_cycle = sleep_program(before, 32, [])
+    # RET_EN rises about five cycles after SLEEP, and the average starts five cycles later
+    program, sleep_cycle = sleep_program(before, 19, [])
     sleep_ns = program.edge_ns(sleep_cycle) + 1.0
-    start = program.edge_ns(sleep_cycle + 20)
-    stop = program.edge_ns(sleep_cycle + 30)
+    start = program.edge_ns(sleep_cycle + 10)
+    stop = program.edge_ns(sleep_cycle + 18)
     body = supply_lines() + input_lines(program) + sequencer_lines(15.0, [(0.0, 0), (sleep_ns, 1)]) + macro_lines()
     body += [".csparam vdd_v={vdd}"]
     control = [
@@ -158,11 +160,12 @@ def wakeup_bench():
               Operation("write", SECOND_ADDRESS, SECOND_WORD),
               Operation("read", SECOND_ADDRESS),
               Operation("write", RETAINED_ADDRESS, RETAINED_WORD)]
-    wake_reads = [Operation("read", RETAINED_ADDRESS)] * 16
+    # ten reads cover the 200 ns wake-up budget, and a later wake-up fails the readout
+    wake_reads = [Operation("read", RETAINED_ADDRESS)] * 10
     after = wake_reads + [Operation("read", SECOND_ADDRESS), Operation("read", RETAINED_ADDRESS)]
-    program, sleep_cycle = sleep_program(before, 12, after)
+    program, sleep_cycle = sleep_program(before, 9, after)
     sleep_rise_ns = program.edge_ns(sleep_cycle) + 1.0
-    first_read = sleep_cycle + 1 + 12
+    first_read = sleep_cycle + 1 + 9
     sleep_fall_ns = program.edge_ns(first_read) - 5.0
     saves = " ".join(["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{j})" for j in range(stimulus.BITS)])
     body = supply_lines() + input_lines(program)
@@ -180,6 +183,88 @@ def wakeup_bench():
     return text, plan
 
 
+COLUMN_PERIOD_NS = 10.0
+COLUMN_START_NS = 10.0
+
+
+def column_operations():
+    """Rows written with alternating bits and read, then written with the inverse and read."""
+    operations = []
+    for inverse in (0, 1):
+        for row in range(stimulus.WORDS):
+            operations.append(("write", row, (row + inverse) % 2))
+        for row in range(stimulus.WORDS):
+            operations.append(("read", row, (row + inverse) % 2))
+    return operations
+
+
+def column_rw_bench():
+    """bearf_column alone, with every control line from a bench driver."""
+    operations = column_operations()
+    period = COLUMN_PERIOD_NS
+    lines = {f"wl{row}": [(0.0, 0)] for row in range(stimulus.WORDS)}
+    lines.update({f"rwl{row}": [(0.0, 0)] for row in range(stimulus.WORDS)})
+    lines.update({"bl": [(0.0, 1)], "blb": [(0.0, 1)], "pre_n": [(0.0, 0)], "sae": [(0.0, 0)]})
+    reads = []
+    for index, (kind, row, bit) in enumerate(operations):
+        start = COLUMN_START_NS + index * period
+        if kind == "write":
+            # bit lines set first, word line pulsed, bit lines restored after it falls
+            lines["bl" if bit == 0 else "blb"] += [(start, 0), (start + 4.0, 1)]
+            lines[f"wl{row}"] += [(start + 1.0, 1), (start + 3.0, 0)]
+        else:
+            # precharge off, word line, sense enable 1.5 ns later, all restored by 6 ns
+            lines["pre_n"] += [(start + 0.5, 1), (start + 5.5, 0)]
+            lines[f"rwl{row}"] += [(start + 1.0, 1), (start + 4.0, 0)]
+            lines["sae"] += [(start + 2.5, 1), (start + 5.0, 0)]
+            reads.append({"row": row, "bit": bit, "sample_ns": start + 4.5})
+    end_ns = COLUMN_START_NS + len(operations) * period
+    word_lines = " ".join(f"wl{row}" for row in range(stimulus.WORDS))
+    read_lines = " ".join(f"rwl{row}" for row in range(stimulus.WORDS))
+    body = [
+        "BEARF column write and read through bench drivers",
+        HEADER,
+        ".include $ROOT/benches/bench_lib.spice",
+        # trtol=3 keeps ngspice from stepping across a sense latch's regeneration
+        ".option num_threads=1 trtol=3",
+        "",
+        "* supplies from a ramp",
+        "vvdd vdd 0 pwl(0 0 2n {vdd})",
+        "vvdd_tb vdd_tb 0 pwl(0 0 2n {vdd})",
+        "vvdda vdda_src 0 pwl(0 0 2n {vdd})",
+        "rvdda vdda_src vdda 20",
+        "vvref vref_src 0 pwl(0 0 2n {vdd-0.25})",
+        "rvref vref_src vref 200",
+        "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+        "",
+        "* word lines, bit lines and read timing through driver inverters",
+    ]
+    for name, points in lines.items():
+        body += stimulus.driven_input(name, name, points)
+    body += [
+        "",
+        "* column with the output latch as its load",
+        f"xcol {word_lines} {read_lines} bl blb pre_n sae vref out outb vdda vdd 0 bearf_column",
+        "cout out 0 3f",
+        "coutb outb 0 3f",
+        "",
+        ".save v(out) v(outb) v(sae)",
+        f".tran 0.05n {end_ns:.1f}n 0 0.5n uic",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata column.txt v(out) v(outb) v(sae)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    plan = {"bench": "column_rw", "reads": reads}
+    return "\n".join(body) + "\n", plan
+
+
 def main():
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else BENCHES
     benches = {
@@ -188,6 +273,7 @@ def main():
         "power": power_bench(),
         "retention": retention_bench(),
         "wakeup": wakeup_bench(),
+        "column_rw": column_rw_bench(),
     }
     for name, (text, plan) in benches.items():
         print(f"writing {target / name}.sp")

@@ -9,115 +9,264 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import column_read  # noqa: E402
 
+STUB = ROOT / "tests" / "cases" / "column_read_stub.spice"
 VDD = 1.8
+KICK = 0.086
+CLAMP = 0.9
+ONE_LEVEL = 0.02
+NOMINAL = VDD - column_read.VREF_BELOW_VDD
+SEED_HIGH = VDD + KICK - NOMINAL
 
 
-def search_steps(threshold, rbl=1.8, vref_offset=0.0):
-    """Bisection steps of an ideal amplifier that reads 1 once VREF passes threshold."""
-    lo, hi = rbl - column_read.SEARCH_SPAN, rbl + column_read.SEARCH_SPAN
-    steps = []
-    for step in range(column_read.SEARCH_STEPS):
-        level = (lo + hi) / 2
-        decision = 1 if level > threshold else 0
-        steps.append((step, level, rbl, level + vref_offset, decision))
-        if decision:
-            hi = level
-        else:
-            lo = level
-    return steps
+# Stub slice in ngspice, running the real control block
 
-
-def test_known_margin_high_side():
-    print("checking a +20 mV offset against 300 mV and 600 mV distances")
-    steps = search_steps(threshold=1.78)
-    figures = column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
-    assert figures["offset"] == pytest.approx(0.020, abs=0.001)
-    assert figures["d_high"] == pytest.approx(0.300, abs=1e-9)
-    assert figures["d_low"] == pytest.approx(0.600, abs=1e-9)
-    assert figures["swing"] == pytest.approx(0.850, abs=1e-9)
-    assert figures["margin"] == pytest.approx(0.280, abs=0.001)
-
-
-def test_sign_of_offset_moves_the_binding_side():
-    print("checking that a negative offset helps the high side and hurts the low side")
-    steps = search_steps(threshold=1.83)
-    figures = column_read.margin_from(1.8, 1.50, 1.55, 1.80, 1.55, steps, VDD)
-    assert figures["offset"] == pytest.approx(-0.030, abs=0.001)
-    # d_high - offset = 0.28, d_low + offset = 0.02
-    assert figures["margin"] == pytest.approx(0.020, abs=0.001)
-
-
-def test_smaller_side_taken_in_both_orders():
-    print("checking that the smaller distance binds whichever side it is on")
-    steps = search_steps(threshold=1.80)
-    high_small = column_read.margin_from(1.8, 1.0, 1.55, 1.65, 1.55, steps, VDD)
-    low_small = column_read.margin_from(1.8, 1.45, 1.55, 1.95, 1.55, steps, VDD)
-    assert high_small["margin"] == pytest.approx(0.100, abs=0.001)
-    assert low_small["margin"] == pytest.approx(0.100, abs=0.001)
-
-
-def test_vref_at_the_pin_is_used():
-    print("checking that the offset uses VREF at the amplifier, not the source level")
-    steps = search_steps(threshold=1.78, vref_offset=-0.005)
-    figures = column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
-    assert figures["offset"] == pytest.approx(0.025, abs=0.001)
-
-
-def test_no_flip_in_range_fails():
-    print("checking an amplifier that never flips")
-    steps = [(step, level, 1.8, level, 0) for step, level, _, _, _ in search_steps(1.78)]
-    with pytest.raises(column_read.ColumnReadError):
-        column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
-
-
-def test_undecided_step_away_from_threshold_fails():
-    print("checking a search step with no decision below a decided 0")
-    steps = search_steps(1.78)
-    steps.append((len(steps), 1.70, 1.8, 1.70, -1))
-    with pytest.raises(column_read.ColumnReadError):
-        column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
-
-
-def test_undecided_step_at_threshold_is_kept():
-    print("checking a metastable step inside the final bracket")
-    steps = search_steps(1.78)
-    steps.append((len(steps), 1.7801, 1.8, 1.7801, -1))
-    figures = column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
-    assert figures["offset"] == pytest.approx(0.020, abs=0.001)
-
-
-def output_text(main_values, steps):
-    lines = ["some ngspice chatter", "main_result " + " ".join(f"{value:.6e}" for value in main_values)]
-    lines += ["search_result " + " ".join(f"{value:.6e}" for value in step) for step in steps]
+def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD):
+    """The column_read control block on an ideal amplifier with known thresholds."""
+    program = column_read.main_program()
+    edges = [program.edge_ns(1), program.edge_ns(3)]
+    pulses = " ".join(f"{edge + 1.7:.3f}n 0 {edge + 1.9:.3f}n {vdd} {edge + 4.4:.3f}n {vdd} {edge + 4.6:.3f}n 0"
+                      for edge in edges)
+    lines = [
+        "column_read stub slice",
+        f".param vdd={vdd} vret=1.2 shift_high={shift_high} shift_low={shift_low} undecided={undecided}",
+        f".param kick={KICK} clamp={CLAMP} one_level={ONE_LEVEL}",
+        f".include {STUB}",
+        ".csparam vdd_v={vdd}",
+        f"vsae sae 0 pwl(0 0 {pulses})",
+    ]
+    # Keep the sources of the slice's stimulus and leave out its drivers
+    lines += [line for line in column_read.stimulus_lines(program) if line.startswith(("v", "rv"))]
+    lines += column_read.control_lines(program, column_read.main_end_ns(program))
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def test_parse_known_output():
-    print("checking the parser on a known ngspice output")
-    text = output_text([62e-9, 82e-9, 1.8, 0.95, 1.55, 1.85, 1.55, 1.8, 0.0], search_steps(1.78))
+def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD):
+    deck = tmp_path / "stub.sp"
+    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def probes_of(text, side):
+    return [row[1] for row in column_read.number_lines(text, f"probe_{side}", len(column_read.PROBE_FIELDS))]
+
+
+def test_stub_high_side_binds(tmp_path):
+    print("checking a stub with a high-side flip at 366.3 mV and a low-side flip at 650 mV")
+    text = run_stub(tmp_path, 0.3663, 0.65)
     figures = column_read.parse_results(text, VDD)
-    assert figures["margin"] == pytest.approx(0.280, abs=0.001)
+    assert 0.3643 <= figures["shift_high"] < 0.3663
+    assert figures["shift_low"] is None
+    assert figures["margin"] == figures["shift_high"]
+    assert figures["d_high"] == pytest.approx(SEED_HIGH, abs=1e-4)
+    assert figures["d_low"] == pytest.approx(NOMINAL - ONE_LEVEL, abs=1e-4)
+    assert figures["latch_one"] == pytest.approx(CLAMP, abs=1e-4)
+    assert probes_of(text, "low") == [figures["shift_high"]]
+    assert figures["transients"] == len(probes_of(text, "high")) + 1
 
 
-def test_parse_wrong_read_fails():
-    print("checking that a slice reading back the wrong data fails")
-    text = output_text([62e-9, 82e-9, 1.8, 0.95, 1.55, 1.85, 1.55, 0.0, 0.0], search_steps(1.78))
-    with pytest.raises(column_read.ColumnReadError):
+def test_stub_bracket_widens(tmp_path):
+    print("checking a flip 30 mV above the seed, outside the first 8 mV window")
+    text = run_stub(tmp_path, SEED_HIGH + 0.0303, 0.65)
+    figures = column_read.parse_results(text, VDD)
+    shifts = probes_of(text, "high")
+    assert shifts[0] == pytest.approx(SEED_HIGH, abs=1e-4)
+    assert max(shifts) > SEED_HIGH + 2 * column_read.FIRST_STEP
+    assert SEED_HIGH + 0.0283 <= figures["shift_high"] < SEED_HIGH + 0.0303
+
+
+def test_stub_flip_below_the_seed(tmp_path):
+    print("checking a flip 21 mV below the seed, where the bracket widens downwards")
+    text = run_stub(tmp_path, SEED_HIGH - 0.0213, 0.65)
+    figures = column_read.parse_results(text, VDD)
+    assert min(probes_of(text, "high")) < SEED_HIGH - 2 * column_read.FIRST_STEP
+    assert SEED_HIGH - 0.0233 <= figures["shift_high"] < SEED_HIGH - 0.0213
+
+
+def test_stub_low_side_binds(tmp_path):
+    print("checking a stub whose low side flips at 203.7 mV, under the high side's 366.3 mV")
+    text = run_stub(tmp_path, 0.3663, 0.2037)
+    figures = column_read.parse_results(text, VDD)
+    assert 0.3643 <= figures["shift_high"] < 0.3663
+    assert 0.2017 <= figures["shift_low"] < 0.2037
+    assert figures["margin"] == figures["shift_low"]
+    low = probes_of(text, "low")
+    assert low[0] == figures["shift_high"]
+    assert figures["transients"] == len(probes_of(text, "high")) + len(low)
+
+
+@pytest.mark.parametrize("high, low, binding", [(0.3403, 0.3347, "low"), (0.3347, 0.3403, "high")])
+def test_stub_unequal_shifts_in_both_orders(tmp_path, high, low, binding):
+    print(f"checking a high-side flip at {high * 1e3:.1f} mV and a low-side flip at {low * 1e3:.1f} mV")
+    figures = column_read.parse_results(run_stub(tmp_path, high, low), VDD)
+    smaller = min(high, low)
+    assert smaller - 0.002 <= figures["margin"] < smaller
+    assert (figures["shift_low"] is None) == (binding == "high")
+    assert figures["margin"] == figures[f"shift_{binding}"]
+
+
+def test_stub_no_bracket_within_a_quarter_of_vdd(tmp_path):
+    print("checking a high side that still reads 0 at a shift of VDD/4")
+    text = run_stub(tmp_path, 0.6, 0.65)
+    assert max(probes_of(text, "high")) == pytest.approx(VDD / 4, abs=1e-6)
+    with pytest.raises(column_read.ColumnReadError, match="quarter of VDD"):
         column_read.parse_results(text, VDD)
 
 
-def test_parse_missing_and_garbled_fail():
-    print("checking missing and garbled output")
-    good = output_text([62e-9, 82e-9, 1.8, 0.95, 1.55, 1.85, 1.55, 1.8, 0.0], search_steps(1.78))
-    with pytest.raises(column_read.ColumnReadError):
-        column_read.parse_results(good.replace("main_result", "main_resulx"), VDD)
-    with pytest.raises(column_read.ColumnReadError):
-        column_read.parse_results(good.replace("search_result 3", "search_result x"), VDD)
-    with pytest.raises(column_read.ColumnReadError):
-        column_read.parse_results(good.replace("main_result 6.2", "main_result nan 6.2"), VDD)
-    truncated = "\n".join(good.splitlines()[:-1]) + "\n"
-    with pytest.raises(column_read.ColumnReadError):
-        column_read.parse_results(truncated, VDD)
+def test_stub_limit_follows_vdd(tmp_path):
+    print("checking a flip at 420 mV, inside VDD/4 at 1.8 V and outside it at 1.62 V")
+    figures = column_read.parse_results(run_stub(tmp_path, 0.4203, 0.65), VDD)
+    assert 0.4183 <= figures["shift_high"] < 0.4203
+    with pytest.raises(column_read.ColumnReadError, match="quarter of VDD"):
+        column_read.parse_results(run_stub(tmp_path, 0.4203, 0.65, vdd=1.62), 1.62)
+
+
+def test_stub_flip_at_nominal_fails(tmp_path):
+    print("checking an amplifier that reads a stored 0 as 1 at the nominal VREF")
+    with pytest.raises(column_read.ColumnReadError, match="nominal VREF"):
+        column_read.parse_results(run_stub(tmp_path, -0.01, 0.65), VDD)
+
+
+def test_stub_undecided_fails(tmp_path):
+    print("checking an amplifier that gives no decision within 3 mV of its threshold")
+    with pytest.raises(column_read.ColumnReadError, match="undecided"):
+        column_read.parse_results(run_stub(tmp_path, SEED_HIGH + 0.0043, 0.65, undecided=0.003), VDD)
+
+
+# Known ngspice output, written out here
+
+MAIN = {"t_sae_zero": 33.8e-9, "t_sae_fall_zero": 36.5e-9, "t_sae_one": 73.8e-9, "rbl_pre": 1.80,
+        "rbl_one": 0.03, "vref_one": 1.55, "latch_one": 1.05, "rbl_zero": 1.92, "vref_zero": 1.55,
+        "q_one": 1.8, "q_zero": 0.0}
+
+
+def output_text(high, low, main=None, high_status=column_read.FOUND, low_status=None):
+    """ngspice output from (shift, value) probes of each side."""
+    values = dict(MAIN, **(main or {}))
+    lines = ["some ngspice chatter",
+             "main_result " + " ".join(f"{values[name]:.6e}" for name in column_read.MAIN_FIELDS)]
+    for side, probes, status in [("high", high, high_status), ("low", low, low_status)]:
+        for index, (shift, value) in enumerate(probes):
+            lines.append(f"probe_{side} {index} {shift:.6f} 1.9 {1.55 + shift:.6f} 1.0 {value}")
+        if status is not None:
+            lines.append(f"search_end_{side} {status} {len(probes)}")
+    return "\n".join(lines) + "\n"
+
+
+HIGH = [(0.37, 1), (0.362, 0), (0.366, 1), (0.364, 0)]
+
+
+def test_known_figures():
+    print("checking every figure against hand-computed values")
+    text = output_text(HIGH, [(0.364, 1)], low_status=column_read.CHECKED)
+    figures = column_read.parse_results(text, VDD)
+    assert figures["d_high"] == pytest.approx(0.370, abs=1e-9)
+    assert figures["d_low"] == pytest.approx(1.520, abs=1e-9)
+    assert figures["latch_one"] == pytest.approx(1.05, abs=1e-9)
+    assert figures["swing"] == pytest.approx(1.770, abs=1e-9)
+    assert figures["shift_high"] == pytest.approx(0.364, abs=1e-9)
+    assert figures["margin"] == pytest.approx(0.364, abs=1e-9)
+    assert figures["transients"] == 5
+    report = column_read.report_lines(figures)
+    assert "margin_mv = 364.0" in report
+    assert not any(line.startswith("shift_low_mv") for line in report)
+    assert any("low side" in line and "=" not in line for line in report)
+
+
+def test_low_side_search_binds():
+    print("checking a low side found at 300 mV under a high side at 364 mV")
+    low = [(0.364, 0), (0.356, 0), (0.34, 0), (0.308, 0), (0.244, 1), (0.276, 1), (0.292, 1), (0.3, 1), (0.304, 0),
+           (0.302, 0)]
+    text = output_text(HIGH, low, low_status=column_read.FOUND)
+    figures = column_read.parse_results(text, VDD)
+    assert figures["shift_low"] == pytest.approx(0.300, abs=1e-9)
+    assert figures["margin"] == pytest.approx(0.300, abs=1e-9)
+    assert "shift_low_mv = 300.0" in column_read.report_lines(figures)
+
+
+def test_non_monotonic_decisions_fail():
+    print("checking a correct read above a flip on each side")
+    high = [(0.37, 1), (0.362, 0), (0.366, 1), (0.364, 0), (0.38, 0)]
+    with pytest.raises(column_read.ColumnReadError, match="not monotonic"):
+        column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
+    low = [(0.364, 0), (0.2, 1), (0.202, 0), (0.4, 1)]
+    with pytest.raises(column_read.ColumnReadError, match="not monotonic"):
+        column_read.parse_results(output_text(HIGH, low, low_status=column_read.FOUND), VDD)
+
+
+def test_wide_bracket_fails():
+    print("checking a final bracket of 4 mV")
+    high = [(0.37, 1), (0.362, 0), (0.366, 1)]
+    with pytest.raises(column_read.ColumnReadError, match="wider"):
+        column_read.parse_results(output_text(high, [(0.362, 1)], low_status=column_read.CHECKED), VDD)
+
+
+def test_undecided_probe_fails():
+    print("checking an undecided probe reported as found")
+    high = HIGH + [(0.365, -1)]
+    with pytest.raises(column_read.ColumnReadError, match="undecided"):
+        column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
+
+
+def test_search_status_fails():
+    print("checking each failure status of the deck")
+    for status, message in [(column_read.NO_BRACKET, "quarter of VDD"), (column_read.FLIPPED_AT_NOMINAL, "nominal"),
+                            (column_read.UNDECIDED, "undecided"), (column_read.PROBES_EXHAUSTED, "transients")]:
+        with pytest.raises(column_read.ColumnReadError, match=message):
+            column_read.parse_results(output_text(HIGH, [], high_status=status), VDD)
+
+
+def test_low_side_must_start_at_the_high_shift():
+    print("checking a low-side check at another shift than the high side's")
+    with pytest.raises(column_read.ColumnReadError, match="did not start"):
+        column_read.parse_results(output_text(HIGH, [(0.37, 1)], low_status=column_read.CHECKED), VDD)
+
+
+def test_low_check_and_search_must_agree():
+    print("checking a passed low-side check that was searched all the same")
+    low = [(0.364, 1), (0.372, 0), (0.368, 1), (0.37, 0)]
+    with pytest.raises(column_read.ColumnReadError, match="disagree"):
+        column_read.parse_results(output_text(HIGH, low, low_status=column_read.CHECKED), VDD)
+    with pytest.raises(column_read.ColumnReadError, match="disagree"):
+        column_read.parse_results(output_text(HIGH, [(0.364, 1)], low_status=column_read.FOUND), VDD)
+
+
+def test_wrong_read_back_fails():
+    print("checking that a slice reading back the wrong data fails")
+    for wrong in [{"q_one": 0.0}, {"q_zero": 1.8}]:
+        text = output_text(HIGH, [(0.364, 1)], main=wrong, low_status=column_read.CHECKED)
+        with pytest.raises(column_read.ColumnReadError, match="read back"):
+            column_read.parse_results(text, VDD)
+
+
+def test_short_sense_enable_fails():
+    print("checking an SAE pulse shorter than the decision time")
+    text = output_text(HIGH, [(0.364, 1)], main={"t_sae_fall_zero": 35.0e-9}, low_status=column_read.CHECKED)
+    with pytest.raises(column_read.ColumnReadError, match="SAE"):
+        column_read.parse_results(text, VDD)
+
+
+def test_missing_and_garbled_output_fails():
+    print("checking missing and garbled lines")
+    good = output_text(HIGH, [(0.364, 1)], low_status=column_read.CHECKED)
+    column_read.parse_results(good, VDD)
+    broken = {
+        "no main line": good.replace("main_result", "main_resulx"),
+        "two main lines": good + good.splitlines()[1] + "\n",
+        "garbled main line": good.replace("main_result 3", "main_result nan 3"),
+        "garbled probe": good.replace("probe_high 2 0.366000", "probe_high 2 0.36x"),
+        "missing probe": good.replace("probe_high 1 0.362000 1.9 1.912000 1.0 0\n", ""),
+        "no end line": good.replace("search_end_high", "search_edn_high"),
+        "no low side": "\n".join(line for line in good.splitlines() if "_low" not in line) + "\n",
+        "empty": "",
+    }
+    for name, text in broken.items():
+        print(f"  {name}")
+        assert text != good
+        with pytest.raises(column_read.ColumnReadError):
+            column_read.parse_results(text, VDD)
 
 
 def test_script_without_environment_fails():
@@ -126,21 +275,3 @@ def test_script_without_environment_fails():
                             env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "margin_mv" not in result.stdout
-
-
-def test_undecided_step_serves_as_the_lower_bound():
-    print("checking a search whose only step below the threshold stayed undecided")
-    steps = [(0, 1.80, 1.8, 1.80, 1), (1, 1.76, 1.8, 1.76, -1), (2, 1.78, 1.8, 1.78, 1), (3, 1.77, 1.8, 1.77, 1)]
-    figures = column_read.margin_from(1.8, 0.95, 1.55, 1.85, 1.55, steps, VDD)
-    assert figures["offset"] == pytest.approx(0.035, abs=0.001)
-
-
-def test_undecided_step_below_a_zero_is_ignored():
-    print("checking a slow decision 6 mV under the threshold, as seen at ss_cold")
-    steps = [(0, 1.69046, 1.68983, 1.69085, 1), (1, 1.67046, 1.68982, 1.67084, 0),
-             (2, 1.68046, 1.68973, 1.68084, -1), (3, 1.68546, 1.68985, 1.68585, 0),
-             (4, 1.68796, 1.69017, 1.68836, 1), (5, 1.68671, 1.68982, 1.68710, 1)]
-    figures = column_read.margin_from(1.62, 0.0127, 1.3702, 1.69046, 1.37021, steps, 1.62)
-    # threshold between VREF 1.68585 and 1.68710 at the pin, RBL about 1.68984
-    assert figures["offset"] == pytest.approx(1.68984 - 1.686475, abs=0.0005)
-    assert figures["resolution"] == pytest.approx(0.00125, abs=1e-5)

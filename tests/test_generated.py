@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_FILES = ["checkerboard.sp", "checkerboard.json", "inverse.sp", "inverse.json",
+BENCH_FILES = ["checkerboard.sp", "checkerboard.json", "inverse.sp", "inverse.json", "column_rw.sp", "column_rw.json",
                "power.sp", "retention.sp", "wakeup.sp", "wakeup.json"]
 
 

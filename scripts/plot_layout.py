@@ -1,0 +1,64 @@
+# BEARF column layout pictures
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = "build/gds/bearf_column.gds"
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# Layers worth showing, drawn in this order
+SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)]
+
+
+def open_view(path):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(path, True)
+    if os.path.exists(LAYER_PROPERTIES):
+        view.load_layer_props(LAYER_PROPERTIES)
+
+    # Hide every layer that is not in the list
+    iterator = view.begin_layers()
+    while not iterator.at_end():
+        node = iterator.current()
+        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        iterator.next()
+    view.max_hier()
+    return view
+
+
+def save(view, box, path, width, height):
+    view.zoom_box(box)
+    view.save_image(path, width, height)
+    print("plot_layout: wrote %s, %d bytes" % (path, os.path.getsize(path)))
+
+
+def main(gds):
+    os.makedirs("doc", exist_ok=True)
+
+    # Picture the whole column
+    print("plot_layout: reading %s" % gds)
+    view = open_view(gds)
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    whole = top.dbbox().enlarged(0.5, 0.5)
+    save(view, whole, "doc/bearf_column_layout.png", 300, int(300 * whole.height() / whole.width()))
+
+    # Zoom on the sense amplifier tile
+    sense = layout.cell("bearf_sense_tile")
+    tile_box = None
+    for instance in top.each_inst():
+        if instance.cell_index == sense.cell_index():
+            tile_box = instance.dbbox()
+    if tile_box is None:
+        sys.exit("plot_layout: no bearf_sense_tile in %s" % gds)
+    tile_box = tile_box.enlarged(0.3, 0.3)
+    save(view, tile_box, "doc/bearf_sense_group.png", 800, int(800 * tile_box.height() / tile_box.width()))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else GDS)
