@@ -27,6 +27,7 @@ RAMP_NS = 1.0
 CLAMP_RELEASE_NS = 4.0
 FIRST_EDGE_NS = 12.0
 ACCESS_NS = 7.0      # Q is checked this long after the read's clock edge
+SEED_NS = 0.25       # the latch inputs that seed the search are taken this long after SAE rises
 DECISION_NS = 1.8    # the amplifier's outputs are sampled this long after SAE rises
 TAIL_NS = 0.2        # a search transient ends this long after the decision
 MIN_SAE_WIDTH_NS = 2.0
@@ -55,9 +56,9 @@ SIDES = {
 }
 
 MAIN_FIELDS = ["t_sae_zero", "t_sae_fall_zero", "t_sae_one", "rbl_pre", "rbl_one", "vref_one",
-               "latch_one", "rbl_zero", "vref_zero", "q_one", "q_zero"]
+               "latch_one", "rbl_zero", "vref_zero", "q_one", "q_zero", "seed_high", "seed_low"]
 PROBE_FIELDS = ["index", "shift", "rbl", "vref", "latch", "value"]
-PROBE_NODES = ["v(sae)", "v(xcol.rbl)", "v(vref)", "v(xcol.xsa.s)", "v(out)", "v(outb)", "v(q)"]
+PROBE_NODES = ["v(sae)", "v(xcol.rbl)", "v(vref)", "v(xcol.xsa.s)", "v(xcol.xsa.sb)", "v(out)", "v(outb)", "v(q)"]
 
 
 class ColumnReadError(Exception):
@@ -289,6 +290,14 @@ def control_lines(program, main_end_ns):
         "meas tran vref_zero find v(vref) at=t_sae_zero",
         f"meas tran q_one find v(q) at={read_one + ACCESS_NS:.3f}n",
         f"meas tran q_zero find v(q) at={read_zero + ACCESS_NS:.3f}n",
+        f"let t_seed = t_sae_zero + {SEED_NS}e-9",
+        "meas tran s_high find v(xcol.xsa.s) at=$&t_seed",
+        "meas tran sb_high find v(xcol.xsa.sb) at=$&t_seed",
+        "let seed_high = s_high - sb_high",
+        f"let t_seed = t_sae_one + {SEED_NS}e-9",
+        "meas tran s_low find v(xcol.xsa.s) at=$&t_seed",
+        "meas tran sb_low find v(xcol.xsa.sb) at=$&t_seed",
+        "let seed_low = sb_low - s_low",
         "echo main_result " + " ".join(f"$&{name}" for name in MAIN_FIELDS),
         "rusage cputime",
         # Keep the loop state in the const plot, because every tran opens a new plot
@@ -301,16 +310,16 @@ def control_lines(program, main_end_ns):
         f"let decision = {DECISION_NS}e-9",
         f"let probe_end = tran1.t_sae_zero + {DECISION_NS + TAIL_NS}e-9",
     ]
-    # Seed the high side where VREF meets the stored-0 RBL level of the main run
-    lines += search_lines("high", "tran1.rbl_zero - tran1.vref_zero", read_zero)
+    # Seed each side at the latch input difference of the main run, just before the latch fires
+    lines += search_lines("high", "tran1.seed_high", read_zero)
     lines += [
         "let shift_high = low",
         "let high_status = status",
         "if high_status < 1.5",
     ]
-    # Read the stored 1 in the first two cycles, seeded at the latch input distance of the main run
+    # Read the stored 1 in the first two cycles
     lines += ["  " + line for line in low_program_lines()]
-    lines += ["  " + line for line in search_lines("low", "tran1.vref_one - tran1.latch_one", read_zero)]
+    lines += ["  " + line for line in search_lines("low", "tran1.seed_low", read_zero)]
     lines += [
         "end",
         "rusage cputime",
@@ -447,6 +456,8 @@ def margin_from(measured, probes, vdd):
         "d_high": measured["rbl_zero"] - measured["vref_zero"],
         "d_low": measured["vref_one"] - measured["rbl_one"],
         "latch_one": measured["latch_one"],
+        "latch_high": measured["seed_high"],
+        "latch_low": measured["seed_low"],
         "swing": measured["rbl_pre"] - measured["rbl_one"],
         "shift_high": shift_high,
         "shift_low": None,
@@ -467,6 +478,8 @@ def report_lines(figures):
         f"d_high_mv = {figures['d_high'] * 1e3:.1f}",
         f"d_low_mv = {figures['d_low'] * 1e3:.1f}",
         f"latch_one_mv = {figures['latch_one'] * 1e3:.1f}",
+        f"latch_high_mv = {figures['latch_high'] * 1e3:.1f}",
+        f"latch_low_mv = {figures['latch_low'] * 1e3:.1f}",
         f"shift_high_mv = {figures['shift_high'] * 1e3:.1f}",
     ]
     if figures["shift_low"] is None:

@@ -28,21 +28,21 @@ ROWS = 16
 
 # Tile outline, rails shared with the mirrored neighbour on both edges
 TILE_WIDTH = 4.73
-TILE_HEIGHT = 3.81
+TILE_HEIGHT = 3.58
 
 # Vertical plan of the tile
 RAIL_HALF = 0.2
 TAP_HALF = 0.145
 IMPLANT_TAP_HALF = 0.27
 RWL_LINE = (0.36, 0.59)
-WL_LINE = (0.75, 0.98)
-MAIN_DIFF = (1.35, 1.95)
-READ_DIFF = (1.53, 1.95)
-Q_TRACK = 2.225
-QB_TRACK = 2.645
-PDIFF = (2.97, 3.39)
-WELL_EDGE = 2.5
-VDDA_LINE = (3.025, 3.335)
+WL_LINE = (0.73, 0.96)
+MAIN_DIFF = (1.12, 1.72)
+READ_DIFF = (1.30, 1.72)
+Q_TRACK = 1.995
+QB_TRACK = 2.415
+PDIFF = (2.74, 3.16)
+WELL_EDGE = 2.27
+VDDA_LINE = (2.795, 3.105)
 
 # Horizontal plan: gate lengths and the contact pitch around them
 CONTACT = 0.17
@@ -62,6 +62,7 @@ SENSE_GAP = 0.4
 
 
 def nm(value):
+    # Convert um to database units on the 5 nm grid
     return int(round(value * 200)) * 5
 
 
@@ -81,12 +82,12 @@ class Drawing:
         index = self.layout.layer(*LABEL[layer])
         self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Vector(nm(x), nm(y)))))
 
-    # Diffusion contact with its li pad, taller than wide
+    # Draw a diffusion contact with an li pad taller than wide
     def diff_contact(self, x, y):
         self.square(LICON, x, y, CONTACT)
         self.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
-    # Poly contact: poly pad, li pad and a blocking npc window
+    # Draw a poly contact with its poly pad, li pad and npc window
     def poly_contact(self, x, y, npc=True, wide=False):
         across, along = (0.165, 0.085) if wide else (0.085, 0.165)
         self.square(LICON, x, y, CONTACT)
@@ -96,17 +97,17 @@ class Drawing:
         if npc:
             self.box(NPC, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
-    # Stack li to met1
+    # Stack a cut from li to met1
     def mcon(self, x, y):
         self.square(MCON, x, y, CONTACT)
 
-    # Stack met1 to met2 through a pad that holds both cuts
+    # Stack a via to met2 on a met1 pad that also holds the mcon below
     def via_pad(self, x, y):
         self.square(VIA, x, y, 0.15)
         self.box(MET1, x - 0.145, y - 0.16, x + 0.145, y + 0.16)
         self.box(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
-    # Vertical gate across a diffusion, with its end caps
+    # Draw a vertical gate across a diffusion, end caps included
     def gate(self, x, length, y0, y1):
         self.box(POLY, x - length / 2, y0, x + length / 2, y1)
 
@@ -114,39 +115,39 @@ class Drawing:
 def column_positions():
     positions = {}
 
-    # Place the read port: RBL, RWL, x, q, y, RWL, VSS
+    # Place the read port, left to right: RBL, RWL gate, x, q gate, y, RWL gate, VSS
     read = READ_LEFT
     positions["read_left"] = read
     positions["rbl"] = read + END
-    positions["a"] = positions["rbl"] + 0.085 + GATE_CONTACT + 0.075
-    positions["x"] = positions["a"] + 0.075 + GATE_CONTACT + 0.085
-    positions["d"] = positions["x"] + 0.085 + GATE_CONTACT + 0.075
-    positions["d_pad"] = positions["x"] + 0.34
-    positions["f"] = positions["d_pad"] + 0.135 + 0.21 + 0.075
-    positions["read_vss"] = positions["f"] + 0.075 + GATE_CONTACT + 0.085
+    positions["access_gate"] = positions["rbl"] + 0.085 + GATE_CONTACT + 0.075
+    positions["x"] = positions["access_gate"] + 0.075 + GATE_CONTACT + 0.085
+    positions["data_gate"] = positions["x"] + 0.085 + GATE_CONTACT + 0.075
+    positions["data_contact"] = positions["x"] + 0.34
+    positions["foot_gate"] = positions["data_contact"] + 0.135 + 0.21 + 0.075
+    positions["read_vss"] = positions["foot_gate"] + 0.075 + GATE_CONTACT + 0.085
     positions["read_right"] = positions["read_vss"] + END
-    positions["vdda_read"] = positions["a"] - 0.075 - GATE_CONTACT - 0.085
+    positions["vdda_read"] = positions["access_gate"] - 0.075 - GATE_CONTACT - 0.085
 
-    # Place the latch strip: BL, WL, q, qb, VSS, q, qb, WL, BLB
+    # Place the latch strip, left to right: BL, WL gate, q, qb gate, middle, q gate, qb, WL gate, BLB
     main = positions["read_right"] + DIFF_SPACE
     positions["main_left"] = main
-    positions["c0"] = main + END
-    positions["g1"] = positions["c0"] + 0.085 + GATE_CONTACT + 0.075
-    positions["c1"] = positions["g1"] + 0.075 + GATE_CONTACT + 0.085
-    positions["g2"] = positions["c1"] + 0.085 + GATE_CONTACT + 0.15
-    positions["c2"] = positions["g2"] + 0.15 + GATE_CONTACT + 0.085
-    positions["g3"] = positions["c2"] + 0.085 + GATE_CONTACT + 0.15
-    positions["c3"] = positions["g3"] + 0.15 + GATE_CONTACT + 0.085
-    positions["g4"] = positions["c3"] + 0.085 + GATE_CONTACT + 0.075
-    positions["c4"] = positions["g4"] + 0.075 + GATE_CONTACT + 0.085
-    positions["main_right"] = positions["c4"] + END
+    positions["bl"] = main + END
+    positions["wl_left"] = positions["bl"] + 0.085 + GATE_CONTACT + 0.075
+    positions["q"] = positions["wl_left"] + 0.075 + GATE_CONTACT + 0.085
+    positions["qb_gate"] = positions["q"] + 0.085 + GATE_CONTACT + 0.15
+    positions["middle"] = positions["qb_gate"] + 0.15 + GATE_CONTACT + 0.085
+    positions["q_gate"] = positions["middle"] + 0.085 + GATE_CONTACT + 0.15
+    positions["qb"] = positions["q_gate"] + 0.15 + GATE_CONTACT + 0.085
+    positions["wl_right"] = positions["qb"] + 0.085 + GATE_CONTACT + 0.075
+    positions["blb"] = positions["wl_right"] + 0.075 + GATE_CONTACT + 0.085
+    positions["main_right"] = positions["blb"] + END
     return positions
 
 
 def cell_tile(layout):
     cell = layout.create_cell("bearf_cell_tile")
     draw = Drawing(layout, cell)
-    p = column_positions()
+    place = column_positions()
     width = TILE_WIDTH
     height = TILE_HEIGHT
     main_mid = sum(MAIN_DIFF) / 2
@@ -165,14 +166,17 @@ def cell_tile(layout):
     draw.box(TAP, 0, -TAP_HALF, width, TAP_HALF)
     draw.box(LI, 0, -0.165, width, 0.165)
     draw.box(MET1, 0, -RAIL_HALF, width, RAIL_HALF)
+
     # Draw the well tap and VDD rail on the top edge
+    # The tap stops 0.2 um short of the sides so that the n-well encloses it.
     draw.box(TAP, 0.2, height - TAP_HALF, width - 0.2, height + TAP_HALF)
     draw.box(LI, 0, height - 0.165, width, height + 0.165)
     draw.box(MET1, 0, height - RAIL_HALF, width, height + RAIL_HALF)
+
+    # Contact both taps and rails at eight places
     count = 8
     for k in range(count):
-        x = 0.45 + k * (width - 0.9) / (count - 1)
-        x = round(x * 200) / 200
+        x = round((0.45 + k * (width - 0.9) / (count - 1)) * 200) / 200
         for y in (0.0, height):
             draw.square(LICON, x, y, CONTACT)
             draw.mcon(x, y)
@@ -183,68 +187,68 @@ def cell_tile(layout):
     draw.box(MET1, 0, VDDA_LINE[0], width, VDDA_LINE[1])
 
     # Draw the diffusions
-    draw.box(DIFF, p["read_left"], READ_DIFF[0], p["read_right"], READ_DIFF[1])
-    draw.box(DIFF, p["main_left"], MAIN_DIFF[0], p["main_right"], MAIN_DIFF[1])
-    draw.box(DIFF, p["vdda_read"] - 0.145, PDIFF[0], p["x"] + 0.145, PDIFF[1])
-    draw.box(DIFF, p["c1"] - 0.145, PDIFF[0], p["c3"] + 0.145, PDIFF[1])
+    draw.box(DIFF, place["read_left"], READ_DIFF[0], place["read_right"], READ_DIFF[1])
+    draw.box(DIFF, place["main_left"], MAIN_DIFF[0], place["main_right"], MAIN_DIFF[1])
+    draw.box(DIFF, place["vdda_read"] - 0.145, PDIFF[0], place["x"] + 0.145, PDIFF[1])
+    draw.box(DIFF, place["q"] - 0.145, PDIFF[0], place["qb"] + 0.145, PDIFF[1])
 
     # Draw the read gates and their RWL bar
     rwl_mid = sum(RWL_LINE) / 2
     bar_bottom = rwl_mid - 0.135
     bar_top = rwl_mid + 0.135
-    draw.gate(p["a"], 0.15, bar_bottom, PDIFF[1] + 0.13)
-    draw.gate(p["f"], 0.15, bar_bottom, READ_DIFF[1] + 0.13)
-    draw.gate(p["d"], 0.15, READ_DIFF[0] - 0.13, Q_TRACK)
-    draw.box(POLY, p["a"] - 0.075, bar_bottom, p["f"] + 0.075, bar_top)
-    rwl_contact = (p["a"] + p["f"]) / 2
-    rwl_contact = round(rwl_contact * 200) / 200
+    draw.gate(place["access_gate"], 0.15, bar_bottom, PDIFF[1] + 0.13)
+    draw.gate(place["foot_gate"], 0.15, bar_bottom, READ_DIFF[1] + 0.13)
+    draw.gate(place["data_gate"], 0.15, READ_DIFF[0] - 0.13, Q_TRACK)
+    draw.box(POLY, place["access_gate"] - 0.075, bar_bottom, place["foot_gate"] + 0.075, bar_top)
+    rwl_contact = round((place["access_gate"] + place["foot_gate"]) * 100) / 200
     draw.poly_contact(rwl_contact, rwl_mid, wide=True)
     draw.mcon(rwl_contact, rwl_mid)
 
-    # Draw the latch gates and the WL bar
+    # Draw the latch gates, each pass gate contacted down to the WL line
     wl_mid = sum(WL_LINE) / 2
-    draw.gate(p["g1"], 0.15, wl_mid - 0.135, MAIN_DIFF[1] + 0.13)
-    draw.gate(p["g4"], 0.15, wl_mid - 0.135, MAIN_DIFF[1] + 0.13)
-    draw.gate(p["g2"], 0.3, MAIN_DIFF[0] - 0.13, PDIFF[1] + 0.13)
-    draw.gate(p["g3"], 0.3, MAIN_DIFF[0] - 0.13, PDIFF[1] + 0.13)
-    draw.box(POLY, p["g1"] - 0.075, wl_mid - 0.135, p["g4"] + 0.075, wl_mid + 0.135)
-    draw.poly_contact(p["g1"], wl_mid, wide=True)
-    draw.mcon(p["g1"], wl_mid)
+    draw.gate(place["qb_gate"], 0.3, MAIN_DIFF[0] - 0.13, PDIFF[1] + 0.13)
+    draw.gate(place["q_gate"], 0.3, MAIN_DIFF[0] - 0.13, PDIFF[1] + 0.13)
+    for name in ("wl_left", "wl_right"):
+        draw.gate(place[name], 0.15, wl_mid, MAIN_DIFF[1] + 0.13)
+        draw.poly_contact(place[name], wl_mid)
+        draw.mcon(place[name], wl_mid)
 
-    # Draw the cross-coupling contacts: q on the lower track, qb on the upper
-    draw.poly_contact(p["g3"] - 0.05, Q_TRACK, npc=False)
-    draw.poly_contact(p["g2"] + 0.05, QB_TRACK, npc=False)
-    draw.poly_contact(p["d_pad"], Q_TRACK, npc=False)
-    draw.box(NPC, p["d_pad"] - 0.19, Q_TRACK - 0.19, p["g3"] + 0.14, QB_TRACK + 0.19)
+    # Draw the cross-coupling contacts, q on the lower track and qb on the upper
+    # Each latch gate contact sits 0.05 um off its gate towards the middle, and the data gate
+    # contact 0.34 um right of x, so that their li clears the q, qb and x straps.
+    draw.poly_contact(place["q_gate"] - 0.05, Q_TRACK, npc=False)
+    draw.poly_contact(place["qb_gate"] + 0.05, QB_TRACK, npc=False)
+    draw.poly_contact(place["data_contact"], Q_TRACK, npc=False)
+    draw.box(NPC, place["data_contact"] - 0.19, Q_TRACK - 0.19, place["q_gate"] + 0.14, QB_TRACK + 0.19)
 
     # Draw the diffusion contacts
-    for name in ("c0", "c1", "c2", "c3", "c4"):
-        draw.diff_contact(p[name], main_mid)
+    for name in ("bl", "q", "middle", "qb", "blb"):
+        draw.diff_contact(place[name], main_mid)
     for name in ("rbl", "x", "read_vss"):
-        draw.diff_contact(p[name], read_mid)
-    for name in ("vdda_read", "x", "c1", "c2", "c3"):
-        draw.diff_contact(p[name], pdiff_mid)
+        draw.diff_contact(place[name], read_mid)
+    for name in ("vdda_read", "x", "q", "middle", "qb"):
+        draw.diff_contact(place[name], pdiff_mid)
 
     # Route q and qb in li
-    draw.box(LI, p["c1"] - 0.085, main_mid, p["c1"] + 0.085, pdiff_mid)
-    draw.box(LI, p["c3"] - 0.085, main_mid, p["c3"] + 0.085, pdiff_mid)
-    draw.box(LI, p["x"] - 0.085, read_mid, p["x"] + 0.085, pdiff_mid)
-    draw.box(LI, p["d_pad"], Q_TRACK - 0.085, p["g3"] - 0.05, Q_TRACK + 0.085)
-    draw.box(LI, p["g2"] + 0.05, QB_TRACK - 0.085, p["c3"], QB_TRACK + 0.085)
+    draw.box(LI, place["q"] - 0.085, main_mid, place["q"] + 0.085, pdiff_mid)
+    draw.box(LI, place["qb"] - 0.085, main_mid, place["qb"] + 0.085, pdiff_mid)
+    draw.box(LI, place["x"] - 0.085, read_mid, place["x"] + 0.085, pdiff_mid)
+    draw.box(LI, place["data_contact"], Q_TRACK - 0.085, place["q_gate"] - 0.05, Q_TRACK + 0.085)
+    draw.box(LI, place["qb_gate"] + 0.05, QB_TRACK - 0.085, place["qb"], QB_TRACK + 0.085)
 
     # Tie the pull-down and read sources to the VSS tap in li
-    draw.box(LI, p["c2"] - 0.085, 0, p["c2"] + 0.085, main_mid)
-    draw.box(LI, p["read_vss"] - 0.085, 0, p["read_vss"] + 0.085, read_mid)
+    draw.box(LI, place["middle"] - 0.085, 0, place["middle"] + 0.085, main_mid)
+    draw.box(LI, place["read_vss"] - 0.085, 0, place["read_vss"] + 0.085, read_mid)
 
-    # Tie the pull-up and read pfet sources to VDDA
-    for name in ("vdda_read", "c2"):
-        draw.mcon(p[name], pdiff_mid)
+    # Tie the latch and read pfet sources to VDDA
+    for name in ("vdda_read", "middle"):
+        draw.mcon(place[name], pdiff_mid)
 
     # Drop the bit lines to met2
-    for name, y in (("rbl", read_mid), ("c0", main_mid), ("c4", main_mid)):
-        draw.mcon(p[name], y)
-        draw.via_pad(p[name], y)
-        draw.box(MET2, p[name] - MET2_WIDTH / 2, 0, p[name] + MET2_WIDTH / 2, height)
+    for name, y in (("rbl", read_mid), ("bl", main_mid), ("blb", main_mid)):
+        draw.mcon(place[name], y)
+        draw.via_pad(place[name], y)
+        draw.box(MET2, place[name] - MET2_WIDTH / 2, 0, place[name] + MET2_WIDTH / 2, height)
 
     # Run the supply straps on met2
     for x, y in ((VSS_TRACK, 0.0), (VDDA_TRACK, pdiff_mid), (VDD_TRACK, height)):
@@ -255,7 +259,7 @@ def cell_tile(layout):
 
 def stack_rows(top, tile):
     draw = Drawing(top.layout(), top)
-    p = column_positions()
+    place = column_positions()
 
     # Stack sixteen tiles, odd rows mirrored so that rails are shared
     print("draw_column: stacking %d rows" % ROWS)
@@ -276,7 +280,7 @@ def stack_rows(top, tile):
 
     # Label the bit lines and supplies at the top of the stack
     stack_top = ROWS * TILE_HEIGHT
-    for name, x in (("BL", p["c0"]), ("BLB", p["c4"]), ("VSS", VSS_TRACK), ("VDDA", VDDA_TRACK), ("VDD", VDD_TRACK)):
+    for name, x in (("BL", place["bl"]), ("BLB", place["blb"]), ("VSS", VSS_TRACK), ("VDDA", VDDA_TRACK), ("VDD", VDD_TRACK)):
         draw.label(MET2, name, x, stack_top - 1.0)
 
 
@@ -285,19 +289,18 @@ def main(path):
     layout.dbu = 0.001
     top = layout.create_cell("bearf_column")
     draw = Drawing(layout, top)
-    p = column_positions()
+    place = column_positions()
 
-    # Draw one bit cell tile
+    # Draw one bit cell tile and stack it
     print("draw_column: drawing the bit cell tile")
     tile = cell_tile(layout)
-
     stack_rows(top, tile)
 
     # Place the sense tile under the stack, mirrored so that its RBL lies under the column's
     print("draw_column: placing the sense tile")
     sense, pins = draw_sense.sense_tile(layout)
     sense_box = sense.dbbox()
-    origin_x = p["rbl"] + pins["RBL"][0]
+    origin_x = place["rbl"] + pins["RBL"][0]
     origin_y = -SENSE_GAP - sense_box.top
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(db.Trans.M90, db.Vector(nm(origin_x), nm(origin_y)))))
 
@@ -306,7 +309,7 @@ def main(path):
         return origin_x - x, origin_y + y, layer
 
     # Join RBL and VDD straight down to the tile
-    draw.box(MET2, p["rbl"] - MET2_WIDTH / 2, -SENSE_GAP - 0.3, p["rbl"] + MET2_WIDTH / 2, 0)
+    draw.box(MET2, place["rbl"] - MET2_WIDTH / 2, -SENSE_GAP - 0.3, place["rbl"] + MET2_WIDTH / 2, 0)
     vdd_y = placed("VDD")[1]
     draw.box(MET2, VDD_TRACK - MET2_WIDTH / 2, vdd_y - 0.16, VDD_TRACK + MET2_WIDTH / 2, 0)
     draw.square(VIA, VDD_TRACK, vdd_y, 0.15)

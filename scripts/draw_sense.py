@@ -20,8 +20,8 @@ DEVICES = {
     "xlp_b": ("pfet", 1.5, 0.3, 2),
     "xln_s": ("nfet", 2.0, 0.3, 2),
     "xln_b": ("nfet", 2.0, 0.3, 2),
-    "xtop": ("pfet", 2.0, 0.18, 2),
-    "xfoot": ("nfet", 2.0, 0.15, 2),
+    "xtop": ("pfet", 2.0, 0.18, 4),
+    "xfoot": ("nfet", 2.0, 0.15, 4),
     "xo_p1": ("pfet", 0.84, 0.15, 1),
     "xo_p2": ("pfet", 0.84, 0.15, 1),
     "xo_n1": ("nfet", 0.42, 0.15, 1),
@@ -252,6 +252,29 @@ def twin(items):
     return result
 
 
+def split_finger(canvas, kind, name, supply, net, gate_net, y0, facing, pcoff, x_twin):
+    """Half of the top or foot device, two fingers on one side of its quad.
+
+    The shared net sits in the middle and goes to the twin columns, the gates
+    meet in one contact at x = 0 on the side away from the quad.
+    """
+    width, length = finger(name)
+    items = [supply, (gate_net, length), net, (gate_net, length), supply]
+    island = Island(canvas, kind, -centred(items) / 2, y0, width, items)
+    pc = island.y0 - pcoff if facing > 0 else island.y1 + pcoff
+    for index in (0, 1):
+        island.extend(index, pc)
+    canvas.box("poly", island.gates[0][1], pc - 0.165, island.gates[1][2], pc + 0.165)
+    canvas.poly_contact(0, pc)
+    canvas.mcon(0, pc)
+    bar = island.middle
+    canvas.mcon(0, bar)
+    canvas.hline("met1", bar, -x_twin - 0.16, x_twin + 0.16)
+    for column in (-x_twin, x_twin):
+        canvas.via(column, bar)
+    return island, pc, bar
+
+
 def driver(name, supply):
     """The foot driver's island, one or two fingers, with its gates centred on x = 0."""
     width, length = finger(name)
@@ -275,11 +298,9 @@ def comb(canvas, dummy, y, side, half):
     canvas.hline("met1", y, outer, side * half)
 
 
-def quad(canvas, kind, width, length, row_a_items, row_b_items, floors, pcoff, stagger,
+def quad(canvas, kind, width, length, row_a_items, row_b_items, y_b0, pcoff, stagger,
          x_s, x_sb, x_twin, dummy_net, half):
     """Draw a cross-coupled pair as two rows, A B over B A, with dummies at both ends."""
-    floor_poly, floor_li, floor_met1 = floors
-    y_b0 = max(floor_poly + 0.165 + pcoff, floor_li + 0.085 + pcoff, floor_met1 + 0.13 + pcoff)
     x0 = -centred(row_a_items) / 2
     row_b = Island(canvas, kind, x0, y_b0, width, row_b_items)
     s_b = row_b.y1 + pcoff
@@ -397,6 +418,7 @@ def sense_tile(layout):
     X_SAE, X_PRE = -2.4, 2.4
     X_RBL = 1.6
     X_SAED = 0.0
+    X_SAEB_TOP = 0.0
 
     # Draw the bottom VSS rail over a substrate tap
     box("met1", -HALF, 0, HALF, 0.48)
@@ -410,25 +432,13 @@ def sense_tile(layout):
     rail_li_top = 0.415
     print("drew VSS rail")
 
-    # Place the foot device and the SAE inverter's nfet
+    # Place the lower finger of the foot device and the SAE inverter's nfet
     y1 = 1.15
-    width, length = finger("xfoot")
-    items = ["VSS", ("sae_d", length), "foot", ("sae_d", length), "VSS"]
-    foot = Island(canvas, "n", -centred(items) / 2, y1, width, items)
-    pc = y1 - PCOFF_N
-    foot.extend(0, pc)
-    foot.extend(1, pc)
-    box("poly", foot.gates[0][1], pc - 0.165, foot.gates[1][2], pc + 0.165)
-    canvas.poly_contact(0, pc)
-    canvas.mcon(0, pc)
-    canvas.via(X_SAED, pc)
+    foot_low, sae_d_low, foot_bar = split_finger(
+        canvas, "n", "xfoot", "VSS", "foot", "sae_d", y1, 1, PCOFF_N, X_TWIN)
+    canvas.via(X_SAED, sae_d_low)
     for index in (0, 2):
-        foot.column(index, rail_li_top - 0.05)
-    foot_bar = foot.middle
-    canvas.mcon(foot.contact(1), foot_bar)
-    canvas.hline("met1", foot_bar, -X_TWIN - 0.16, X_TWIN + 0.16)
-    for x in (-X_TWIN, X_TWIN):
-        canvas.via(x, foot_bar)
+        foot_low.column(index, rail_li_top - 0.05)
 
     width, length = finger("xsi_n")
     items = ["VSS", ("SAE", length), "saeb"]
@@ -441,17 +451,30 @@ def sense_tile(layout):
     inverter_n.gate_contact(0, pc)
     canvas.mcon(X_SAE, pc)
     canvas.via(X_SAE, pc)
-    n1_top = max(foot.y1, inverter_n.y1)
-    print("drew foot row")
+    n1_top = max(foot_low.y1, inverter_n.y1)
+    print("drew lower foot finger")
 
     # Place the latch nfets as a cross-coupled quad with dummies
     width, length = finger("xln_s")
     row_a_items = ["s", ("sb", length), "foot", ("s", length), "sb"]
     row_b_items = ["sb", ("s", length), "foot", ("sb", length), "s"]
-    floors = (n1_top + ENDCAP + 0.21, n1_top + 0.02 + 0.17, foot_bar + 0.16 + 0.14)
-    quad_n = quad(canvas, "n", width, length, row_a_items, row_b_items, floors,
+    y_b0 = max(n1_top + ENDCAP + 0.21 + 0.165 + PCOFF_N, n1_top + 0.02 + 0.17 + 0.085 + PCOFF_N,
+               foot_bar + 0.16 + 0.14 + 0.13 + PCOFF_N)
+    quad_n = quad(canvas, "n", width, length, row_a_items, row_b_items, y_b0,
                   PCOFF_N, STAGGER, X_S, X_SB, X_TWIN, "VSS", HALF)
     print("drew latch nfets")
+
+    # Place the upper finger of the foot device as the mirror image of the lower one
+    foot_high, sae_d_high, foot_bar_high = split_finger(
+        canvas, "n", "xfoot", "VSS", "foot", "sae_d", quad_n["top"] + quad_n["bottom"] - n1_top, -1,
+        PCOFF_N, X_TWIN)
+    canvas.via(X_SAED, sae_d_high)
+    vss_track = sae_d_high + PITCH
+    for index in (0, 2):
+        foot_high.column(index, vss_track)
+        canvas.mcon(foot_high.contact(index), vss_track)
+    canvas.hline("met1", vss_track, -HALF, HALF)
+    print("drew upper foot finger")
 
     # Place the output nfets and the foot driver's nfet
     width_out, length_out = finger("xo_n1")
@@ -459,8 +482,7 @@ def sense_tile(layout):
     left_items = ["VSS", ("saeb", length_out), "OUT", ("s", length_out), "VSS"]
     centre_items, centre_x0, half_centre = driver("xsd_n", "VSS")
     x_left = -half_centre - GAP - centred(left_items)
-    y3 = max(quad_n["top_band"] + 0.21 + 0.165 + STAGGER + PCOFF_N,
-             quad_n["top_track"] + 0.13 + 0.14 + 0.13 + STAGGER + PCOFF_N)
+    y3 = max(sae_d_high + 0.13 + 0.14 + 0.13, vss_track + 0.13 + 0.14 + 0.13) + STAGGER + PCOFF_N
     outputs_n = [
         Island(canvas, "n", x_left, y3, width_out, left_items),
         Island(canvas, "n", centre_x0, y3, width_sd, centre_items),
@@ -574,35 +596,50 @@ def sense_tile(layout):
     iso_top = middle.y1
     print("drew isolation pair")
 
+    # Place the lower finger of the top device
+    # Both halves keep the gate contact as far out as the top row needs it,
+    # because the precharge and SAE inverter pfets there are wider.
+    top_width = finger("xtop")[0]
+    top_pcoff = PCOFF_P + max(finger("xpre")[0], finger("xsi_p")[0], top_width) - top_width
+    y_low = s_track + 2 * PITCH + PITCH + top_pcoff
+    top_low, saeb_low, top_bar_low = split_finger(
+        canvas, "p", "xtop", "VDD", "top", "saeb", y_low, 1, top_pcoff, X_TWIN)
+    canvas.via(X_SAEB_TOP, saeb_low)
+    vdd_track = saeb_low - PITCH
+    for index in (0, 2):
+        top_low.column(index, vdd_track)
+        canvas.mcon(top_low.contact(index), vdd_track)
+    canvas.hline("met1", vdd_track, -HALF, HALF)
+    print("drew lower top finger")
+
     # Place the latch pfets as a cross-coupled quad with dummies
+    # The quad keeps the same distance to the top device's fingers on both sides.
     width, length = finger("xlp_s")
     row_a_items = ["s", ("sb", length), "top", ("s", length), "sb"]
     row_b_items = ["sb", ("s", length), "top", ("sb", length), "s"]
-    floors = (iso_top + ENDCAP + 0.21, s_track + 0.085 + 0.17, s_track + 0.13 + 0.14)
-    quad_p = quad(canvas, "p", width, length, row_a_items, row_b_items, floors,
+    spacing = PCOFF_P + 0.165 + 0.21 + ENDCAP
+    quad_p = quad(canvas, "p", width, length, row_a_items, row_b_items, top_low.y1 + spacing,
                   PCOFF_P, STAGGER, X_S, X_SB, X_TWIN, "VDD", HALF)
     print("drew latch pfets")
 
-    # Place the top device, the SAE inverter's pfet and the precharge pfet
-    y0 = max(quad_p["top_band"] + 0.21 + ENDCAP, quad_p["top_track"] + 0.085 + 0.17 + 0.02)
-    width, length = finger("xtop")
-    items = ["VDD", ("saeb", length), "top", ("saeb", length), "VDD"]
-    top = Island(canvas, "p", -centred(items) / 2, y0, width, items)
+    # Place the upper finger of the top device, the SAE inverter's pfet and the precharge pfet
+    y0 = quad_p["top"] + spacing
+    top, pc_top, top_bar = split_finger(
+        canvas, "p", "xtop", "VDD", "top", "saeb", y0, -1, top_pcoff, X_TWIN)
     width, length = finger("xsi_p")
     items = ["VDD", ("SAE", length), "saeb", ("SAE", length), "VDD"]
     inverter_p = Island(canvas, "p", X_SAEB - centred(items) / 2, y0, width, items)
     width, length = finger("xpre")
     items = ["VDD", ("PRE_N", length), "RBL"]
-    precharge = Island(canvas, "p", top.x1 + GAP, y0, width, items)
+    precharge = Island(canvas, "p", 0.875, y0, width, items)
     p0_top = max(top.y1, inverter_p.y1, precharge.y1)
     pc = p0_top + PCOFF_P
+    assert abs(pc - pc_top) < 1e-6, "the top row's devices must share their height"
     link = pc + PITCH
-    for island in (top, inverter_p):
-        island.extend(0, pc)
-        island.extend(1, pc)
-        box("poly", island.gates[0][1], pc - 0.165, island.gates[1][2], pc + 0.165)
-    canvas.poly_contact(0, pc)
-    canvas.mcon(0, pc)
+    inverter_p.extend(0, pc)
+    inverter_p.extend(1, pc)
+    box("poly", inverter_p.gates[0][1], pc - 0.165, inverter_p.gates[1][2], pc + 0.165)
+    canvas.via(X_SAEB_TOP, pc)
     canvas.vline("met1", 0, pc, link)
     canvas.hline("met1", link, X_SAEB - 0.16, 0.13)
     canvas.via(X_SAEB, link)
@@ -614,11 +651,6 @@ def sense_tile(layout):
     canvas.mcon(precharge.contact(1), pc)
     canvas.hline("met1", pc, precharge.contact(1) - 0.145, X_PRE + 0.16)
     canvas.via(X_PRE, pc)
-    top_bar = top.middle
-    canvas.mcon(0, top_bar)
-    canvas.hline("met1", top_bar, -X_TWIN - 0.16, X_TWIN + 0.16)
-    for x in (-X_TWIN, X_TWIN):
-        canvas.via(x, top_bar)
     canvas.mcon(X_SAEB, inverter_p.middle)
     canvas.via(X_SAEB, inverter_p.middle)
     canvas.mcon(precharge.contact(1), precharge.middle)
@@ -650,12 +682,16 @@ def sense_tile(layout):
         box("met1", side * HALF, vdd_mid_low, side * (HALF - 0.3), height)
 
     # Run the second metal columns
-    canvas.vline("met2", X_S, quad_n["s_low"] - 0.16, quad_p["s_high"] + 0.16)
-    canvas.vline("met2", X_SB, quad_n["sb_low"] - 0.16, quad_p["sb_high"] + 0.16)
+    # Give s and sb columns of the same span, so that each crosses the same wires
+    low = min(quad_n["s_low"], quad_n["sb_low"]) - 0.16
+    high = max(quad_p["s_high"], quad_p["sb_high"]) + 0.16
+    canvas.vline("met2", X_S, low, high)
+    canvas.vline("met2", X_SB, low, high)
+    canvas.vline("met2", X_SAEB_TOP, saeb_low - 0.16, pc + 0.16)
     for x in (-X_TWIN, X_TWIN):
-        canvas.vline("met2", x, foot_bar - 0.16, quad_n["bar_high"] + 0.16)
-        canvas.vline("met2", x, quad_p["bar_low"] - 0.16, top_bar + 0.16)
-    canvas.vline("met2", X_SAED, y1 - PCOFF_N - 0.16, outputs_p[1].middle + 0.16)
+        canvas.vline("met2", x, foot_bar - 0.16, foot_bar_high + 0.16)
+        canvas.vline("met2", x, top_bar_low - 0.16, top_bar + 0.16)
+    canvas.vline("met2", X_SAED, sae_d_low - 0.16, outputs_p[1].middle + 0.16)
     canvas.vline("met2", X_OUT, 0, outputs_p[0].middle + 0.16)
     canvas.vline("met2", X_OUTB, 0, outputs_p[2].middle + 0.16)
     canvas.vline("met2", X_SAEB, inverter_n.middle - 0.16, link + 0.16)

@@ -76,8 +76,10 @@ def deck(title, body, end_ns, saves, control):
              ".include $ROOT/cells/bearf_core.spice"]
     if any("bearf_seq_cosim" in line for line in body):
         lines.append(".include $ROOT/benches/seq_cosim.spice")
-    # trtol=3 keeps ngspice from stepping across a sense latch's regeneration
-    lines += [".option num_threads=1 klu trtol=3", ""]
+    # trtol=3 keeps ngspice from stepping across a sense latch's regeneration. Device
+    # bypass moved a near-threshold decision by 8 mV, so it serves only these decks,
+    # whose reads have 300 mV or more at the amplifier.
+    lines += [".option num_threads=1 klu trtol=3 bypass=1", ""]
     lines += body
     # end off the 0.5 ns step grid, or the cosim bridges stop ngspice a few ulps short of the end
     lines += ["", f".save {saves}", f".tran 0.05n {end_ns + 0.003:.3f}n 0 0.5n uic", "",

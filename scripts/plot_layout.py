@@ -8,7 +8,7 @@ import klayout.lay as lay
 GDS = "build/gds/bearf_column.gds"
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Layers worth showing, drawn in this order
+# Layers shown in the pictures
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)]
 
 
@@ -46,7 +46,7 @@ def main(gds):
     layout = view.cellview(0).layout()
     top = layout.top_cell()
     whole = top.dbbox().enlarged(0.5, 0.5)
-    save(view, whole, "doc/bearf_column_layout.png", 300, int(300 * whole.height() / whole.width()))
+    save(view, whole, "doc/bearf_column_layout.png", 280, int(280 * whole.height() / whole.width()))
 
     # Zoom on the sense amplifier tile
     sense = layout.cell("bearf_sense_tile")
@@ -57,7 +57,7 @@ def main(gds):
     if tile_box is None:
         sys.exit("plot_layout: no bearf_sense_tile in %s" % gds)
     tile_box = tile_box.enlarged(0.3, 0.3)
-    save(view, tile_box, "doc/bearf_sense_group.png", 800, int(800 * tile_box.height() / tile_box.width()))
+    save(view, tile_box, "doc/bearf_sense_group.png", 560, int(560 * tile_box.height() / tile_box.width()))
 
 
 if __name__ == "__main__":

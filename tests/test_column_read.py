@@ -139,7 +139,7 @@ def test_stub_undecided_fails(tmp_path):
 
 MAIN = {"t_sae_zero": 33.8e-9, "t_sae_fall_zero": 36.5e-9, "t_sae_one": 73.8e-9, "rbl_pre": 1.80,
         "rbl_one": 0.03, "vref_one": 1.55, "latch_one": 1.05, "rbl_zero": 1.92, "vref_zero": 1.55,
-        "q_one": 1.8, "q_zero": 0.0}
+        "q_one": 1.8, "q_zero": 0.0, "seed_high": 0.35, "seed_low": 0.5}
 
 
 def output_text(high, low, main=None, high_status=column_read.FOUND, low_status=None):

@@ -13,6 +13,7 @@
 
 .subckt stub_sense rbl vref sae out outb sel
 bs s 0 V = v(rbl) < clamp ? clamp : v(rbl)
+bsb sb 0 V = v(vref)
 bvalue value 0 V = v(sel) < half
 + ? ((nominal - v(vref)) > shift_low ? 0 : 1)
 + : ((v(vref) - nominal) > shift_high ? 1 : 0)
