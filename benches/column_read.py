@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Column read margin
-
-Runs a one-bit slice of the macro (one bearf_column with the real control,
-decoder, flip-flops, write driver and output latch) for one corner and
-mismatch sample, and prints how far VREF can move from its nominal level
-before a read of either value fails.
-"""
+"""Column read margin"""
 import os
 import re
 import resource
@@ -28,9 +22,9 @@ CLAMP_RELEASE_NS = 4.0
 FIRST_EDGE_NS = 12.0
 ACCESS_NS = 7.0      # Q is checked this long after the read's clock edge
 SEED_NS = 0.25       # the latch inputs that seed the search are taken this long after SAE rises
-DECISION_NS = 1.8    # the amplifier's outputs are sampled this long after SAE rises
-TAIL_NS = 0.2        # a search transient ends this long after the decision
-MIN_SAE_WIDTH_NS = 2.0
+BEFORE_FALL_NS = 0.2  # the amplifier's outputs are sampled this long before SAE falls
+TAIL_NS = 0.1        # a search transient ends this long after the outputs are sampled
+MIN_SAE_WIDTH_NS = 1.0
 
 # VREF search, in volts
 VREF_BELOW_VDD = 0.25
@@ -45,7 +39,7 @@ FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, UNDECIDED, PROBES_EXHAUSTED, CHECKED = 1,
 STATUS_TEXT = {
     NO_BRACKET: "no flip within a shift of a quarter of VDD",
     FLIPPED_AT_NOMINAL: "the read fails already at the nominal VREF",
-    UNDECIDED: f"the amplifier was undecided {DECISION_NS} ns after SAE",
+    UNDECIDED: "the amplifier was undecided at the end of SAE at two probes",
     PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} transients",
 }
 
@@ -58,7 +52,8 @@ SIDES = {
 MAIN_FIELDS = ["t_sae_zero", "t_sae_fall_zero", "t_sae_one", "rbl_pre", "rbl_one", "vref_one",
                "latch_one", "rbl_zero", "vref_zero", "q_one", "q_zero", "seed_high", "seed_low"]
 PROBE_FIELDS = ["index", "shift", "rbl", "vref", "latch", "value"]
-PROBE_NODES = ["v(sae)", "v(xcol.rbl)", "v(vref)", "v(xcol.xsa.s)", "v(xcol.xsa.sb)", "v(out)", "v(outb)", "v(q)"]
+SCHEMATIC_LATCH = ("xcol.xsa.s", "xcol.xsa.sb")
+EXTRACTED_LATCH = ("xcol.xsa_s", "xcol.xsa_sb")
 
 
 class ColumnReadError(Exception):
@@ -158,7 +153,16 @@ def low_program_lines():
     return lines
 
 
-def search_lines(side, seed, read_edge_ns):
+def latch_nodes(netlist_text):
+    """Probe names of the latch inputs behind the isolation pair, in the schematic or the extracted column."""
+    if re.search(r"^\s*xsa\s.*\bbearf_sense\s*$", netlist_text, re.M | re.I):
+        return SCHEMATIC_LATCH
+    if re.search(r"\bxsa_s\b", netlist_text) and re.search(r"\bxsa_sb\b", netlist_text):
+        return EXTRACTED_LATCH
+    raise ColumnReadError("the column netlist has neither the instance xsa nor the nets xsa_s and xsa_sb")
+
+
+def search_lines(side, seed, read_edge_ns, latch):
     """One side of the VREF search, as a loop in the const plot.
 
     The first probe sits at the seed. Until a flip is seen the shift grows by a
@@ -174,17 +178,20 @@ def search_lines(side, seed, read_edge_ns):
         f"let seed = {seed}",
         "let shift = seed",
         "let step = first_step",
-        "let have_low = 0",
-        "let have_high = 0",
-        "let low = 0",
-        "let high = 0",
+        "let have_correct = 0",
+        "let have_flip = 0",
+        "let correct = 0",
+        "let flip = 0",
         "let probes = 0",
         "let status = 0",
+        "let undecided = 0",
+        "let have_pending = 0",
+        "let pending = 0",
     ]
     if side == "low":
         lines.append("let shift = shift_high")
     lines += [
-        "while status < 0.5",
+        f"repeat {MAX_PROBES}",
         f"  let level = {level}",
         f"  alter @vvref[pwl] = [ 0 0 {RAMP_NS}n $&level ]",
         "  tran 0.02n $&probe_end 0 0.5n uic",
@@ -194,7 +201,7 @@ def search_lines(side, seed, read_edge_ns):
         "  meas tran outb_decide find v(outb) at=$&t_decide",
         "  meas tran rbl_probe find v(xcol.rbl) at=t_sae",
         "  meas tran vref_probe find v(vref) at=t_sae",
-        "  meas tran latch_probe find v(xcol.xsa.s) at=t_sae",
+        f"  meas tran latch_probe find v({latch[0]}) at=t_sae",
         "  setplot const",
         "  let value = -1",
         "  if tran.out_decide > vdd_v / 2 and tran.outb_decide < vdd_v / 2",
@@ -205,101 +212,120 @@ def search_lines(side, seed, read_edge_ns):
         "  end",
         f"  echo probe_{side} $&probes $&shift $&tran.rbl_probe $&tran.vref_probe $&tran.latch_probe $&value",
         "  let probes = probes + 1",
+        # Read half a resolution either side of the first undecided probe, which sits at the threshold
         "  if value < -0.5",
-        f"    let status = {UNDECIDED}",
+        "    if undecided > 0.5",
+        f"      let status = {UNDECIDED}",
+        "    else",
+        "      let undecided = 1",
+        "      let have_pending = 1",
+        "      let pending = shift + resolution / 2",
+        "      let shift = shift - resolution / 2",
+        "    end",
         "  else",
         f"    if {flipped_test}",
-        "      let high = shift",
-        "      let have_high = 1",
+        "      let flip = shift",
+        "      let have_flip = 1",
         "    else",
-        "      let low = shift",
-        "      let have_low = 1",
+        "      let correct = shift",
+        "      let have_correct = 1",
         "    end",
         "  end",
     ]
     if side == "low":
         lines += [
-            "  if probes < 1.5 and have_low > 0.5",
+            "  if probes < 1.5 and have_correct > 0.5",
             f"    let status = {CHECKED}",
             "  end",
         ]
     lines += [
-        "  if status < 0.5",
-        "    if have_low > 0.5 and have_high > 0.5",
-        "      if high - low < resolution + tolerance",
-        f"        let status = {FOUND}",
-        "      else",
-        "        let shift = (low + high) / 2",
-        "      end",
+        "  if status < 0.5 and value > -0.5",
+        "    if have_correct > 0.5 and have_flip > 0.5 and flip - correct < resolution + tolerance",
+        f"      let status = {FOUND}",
         "    else",
-        "      if have_low > 0.5",
-        "        if low > limit - tolerance",
-        f"          let status = {NO_BRACKET}",
-        "        else",
-        "          let shift = low + step",
-        "          let step = 2 * step",
-        "          if shift < seed",
-        "            let shift = seed",
-        "          end",
-        "          if shift > limit",
-        "            let shift = limit",
-        "          end",
-        "        end",
+        "      if have_pending > 0.5",
+        "        let shift = pending",
+        "        let have_pending = 0",
         "      else",
-        "        if high < tolerance",
-        f"          let status = {FLIPPED_AT_NOMINAL}",
+        "        if have_correct > 0.5 and have_flip > 0.5",
+        "          let shift = (correct + flip) / 2",
         "        else",
-        "          let shift = high - step",
-        "          let step = 2 * step",
-        "          if shift > seed",
-        "            let shift = seed",
-        "          end",
-        "          if shift < 0",
-        "            let shift = 0",
+        "          if have_correct > 0.5",
+        "            if correct > limit - tolerance",
+        f"              let status = {NO_BRACKET}",
+        "            else",
+        "              let shift = correct + step",
+        "              let step = 2 * step",
+        "              if shift < seed",
+        "                let shift = seed",
+        "              end",
+        "              if shift > limit",
+        "                let shift = limit",
+        "              end",
+        "            end",
+        "          else",
+        "            if flip < tolerance",
+        f"              let status = {FLIPPED_AT_NOMINAL}",
+        "            else",
+        "              let shift = flip - step",
+        "              let step = 2 * step",
+        "              if shift > seed",
+        "                let shift = seed",
+        "              end",
+        "              if shift < 0",
+        "                let shift = 0",
+        "              end",
+        "            end",
         "          end",
         "        end",
         "      end",
         "    end",
         "  end",
-        f"  if status < 0.5 and probes > {MAX_PROBES - 0.5}",
-        f"    let status = {PROBES_EXHAUSTED}",
+        # Leave the loop by count as well, so that a failed expression cannot keep it running
+        "  if status > 0.5",
+        "    break",
         "  end",
+        "end",
+        "if status < 0.5",
+        f"  let status = {PROBES_EXHAUSTED}",
         "end",
         f"echo search_end_{side} $&status $&probes",
     ]
     return lines
 
 
-def control_lines(program, main_end_ns):
+def control_lines(program, main_end_ns, latch):
     """Main transient, then the high side, then the low side, in one session."""
     read_zero = program.edge_ns(1)
     read_one = program.edge_ns(3)
+    nodes = ["sae", "xcol.rbl", "vref", *latch, "out", "outb", "q"]
     lines = [
         ".control",
         "set num_threads=1",
-        "save " + " ".join(PROBE_NODES),
+        "save " + " ".join(f"v({node})" for node in nodes),
         f"tran 0.02n {main_end_ns:.3f}n 0 0.5n uic",
+        # Measure both reads of the main run at the nominal VREF
         f"meas tran t_sae_zero when v(sae)=$&vdd_v/2 rise=1 td={read_zero:.3f}n",
         f"meas tran t_sae_fall_zero when v(sae)=$&vdd_v/2 fall=1 td={read_zero:.3f}n",
         f"meas tran t_sae_one when v(sae)=$&vdd_v/2 rise=1 td={read_one:.3f}n",
         f"meas tran rbl_pre find v(xcol.rbl) at={read_one - 0.5:.3f}n",
         "meas tran rbl_one find v(xcol.rbl) at=t_sae_one",
         "meas tran vref_one find v(vref) at=t_sae_one",
-        "meas tran latch_one find v(xcol.xsa.s) at=t_sae_one",
+        f"meas tran latch_one find v({latch[0]}) at=t_sae_one",
         "meas tran rbl_zero find v(xcol.rbl) at=t_sae_zero",
         "meas tran vref_zero find v(vref) at=t_sae_zero",
         f"meas tran q_one find v(q) at={read_one + ACCESS_NS:.3f}n",
         f"meas tran q_zero find v(q) at={read_zero + ACCESS_NS:.3f}n",
+        # Take the latch input difference of each read just before the latch fires
         f"let t_seed = t_sae_zero + {SEED_NS}e-9",
-        "meas tran s_high find v(xcol.xsa.s) at=$&t_seed",
-        "meas tran sb_high find v(xcol.xsa.sb) at=$&t_seed",
+        f"meas tran s_high find v({latch[0]}) at=$&t_seed",
+        f"meas tran sb_high find v({latch[1]}) at=$&t_seed",
         "let seed_high = s_high - sb_high",
         f"let t_seed = t_sae_one + {SEED_NS}e-9",
-        "meas tran s_low find v(xcol.xsa.s) at=$&t_seed",
-        "meas tran sb_low find v(xcol.xsa.sb) at=$&t_seed",
+        f"meas tran s_low find v({latch[0]}) at=$&t_seed",
+        f"meas tran sb_low find v({latch[1]}) at=$&t_seed",
         "let seed_low = sb_low - s_low",
         "echo main_result " + " ".join(f"$&{name}" for name in MAIN_FIELDS),
-        "rusage cputime",
         # Keep the loop state in the const plot, because every tran opens a new plot
         "setplot const",
         f"let nominal = vdd_v - {VREF_BELOW_VDD}",
@@ -307,22 +333,22 @@ def control_lines(program, main_end_ns):
         f"let first_step = {FIRST_STEP}",
         f"let limit = {LIMIT_FRACTION} * vdd_v",
         f"let tolerance = {TOLERANCE}",
-        f"let decision = {DECISION_NS}e-9",
-        f"let probe_end = tran1.t_sae_zero + {DECISION_NS + TAIL_NS}e-9",
+        # Give the amplifier the whole SAE pulse of the main run, as the macro does
+        f"let decision = tran1.t_sae_fall_zero - tran1.t_sae_zero - {BEFORE_FALL_NS}e-9",
+        f"let probe_end = tran1.t_sae_zero + decision + {TAIL_NS}e-9",
     ]
     # Seed each side at the latch input difference of the main run, just before the latch fires
-    lines += search_lines("high", "tran1.seed_high", read_zero)
+    lines += search_lines("high", "tran1.seed_high", read_zero, latch)
     lines += [
-        "let shift_high = low",
+        "let shift_high = correct",
         "let high_status = status",
         "if high_status < 1.5",
     ]
     # Read the stored 1 in the first two cycles
     lines += ["  " + line for line in low_program_lines()]
-    lines += ["  " + line for line in search_lines("low", "tran1.seed_low", read_zero)]
+    lines += ["  " + line for line in search_lines("low", "tran1.seed_low", read_zero, latch)]
     lines += [
         "end",
-        "rusage cputime",
         ".endc",
     ]
     return lines
@@ -332,7 +358,7 @@ def main_end_ns(program):
     return program.edge_ns(3) + ACCESS_NS + 0.2
 
 
-def build_deck(header, netlist, periphery):
+def build_deck(header, netlist, periphery, latch):
     program = main_program()
     lines = [
         "BEARF column read slice",
@@ -342,12 +368,13 @@ def build_deck(header, netlist, periphery):
     lines += [f".include {path}" for path in periphery]
     lines += [
         f".include {ROOT / 'benches' / 'bench_lib.spice'}",
-        # trtol=3 keeps ngspice from stepping across the latch's regeneration
-        ".option num_threads=1 trtol=3 klu",
+        # Keep trtol=3, so that ngspice does not step across the latch's regeneration. KLU and device
+        # bypass cut the time of a transient by about half and moved the threshold by under 1 mV at tt.
+        ".option num_threads=1 trtol=3 klu bypass=1",
         ".csparam vdd_v={vdd}",
     ]
     lines += slice_lines(program)
-    lines += control_lines(program, main_end_ns(program))
+    lines += control_lines(program, main_end_ns(program), latch)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -404,15 +431,15 @@ def check_status(side, status):
 def side_shift(side, probes, limit):
     """The largest shift proven to read correctly, and the smallest proven to flip.
 
-    Every probe must be decided, every correct read must lie below every flip,
-    and the two must lie within RESOLUTION.
+    Every correct read must lie below every flip, and the two must lie within
+    RESOLUTION.
     """
     rule = SIDES[side]
     for position, probe in enumerate(probes):
         if probe["index"] != position:
             raise ColumnReadError(f"{side} side: probe {position} is numbered {probe['index']:.0f}")
-        if probe["value"] not in (0.0, 1.0):
-            raise ColumnReadError(f"{side} side: undecided read at a shift of {probe['shift'] * 1e3:.1f} mV")
+        if probe["value"] not in (0.0, 1.0, -1.0):
+            raise ColumnReadError(f"{side} side: probe {position} has no valid decision")
         if probe["shift"] < -TOLERANCE or probe["shift"] > limit + TOLERANCE:
             raise ColumnReadError(f"{side} side: probe at {probe['shift'] * 1e3:.1f} mV is outside 0 to VDD/4")
     correct = [probe["shift"] for probe in probes if probe["value"] == rule["stored"]]
@@ -425,6 +452,11 @@ def side_shift(side, probes, limit):
     if min(flipped) - max(correct) > RESOLUTION + TOLERANCE:
         raise ColumnReadError(f"{side} side: the bracket from {max(correct) * 1e3:.1f} to "
                               f"{min(flipped) * 1e3:.1f} mV is wider than {RESOLUTION * 1e3:.0f} mV")
+    # Accept one undecided read, and only inside the bracket, where the threshold lies
+    undecided = [probe["shift"] for probe in probes if probe["value"] == -1.0]
+    if len(undecided) > 1 or any(not max(correct) < shift < min(flipped) for shift in undecided):
+        raise ColumnReadError(f"{side} side: undecided reads at {', '.join(f'{shift * 1e3:.1f}' for shift in undecided)}"
+                              " mV, outside the final bracket")
     return max(correct), min(flipped)
 
 
@@ -440,8 +472,7 @@ def margin_from(measured, probes, vdd):
                               f"{measured['q_zero']:.2f} V, not 1 and 0")
     sae_width = measured["t_sae_fall_zero"] - measured["t_sae_zero"]
     if sae_width < MIN_SAE_WIDTH_NS * 1e-9:
-        raise ColumnReadError(f"SAE is high for {sae_width * 1e9:.2f} ns, less than the "
-                              f"{MIN_SAE_WIDTH_NS} ns that the decision needs")
+        raise ColumnReadError(f"SAE is high for {sae_width * 1e9:.2f} ns, less than {MIN_SAE_WIDTH_NS} ns")
     limit = LIMIT_FRACTION * vdd
     check_status("high", probes["high_status"])
     shift_high, _ = side_shift("high", probes["high"], limit)
@@ -495,6 +526,7 @@ def report_lines(figures):
 
 
 def main():
+    # Read the run's environment
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -503,13 +535,21 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"column_read: missing or bad environment: {error}", file=sys.stderr)
         return 2
+    # Check every included file
     periphery = [ROOT / "cells" / f"{block}.spice" for block in PERIPHERY]
     for path in [Path(header), Path(netlist), *periphery]:
         if not path.is_file():
             print(f"column_read: no file {path}", file=sys.stderr)
             return 2
+    # Find the latch nodes of the schematic or the extracted column
+    try:
+        latch = latch_nodes(Path(netlist).read_text())
+    except ColumnReadError as error:
+        print(f"column_read: {error}", file=sys.stderr)
+        return 2
+    # Write and run the deck, timing ngspice alone
     deck = run_dir / "column_read.sp"
-    deck.write_text(build_deck(header, netlist, periphery))
+    deck.write_text(build_deck(header, netlist, periphery, latch))
     print(f"running {deck}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
@@ -518,6 +558,7 @@ def main():
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
         print(f"column_read: ngspice failed, see {run_dir / 'column_read.log'}", file=sys.stderr)
         return 1
+    # Judge the search and print the figures
     try:
         figures = parse_results(result.stdout, vdd)
     except ColumnReadError as error:

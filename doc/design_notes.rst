@@ -60,16 +60,17 @@ amplifier in it now sets trtol=3, which costs less time than trtol=1. In a
 whole sign-off run with trtol=3, checkerboard at ss_cold read every word
 correctly, with an access time of 5.06 ns.
 
-Subcircuit expansion time grows faster than the device count
-------------------------------------------------------------
+Whole-macro time is spent in the transient
+------------------------------------------
 
-ngspice expands the kit's device subcircuits in a time that grows roughly with
-the square of the device count: 500 devices took 5 s, 1000 took 21 s and 2000
-took 105 s in a chain of inverters. The whole macro, about 4600 devices, takes
-about 8 minutes before its first time step. The kit's other model files were
-slower still (206 s for 2000 devices). Whole-macro benches therefore carry
-minutes = 90, and the column_read search reuses one expanded circuit by
-altering the VREF source between transients instead of reparsing.
+An earlier version of this note said that the whole macro took about eight
+minutes to expand its subcircuits. That is wrong for signoff's runs. Under
+signoff, which starts ngspice in its hs compatibility mode, the whole macro
+(about 4,600 kit devices) expands in 17 s. A 150 ns cut of the checkerboard deck at tt, profiled with
+``rusage all`` on 2026-12-24, took 6,094 Newton iterations over 1,341 time points
+with 63 s of device evaluation, out of 89 s of analysis. The cost of a run
+therefore grows with simulated time and activity, and the CPU table in
+cpu_time.rst is taken from ``rusage all`` of each bench.
 
 Whole-macro runs exhaust memory eight at a time
 -----------------------------------------------
@@ -77,8 +78,9 @@ Whole-macro runs exhaust memory eight at a time
 Each whole-macro ngspice run holds about 3.4 GB once the kit's subcircuits are
 expanded. In the first whole sign-off run eight of them ran at once on the
 24 GB machine, and the kernel killed four (checkerboard at tt and fs_hot,
-inverse at tt and ss_cold), which would have failed those rows. The Makefile
-now runs signoff with -j 6, so at most six simulations run side by side.
+inverse at tt and ss_cold), which would have failed those rows. .ci/run now
+sets the number of simulations that run side by side from the cores that it may
+use and from the available memory, at 3.6 GB for each run.
 
 Retention current from off pfets at minimum length
 --------------------------------------------------
@@ -140,3 +142,56 @@ those samples lies beyond 40 mV, against a sigma of about 10 mV in the runs
 that finished. The cause is not found yet; the next step is a wider window and
 a look at the isolation pair's kickback on RBL at SAE. The row stays on the
 pending list with this reason.
+
+Access time too close to the limit
+----------------------------------
+
+The first schematic sign-off gave 5.06 ns from CLK to Q at ss_cold against the
+6 ns limit, before any wiring was extracted. In the one-bit slice at ss_cold
+WIN rose 2.29 ns after CLK, because the address settle delay (two l=1
+inverters) took 1.40 ns, and RWL rose at 2.99 ns. The predecode lines had
+settled by 0.93 ns, so most of that delay was idle. The two inverters are now
+l=0.2 devices, which leaves RLEN 0.33 ns behind the predecode lines at tt and
+0.47 ns at ss_cold, and the SAE chain lost two of its six stages. The slice
+then gave 3.70 ns at ss_cold, with 1.43 V of RBL swing at SAE at fs_hot.
+
+Faster sense enable lost the stored 1
+-------------------------------------
+
+A shorter SAE chain, with its two slow stages at l=1.2 instead of l=2, fired
+SAE 0.28 ns after RWL at fs_hot. RBL had then fallen 551 mV, yet the slice read
+the stored 1 as 0 at tt, ss_cold and fs_hot. The pfet isolation device passes a
+falling RBL only slowly, so the latch node on the RBL side still sat above the
+VREF side when the isolation pair opened. The chain keeps its two l=2 stages.
+
+Sense latch decided inside one time step
+----------------------------------------
+
+With the retimed control, a strong foot driver (pfet 1.68/0.18) and trtol=3,
+the slice at ss_cold read a stored 0 as 1 with VREF raised to VDD, 80 mV under
+RBL. ngspice took one 111 ps step across the whole turn-on of the foot, in
+which the latch nodes fell 0.51 V and 0.38 V and the higher node lost. The
+searched thresholds were not monotonic. The foot driver is now a weak, long
+pfet (0.42/0.7), so the foot turns on over about 0.4 ns and regeneration spans
+many time steps. Bisection to 1.5 mV then found the same threshold at trtol 3
+as at trtol 1 within 1.3 mV at tt and ss_cold and 5 mV at fs_hot (nominal
+slices, 2026-12-24). A driver of 0.42/0.5 left 8 mV between the two at tt. The
+slower foot costs about 0.4 ns from SAE to Q at ss_cold.
+
+ngspice's default trtol still misdecides
+----------------------------------------
+
+At the default truncation-error tolerance (7) the final design read a stored
+0 as 0 with VREF up to 99 mV above RBL at fs_hot and ss_cold, where trtol 1 and
+3 put the threshold within 10 mV of RBL. The decks that hold a sense amplifier
+therefore keep trtol=3, and the 30% fewer iterations of the default are not
+taken.
+
+Device bypass moved a decision near the threshold
+-------------------------------------------------
+
+With ``.option bypass=1`` and trtol=3 the nominal slice at tt put the
+amplifier's threshold 8 mV lower than without bypass, which agreed with trtol
+1 to 1 mV. column_read and column_rw, whose reads come close to the threshold,
+run without bypass. The whole-macro decks use it, because every read there has
+300 mV or more at the amplifier.

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Device sizes, as in the sense amplifier's netlist and the column's precharge
-# (w and l in um, w is the total over the fingers)
+# Device sizes of the sense amplifier's netlist and of the column's precharge
+# pfet: kind, w over all fingers, l (um), fingers
 DEVICES = {
     "xiso_r": ("pfet", 0.84, 0.15, 2),
     "xiso_v": ("pfet", 0.84, 0.15, 2),
@@ -31,6 +31,14 @@ DEVICES = {
     "xb_n1": ("nfet", 0.42, 0.15, 1),
     "xb_n2": ("nfet", 0.42, 0.15, 1),
     "xpre": ("pfet", 1.0, 0.15, 1),
+}
+
+# Only w and l may change freely, the floorplan fixes these finger counts.
+FLOORPLAN_FINGERS = {
+    "xiso_r": (2,), "xiso_v": (2,), "xsi_p": (2,), "xsi_n": (1,), "xsd_p": (1, 2), "xsd_n": (1, 2),
+    "xlp_s": (2,), "xlp_b": (2,), "xln_s": (2,), "xln_b": (2,), "xtop": (4,), "xfoot": (4,),
+    "xo_p1": (1,), "xo_p2": (1,), "xo_n1": (1,), "xo_n2": (1,),
+    "xb_p1": (1,), "xb_p2": (1,), "xb_n1": (1,), "xb_n2": (1,), "xpre": (1,),
 }
 
 # GDS layers of sky130A (layer, datatype)
@@ -63,11 +71,24 @@ GAP = 0.27                # diffusion to diffusion
 ENDCAP = 0.13
 PC_N = 0.19               # poly contact to n diffusion
 PC_P = 0.235              # poly contact to p diffusion
+PCOFF_N = PC_N + CUT / 2  # diffusion edge to a poly contact's centre
+PCOFF_P = PC_P + CUT / 2
+STAGGER = 0.54            # between two levels of poly contacts
 TRACK = 0.26              # met1 and met2 width, enough to hold a via
 PITCH = 0.40
 
+# Tile width and second metal columns, x from the tile's centre
 WIDTH = 6.0
 CENTER = WIDTH / 2
+HALF = WIDTH / 2
+X_S, X_SB = -0.4, 0.4
+X_TWIN = 0.8              # top or foot, once on each side
+X_SHIELD = 1.2
+X_OUT, X_OUTB = -1.6, 1.6
+X_RBL = 1.6
+X_SAEB, X_VREF = -2.0, 2.0
+X_SAE, X_PRE = -2.4, 2.4
+X_CENTRE = 0.0            # saeb above the output rows, sae_d below
 
 
 def snap(value):
@@ -75,6 +96,8 @@ def snap(value):
 
 
 class Canvas:
+    """Shapes of one cell, merged per layer, in um from the tile's centre line."""
+
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
@@ -143,7 +166,6 @@ class Island:
 
     def __init__(self, canvas, kind, x0, y0, width, items):
         self.canvas = canvas
-        self.kind = kind
         self.y0 = y0
         self.y1 = y0 + width
         self.width = width
@@ -166,8 +188,6 @@ class Island:
                     centre = x + span / 2
                 self.contacts.append((item, centre))
                 x += span
-        self.x0 = x0
-        self.x1 = x
         canvas.box("diff", x0, y0, x, self.y1)
         for net, left, right in self.gates:
             canvas.box("poly", left, y0 - ENDCAP, right, self.y1 + ENDCAP)
@@ -223,12 +243,13 @@ class Island:
 
 
 def finger(name):
+    """Width of one finger, and length."""
     kind, width, length, fingers = DEVICES[name]
     return width / fingers, length
 
 
-def centred(items):
-    """Length of an island, for centring."""
+def island_length(items):
+    """Length of an island from its items."""
     total = 0.0
     for number, item in enumerate(items):
         if isinstance(item, tuple):
@@ -252,7 +273,7 @@ def twin(items):
     return result
 
 
-def split_finger(canvas, kind, name, supply, net, gate_net, y0, facing, pcoff, x_twin):
+def split_finger(canvas, kind, name, supply, net, gate_net, y0, facing, pcoff):
     """Half of the top or foot device, two fingers on one side of its quad.
 
     The shared net sits in the middle and goes to the twin columns, the gates
@@ -260,7 +281,7 @@ def split_finger(canvas, kind, name, supply, net, gate_net, y0, facing, pcoff, x
     """
     width, length = finger(name)
     items = [supply, (gate_net, length), net, (gate_net, length), supply]
-    island = Island(canvas, kind, -centred(items) / 2, y0, width, items)
+    island = Island(canvas, kind, -island_length(items) / 2, y0, width, items)
     pc = island.y0 - pcoff if facing > 0 else island.y1 + pcoff
     for index in (0, 1):
         island.extend(index, pc)
@@ -269,8 +290,8 @@ def split_finger(canvas, kind, name, supply, net, gate_net, y0, facing, pcoff, x
     canvas.mcon(0, pc)
     bar = island.middle
     canvas.mcon(0, bar)
-    canvas.hline("met1", bar, -x_twin - 0.16, x_twin + 0.16)
-    for column in (-x_twin, x_twin):
+    canvas.hline("met1", bar, -X_TWIN - 0.16, X_TWIN + 0.16)
+    for column in (-X_TWIN, X_TWIN):
         canvas.via(column, bar)
     return island, pc, bar
 
@@ -283,11 +304,11 @@ def driver(name, supply):
     else:
         items = [supply, ("saeb", length), "sae_d"]
     x0 = -END - (MID + 2 * length if DEVICES[name][3] == 2 else length) / 2
-    half = max(-x0, centred(items) + x0)
+    half = max(-x0, island_length(items) + x0)
     return items, x0, half
 
 
-def comb(canvas, dummy, y, side, half):
+def comb(canvas, dummy, y, side):
     """Tie a dummy's gate, source and drain together and to the side strap."""
     for index in (0, 1):
         dummy.column(index, y)
@@ -295,13 +316,21 @@ def comb(canvas, dummy, y, side, half):
     canvas.box("li", dummy.contact(0) - CUT / 2, y - CUT / 2, dummy.contact(1) + CUT / 2, y + CUT / 2)
     outer = dummy.contact(1) if side > 0 else dummy.contact(0)
     canvas.mcon(outer, y)
-    canvas.hline("met1", y, outer, side * half)
+    canvas.hline("met1", y, outer, side * HALF)
 
 
-def quad(canvas, kind, width, length, row_a_items, row_b_items, y_b0, pcoff, stagger,
-         x_s, x_sb, x_twin, dummy_net, half):
-    """Draw a cross-coupled pair as two rows, A B over B A, with dummies at both ends."""
-    x0 = -centred(row_a_items) / 2
+def quad(canvas, kind, name, middle_net, y_b0, pcoff, dummy_net):
+    """Draw a cross-coupled pair as two rows, A B over B A, with dummies at both ends.
+
+    Row a holds s A middle B sb and row b sb B middle A s, so that each device's
+    two fingers lie on a diagonal and s and sb are mirror images about the
+    line between the rows.
+    """
+    width, length = finger(name)
+    row_a_items = ["s", ("sb", length), middle_net, ("s", length), "sb"]
+    row_b_items = ["sb", ("s", length), middle_net, ("sb", length), "s"]
+    x_s, x_sb, x_twin, stagger = X_S, X_SB, X_TWIN, STAGGER
+    x0 = -island_length(row_a_items) / 2
     row_b = Island(canvas, kind, x0, y_b0, width, row_b_items)
     s_b = row_b.y1 + pcoff
     sb_a = s_b + stagger
@@ -348,23 +377,21 @@ def quad(canvas, kind, width, length, row_a_items, row_b_items, y_b0, pcoff, sta
     dummy_items = [dummy_net, (dummy_net, length), dummy_net]
     middle = (row_b.y1 + row_a.y0) / 2
     for side in (-1, 1):
-        start = -x0 + GAP if side > 0 else x0 - GAP - centred(dummy_items)
+        start = -x0 + GAP if side > 0 else x0 - GAP - island_length(dummy_items)
         upper = Island(canvas, kind, start, row_a.y0, width, dummy_items)
         lower = Island(canvas, kind, start, row_b.y0, width, dummy_items)
         upper.extend(0, middle)
         for index in (0, 1):
             upper.column(index, middle)
             lower.column(index, middle)
-        comb(canvas, lower, middle, side, half)
+        comb(canvas, lower, middle, side)
     return {
         "s_high": s_a, "s_low": s_b, "sb_high": sb_a, "sb_low": sb_b,
-        "top_band": s_a + 0.165, "top_track": s_a,
-        "bar_high": row_a.middle, "bar_low": row_b.middle,
-        "bottom": row_b.y0, "top": row_a.y1,
+        "comb": middle, "bottom": row_b.y0, "top": row_a.y1,
     }
 
 
-def output_row(canvas, islands, first, second, x_s, x_sb, x_out, x_outb, x_saeb, x_saed):
+def output_row(canvas, islands, first, second):
     """Wire the output gates and the foot driver of one row: saeb nearest, s and sb farther."""
     left, centre, right = islands
 
@@ -379,11 +406,11 @@ def output_row(canvas, islands, first, second, x_s, x_sb, x_out, x_outb, x_saeb,
     canvas.poly_contact(0, first)
     for x in (left.gate(left_saeb), 0, right.gate(right_saeb)):
         canvas.mcon(x, first)
-    canvas.hline("met1", first, x_saeb - 0.16, right.gate(right_saeb) + 0.145)
-    canvas.via(x_saeb, first)
+    canvas.hline("met1", first, X_SAEB - 0.16, right.gate(right_saeb) + 0.145)
+    canvas.via(X_SAEB, first)
 
     # Take s and sb from the farther level to their columns
-    for island, net, column in ((left, "s", x_s), (right, "sb", x_sb)):
+    for island, net, column in ((left, "s", X_S), (right, "sb", X_SB)):
         index = [i for i, gate in enumerate(island.gates) if gate[0] == net][0]
         x = island.gate_contact(index, second)
         canvas.mcon(x, second)
@@ -391,34 +418,27 @@ def output_row(canvas, islands, first, second, x_s, x_sb, x_out, x_outb, x_saeb,
         canvas.via(column, second)
 
     # Take the outputs and sae_d to their columns
-    for island, net, column in ((left, "OUT", x_out), (right, "OUTB", x_outb)):
+    for island, net, column in ((left, "OUT", X_OUT), (right, "OUTB", X_OUTB)):
         x = [centre_x for name, centre_x in island.contacts if name == net][0]
         canvas.mcon(x, island.middle)
         canvas.hline("met1", island.middle, min(x, column) - 0.16, max(x, column) + 0.16)
         canvas.via(column, island.middle)
     canvas.mcon(centre.contact(1), centre.middle)
-    canvas.hline("met1", centre.middle, min(centre.contact(1), x_saed) - 0.16, max(centre.contact(1), x_saed) + 0.16)
-    canvas.via(x_saed, centre.middle)
+    canvas.hline("met1", centre.middle, min(centre.contact(1), X_CENTRE) - 0.16,
+                 max(centre.contact(1), X_CENTRE) + 0.16)
+    canvas.via(X_CENTRE, centre.middle)
 
 
 def sense_tile(layout):
+    """Draw bearf_sense_tile; return the cell and each port's label point (x, y, layer)."""
+
+    # Check the finger counts that the floorplan is built on
+    for name, fingers in FLOORPLAN_FINGERS.items():
+        if DEVICES[name][3] not in fingers:
+            raise ValueError(f"{name} needs {' or '.join(map(str, fingers))} fingers in this floorplan")
     cell = layout.create_cell("bearf_sense_tile")
     canvas = Canvas(layout, cell)
     box = canvas.box
-    PCOFF_N = PC_N + CUT / 2
-    PCOFF_P = PC_P + CUT / 2
-    STAGGER = 0.54
-    HALF = WIDTH / 2
-
-    # Columns of second metal, x from the tile's centre
-    X_S, X_SB = -0.4, 0.4
-    X_TWIN = 0.8
-    X_OUT, X_OUTB = -1.6, 1.6
-    X_SAEB, X_VREF = -2.0, 2.0
-    X_SAE, X_PRE = -2.4, 2.4
-    X_RBL = 1.6
-    X_SAED = 0.0
-    X_SAEB_TOP = 0.0
 
     # Draw the bottom VSS rail over a substrate tap
     box("met1", -HALF, 0, HALF, 0.48)
@@ -435,8 +455,8 @@ def sense_tile(layout):
     # Place the lower finger of the foot device and the SAE inverter's nfet
     y1 = 1.15
     foot_low, sae_d_low, foot_bar = split_finger(
-        canvas, "n", "xfoot", "VSS", "foot", "sae_d", y1, 1, PCOFF_N, X_TWIN)
-    canvas.via(X_SAED, sae_d_low)
+        canvas, "n", "xfoot", "VSS", "foot", "sae_d", y1, 1, PCOFF_N)
+    canvas.via(X_CENTRE, sae_d_low)
     for index in (0, 2):
         foot_low.column(index, rail_li_top - 0.05)
 
@@ -452,47 +472,43 @@ def sense_tile(layout):
     canvas.mcon(X_SAE, pc)
     canvas.via(X_SAE, pc)
     n1_top = max(foot_low.y1, inverter_n.y1)
-    print("drew lower foot finger")
+    print(f"drew lower foot finger at y = {y1:.2f}")
 
     # Place the latch nfets as a cross-coupled quad with dummies
-    width, length = finger("xln_s")
-    row_a_items = ["s", ("sb", length), "foot", ("s", length), "sb"]
-    row_b_items = ["sb", ("s", length), "foot", ("sb", length), "s"]
     y_b0 = max(n1_top + ENDCAP + 0.21 + 0.165 + PCOFF_N, n1_top + 0.02 + 0.17 + 0.085 + PCOFF_N,
                foot_bar + 0.16 + 0.14 + 0.13 + PCOFF_N)
-    quad_n = quad(canvas, "n", width, length, row_a_items, row_b_items, y_b0,
-                  PCOFF_N, STAGGER, X_S, X_SB, X_TWIN, "VSS", HALF)
-    print("drew latch nfets")
+    quad_n = quad(canvas, "n", "xln_s", "foot", y_b0, PCOFF_N, "VSS")
+    print(f"drew latch nfets at y = {quad_n['bottom']:.2f} to {quad_n['top']:.2f}")
 
     # Place the upper finger of the foot device as the mirror image of the lower one
     foot_high, sae_d_high, foot_bar_high = split_finger(
         canvas, "n", "xfoot", "VSS", "foot", "sae_d", quad_n["top"] + quad_n["bottom"] - n1_top, -1,
-        PCOFF_N, X_TWIN)
-    canvas.via(X_SAED, sae_d_high)
+        PCOFF_N)
+    canvas.via(X_CENTRE, sae_d_high)
     vss_track = sae_d_high + PITCH
     for index in (0, 2):
         foot_high.column(index, vss_track)
         canvas.mcon(foot_high.contact(index), vss_track)
     canvas.hline("met1", vss_track, -HALF, HALF)
-    print("drew upper foot finger")
+    print(f"drew upper foot finger at y = {foot_high.y0:.2f}")
 
     # Place the output nfets and the foot driver's nfet
     width_out, length_out = finger("xo_n1")
     width_sd, length_sd = finger("xsd_n")
     left_items = ["VSS", ("saeb", length_out), "OUT", ("s", length_out), "VSS"]
     centre_items, centre_x0, half_centre = driver("xsd_n", "VSS")
-    x_left = -half_centre - GAP - centred(left_items)
+    x_left = -half_centre - GAP - island_length(left_items)
     y3 = max(sae_d_high + 0.13 + 0.14 + 0.13, vss_track + 0.13 + 0.14 + 0.13) + STAGGER + PCOFF_N
     outputs_n = [
         Island(canvas, "n", x_left, y3, width_out, left_items),
         Island(canvas, "n", centre_x0, y3, width_sd, centre_items),
-        Island(canvas, "n", -x_left - centred(left_items), y3, width_out, twin(left_items)),
+        Island(canvas, "n", -x_left - island_length(left_items), y3, width_out, twin(left_items)),
     ]
     n3_top = max(island.y1 for island in outputs_n)
     first = y3 - PCOFF_N
     second = first - STAGGER
-    output_row(canvas, outputs_n, first, second, X_S, X_SB, X_OUT, X_OUTB, X_SAEB, X_SAED)
-    print("drew output nfets")
+    output_row(canvas, outputs_n, first, second)
+    print(f"drew output nfets at y = {y3:.2f}, gate contacts at {first:.2f} and {second:.2f}")
 
     # Draw the VSS and VDD rails between the wells
     tap_low = n3_top + 0.27
@@ -520,20 +536,20 @@ def sense_tile(layout):
     box("met1", -HALF, ntap_low + 0.025, HALF, ntap_low + 0.385)
     vdd_mid_low = ntap_low + 0.025
     box("nsdm", -HALF, y1 - 0.125, HALF, implant_split)
-    print("drew rails between the wells")
+    print(f"drew rails between the wells at y = {tap_low:.2f} and {ntap_low:.2f}")
 
     # Place the output pfets and the foot driver's pfet
     width_out, length_out = finger("xo_p1")
     width_sd, length_sd = finger("xsd_p")
     left_items = ["OUT", ("saeb", length_out), None, ("s", length_out), "VDD"]
     centre_items, centre_x0, half_centre = driver("xsd_p", "VDD")
-    x_left = -half_centre - GAP - centred(left_items)
+    x_left = -half_centre - GAP - island_length(left_items)
     p3_low = ntap_low + 0.41 + 0.27
     p3_top = p3_low + max(width_out, width_sd)
     outputs_p = [
         Island(canvas, "p", x_left, p3_top - width_out, width_out, left_items),
         Island(canvas, "p", centre_x0, p3_top - width_sd, width_sd, centre_items),
-        Island(canvas, "p", -x_left - centred(left_items), p3_top - width_out, width_out, twin(left_items)),
+        Island(canvas, "p", -x_left - island_length(left_items), p3_top - width_out, width_out, twin(left_items)),
     ]
     implant_p = min(island.y0 for island in outputs_p) - 0.135
     for island in outputs_p:
@@ -542,22 +558,24 @@ def sense_tile(layout):
                 island.column(index, ntap_low + 0.12 + 0.05)
     first = p3_top + PCOFF_P
     second = first + STAGGER
-    output_row(canvas, outputs_p, first, second, X_S, X_SB, X_OUT, X_OUTB, X_SAEB, X_SAED)
-    print("drew output pfets")
+    output_row(canvas, outputs_p, first, second)
+    print(f"drew output pfets at y = {p3_low:.2f}, gate contacts at {first:.2f} and {second:.2f}")
 
     # Place the isolation pair in a row with dummies
     width, length = finger("xiso_r")
     outer_items = ["RBL", ("SAE", length), "s"]
     middle_items = ["sb", ("SAE", length), "VREF", ("SAE", length), "sb"]
-    half_middle = centred(middle_items) / 2
+    half_middle = island_length(middle_items) / 2
     y_iso = second + 0.13 + 0.14 + 0.13 + 0.72
     middle = Island(canvas, "p", -half_middle, y_iso, width, middle_items)
-    outer_left = Island(canvas, "p", -half_middle - GAP - centred(outer_items), y_iso, width, outer_items)
+    outer_left = Island(canvas, "p", -half_middle - GAP - island_length(outer_items), y_iso, width, outer_items)
     outer_right = Island(canvas, "p", half_middle + GAP, y_iso, width, list(reversed(outer_items)))
     iso_pc = y_iso - PCOFF_P
     sb_track = y_iso - 0.72
     rbl_track = middle.y1 + PCOFF_P
     s_track = middle.y1 + 0.72
+
+    # Join the four gates below the row and take SAE and VREF out on that level
     for island in (outer_left, middle, outer_right):
         for index in range(len(island.gates)):
             island.extend(index, iso_pc)
@@ -571,6 +589,8 @@ def sense_tile(layout):
     canvas.mcon(0, iso_pc)
     canvas.hline("met1", iso_pc, -0.145, X_VREF + 0.16)
     canvas.via(X_VREF, iso_pc)
+
+    # Join sb below the row, s and RBL above it, over equal spans for s and sb
     span = outer_right.contact(0)
     for index in (0, 2):
         middle.column(index, sb_track)
@@ -587,14 +607,16 @@ def sense_tile(layout):
         canvas.mcon(island.contact(index), rbl_track)
     canvas.hline("met1", rbl_track, outer_left.contact(0) - 0.145, X_RBL + 0.16)
     canvas.via(X_RBL, rbl_track)
+
+    # Place the dummies at both ends
     for side in (-1, 1):
-        x0 = half_middle + GAP + centred(outer_items) + GAP
+        x0 = half_middle + GAP + island_length(outer_items) + GAP
         dummy_items = ["VDD", ("VDD", length), "VDD"]
-        x_start = x0 if side > 0 else -x0 - centred(dummy_items)
+        x_start = x0 if side > 0 else -x0 - island_length(dummy_items)
         dummy = Island(canvas, "p", x_start, y_iso, width, dummy_items)
-        comb(canvas, dummy, rbl_track, side, HALF)
+        comb(canvas, dummy, rbl_track, side)
     iso_top = middle.y1
-    print("drew isolation pair")
+    print(f"drew isolation pair at y = {y_iso:.2f}, tracks at {sb_track:.2f}, {iso_pc:.2f}, {rbl_track:.2f}, {s_track:.2f}")
 
     # Place the lower finger of the top device
     # Both halves keep the gate contact as far out as the top row needs it,
@@ -603,46 +625,48 @@ def sense_tile(layout):
     top_pcoff = PCOFF_P + max(finger("xpre")[0], finger("xsi_p")[0], top_width) - top_width
     y_low = s_track + 2 * PITCH + PITCH + top_pcoff
     top_low, saeb_low, top_bar_low = split_finger(
-        canvas, "p", "xtop", "VDD", "top", "saeb", y_low, 1, top_pcoff, X_TWIN)
-    canvas.via(X_SAEB_TOP, saeb_low)
+        canvas, "p", "xtop", "VDD", "top", "saeb", y_low, 1, top_pcoff)
+    canvas.via(X_CENTRE, saeb_low)
     vdd_track = saeb_low - PITCH
     for index in (0, 2):
         top_low.column(index, vdd_track)
         canvas.mcon(top_low.contact(index), vdd_track)
     canvas.hline("met1", vdd_track, -HALF, HALF)
-    print("drew lower top finger")
+    print(f"drew lower top finger at y = {y_low:.2f}, VDD track at {vdd_track:.2f}")
 
     # Place the latch pfets as a cross-coupled quad with dummies
     # The quad keeps the same distance to the top device's fingers on both sides.
-    width, length = finger("xlp_s")
-    row_a_items = ["s", ("sb", length), "top", ("s", length), "sb"]
-    row_b_items = ["sb", ("s", length), "top", ("sb", length), "s"]
     spacing = PCOFF_P + 0.165 + 0.21 + ENDCAP
-    quad_p = quad(canvas, "p", width, length, row_a_items, row_b_items, top_low.y1 + spacing,
-                  PCOFF_P, STAGGER, X_S, X_SB, X_TWIN, "VDD", HALF)
-    print("drew latch pfets")
+    quad_p = quad(canvas, "p", "xlp_s", "top", top_low.y1 + spacing, PCOFF_P, "VDD")
+    print(f"drew latch pfets at y = {quad_p['bottom']:.2f} to {quad_p['top']:.2f}")
 
     # Place the upper finger of the top device, the SAE inverter's pfet and the precharge pfet
     y0 = quad_p["top"] + spacing
     top, pc_top, top_bar = split_finger(
-        canvas, "p", "xtop", "VDD", "top", "saeb", y0, -1, top_pcoff, X_TWIN)
+        canvas, "p", "xtop", "VDD", "top", "saeb", y0, -1, top_pcoff)
     width, length = finger("xsi_p")
     items = ["VDD", ("SAE", length), "saeb", ("SAE", length), "VDD"]
-    inverter_p = Island(canvas, "p", X_SAEB - centred(items) / 2, y0, width, items)
+    inverter_p = Island(canvas, "p", X_SAEB - island_length(items) / 2, y0, width, items)
     width, length = finger("xpre")
     items = ["VDD", ("PRE_N", length), "RBL"]
     precharge = Island(canvas, "p", 0.875, y0, width, items)
     p0_top = max(top.y1, inverter_p.y1, precharge.y1)
     pc = p0_top + PCOFF_P
-    assert abs(pc - pc_top) < 1e-6, "the top row's devices must share their height"
+    assert abs(pc - pc_top) < 1e-6, "the top row's gate contacts must share one level"
+
+    # Join saeb from the top device, the centre column and the inverter's output
     link = pc + PITCH
     inverter_p.extend(0, pc)
     inverter_p.extend(1, pc)
     box("poly", inverter_p.gates[0][1], pc - 0.165, inverter_p.gates[1][2], pc + 0.165)
-    canvas.via(X_SAEB_TOP, pc)
+    canvas.via(X_CENTRE, pc)
     canvas.vline("met1", 0, pc, link)
     canvas.hline("met1", link, X_SAEB - 0.16, 0.13)
     canvas.via(X_SAEB, link)
+    canvas.mcon(X_SAEB, inverter_p.middle)
+    canvas.via(X_SAEB, inverter_p.middle)
+
+    # Take SAE, PRE_N and RBL to their columns
     canvas.poly_contact(X_SAEB, pc)
     canvas.mcon(X_SAEB, pc)
     canvas.hline("met1", pc, X_SAE - 0.16, X_SAEB + 0.145)
@@ -651,12 +675,10 @@ def sense_tile(layout):
     canvas.mcon(precharge.contact(1), pc)
     canvas.hline("met1", pc, precharge.contact(1) - 0.145, X_PRE + 0.16)
     canvas.via(X_PRE, pc)
-    canvas.mcon(X_SAEB, inverter_p.middle)
-    canvas.via(X_SAEB, inverter_p.middle)
     canvas.mcon(precharge.contact(1), precharge.middle)
     canvas.hline("met1", precharge.middle, precharge.contact(1) - 0.145, X_RBL + 0.16)
     canvas.via(X_RBL, precharge.middle)
-    print("drew top row")
+    print(f"drew top row at y = {y0:.2f}")
 
     # Draw the top VDD rail over an n-well tap
     # The tap sits 0.19 under the top edge so that the n-well encloses it there too.
@@ -681,17 +703,34 @@ def sense_tile(layout):
         box("met1", side * HALF, 0, side * (HALF - 0.3), vss_mid_top)
         box("met1", side * HALF, vdd_mid_low, side * (HALF - 0.3), height)
 
-    # Run the second metal columns
     # Give s and sb columns of the same span, so that each crosses the same wires
     low = min(quad_n["s_low"], quad_n["sb_low"]) - 0.16
     high = max(quad_p["s_high"], quad_p["sb_high"]) + 0.16
     canvas.vline("met2", X_S, low, high)
     canvas.vline("met2", X_SB, low, high)
-    canvas.vline("met2", X_SAEB_TOP, saeb_low - 0.16, pc + 0.16)
+
+    # Shield s and sb from the outer columns with supply wires, alike on both sides
+    # The shields land on the rails, on the split fingers' supply tracks and on
+    # the dummies' local interconnect.
+    shields = (
+        ([0.33, vss_track, tap_low + 0.205], quad_n["comb"]),
+        ([ntap_low + 0.205, vdd_track], quad_p["comb"]),
+    )
+    for side in (-1, 1):
+        x = side * X_SHIELD
+        for tracks, comb_level in shields:
+            levels = sorted(tracks + [comb_level])
+            canvas.vline("met2", x, levels[0] - 0.16, levels[-1] + 0.16)
+            canvas.mcon(x, comb_level)
+            for y in levels:
+                canvas.via(x, y)
+
+    # Run the other second metal columns
+    canvas.vline("met2", X_CENTRE, saeb_low - 0.16, pc + 0.16)
     for x in (-X_TWIN, X_TWIN):
         canvas.vline("met2", x, foot_bar - 0.16, foot_bar_high + 0.16)
         canvas.vline("met2", x, top_bar_low - 0.16, top_bar + 0.16)
-    canvas.vline("met2", X_SAED, sae_d_low - 0.16, outputs_p[1].middle + 0.16)
+    canvas.vline("met2", X_CENTRE, sae_d_low - 0.16, outputs_p[1].middle + 0.16)
     canvas.vline("met2", X_OUT, 0, outputs_p[0].middle + 0.16)
     canvas.vline("met2", X_OUTB, 0, outputs_p[2].middle + 0.16)
     canvas.vline("met2", X_SAEB, inverter_n.middle - 0.16, link + 0.16)
@@ -703,7 +742,7 @@ def sense_tile(layout):
     canvas.commit()
     print("drew second metal")
 
-    # Label the ports
+    # Collect the ports' label points
     pins = {
         "RBL": (X_RBL, height - 0.1, "met2"),
         "VREF": (X_VREF, 0.1, "met2"),
@@ -726,17 +765,20 @@ def check_sizes(schematic):
         fields = line.split()
         if not fields or not fields[0].startswith("x") or len(fields) < 6:
             continue
-        values = dict(re.findall(r"\b(w|l)=([0-9.]+)", line))
+        values = dict(re.findall(r"\b(w|l)=([0-9.]+)", line.split("$")[0]))
+        kind = "pfet" if "pfet_01v8" in fields[5] else "nfet"
         if "w" in values:
-            found[fields[0]] = (float(values["w"]), float(values["l"]))
+            found[fields[0]] = (kind, float(values["w"]), float(values["l"]))
     errors = []
     for name, (kind, width, length, fingers) in DEVICES.items():
         if name == "xpre":
             continue
         if name not in found:
             errors.append(f"{name} is not in {schematic}")
-        elif not (math.isclose(found[name][0], width) and math.isclose(found[name][1], length)):
-            errors.append(f"{name} is drawn {width}/{length}, the netlist has {found[name][0]}/{found[name][1]}")
+        elif found[name] != (kind, width, length) and not (
+                found[name][0] == kind and math.isclose(found[name][1], width) and math.isclose(found[name][2], length)):
+            errors.append(f"{name} is drawn as {kind} {width}/{length}, the netlist has "
+                          f"{found[name][0]} {found[name][1]}/{found[name][2]}")
     for name in found:
         if name not in DEVICES:
             errors.append(f"{name} of the netlist is not drawn")
@@ -760,9 +802,9 @@ if __name__ == "__main__":
     layout.dbu = 0.001
     cell, pins = sense_tile(layout)
     for name, (x, y, layer) in pins.items():
-        for purpose in (LABELS, PINS):
-            index = layout.layer(*purpose[layer])
-            cell.shapes(index).insert(db.Text(name, db.Trans(db.Point(snap(x), snap(y)))))
+        point = db.Point(snap(x), snap(y))
+        cell.shapes(layout.layer(*LABELS[layer])).insert(db.Text(name, db.Trans(point)))
+        cell.shapes(layout.layer(*PINS[layer])).insert(db.Box(point, point).enlarged(snap(0.1), snap(0.1)))
         print(f"pin {name:6s} {x:7.3f} {y:7.3f} {layer}")
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))

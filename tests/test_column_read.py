@@ -36,7 +36,7 @@ def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD):
     ]
     # Keep the sources of the slice's stimulus and leave out its drivers
     lines += [line for line in column_read.stimulus_lines(program) if line.startswith(("v", "rv"))]
-    lines += column_read.control_lines(program, column_read.main_end_ns(program))
+    lines += column_read.control_lines(program, column_read.main_end_ns(program), column_read.SCHEMATIC_LATCH)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -63,6 +63,8 @@ def test_stub_high_side_binds(tmp_path):
     assert figures["d_high"] == pytest.approx(SEED_HIGH, abs=1e-4)
     assert figures["d_low"] == pytest.approx(NOMINAL - ONE_LEVEL, abs=1e-4)
     assert figures["latch_one"] == pytest.approx(CLAMP, abs=1e-4)
+    assert figures["latch_high"] == pytest.approx(SEED_HIGH, abs=1e-4)
+    assert figures["latch_low"] == pytest.approx(NOMINAL - CLAMP, abs=1e-4)
     assert probes_of(text, "low") == [figures["shift_high"]]
     assert figures["transients"] == len(probes_of(text, "high")) + 1
 
@@ -75,6 +77,14 @@ def test_stub_bracket_widens(tmp_path):
     assert shifts[0] == pytest.approx(SEED_HIGH, abs=1e-4)
     assert max(shifts) > SEED_HIGH + 2 * column_read.FIRST_STEP
     assert SEED_HIGH + 0.0283 <= figures["shift_high"] < SEED_HIGH + 0.0303
+
+
+def test_stub_far_flip_takes_few_transients(tmp_path):
+    print("checking that a flip 100 mV above the seed is found within 11 transients")
+    text = run_stub(tmp_path, SEED_HIGH + 0.1003, 0.65)
+    figures = column_read.parse_results(text, VDD)
+    assert SEED_HIGH + 0.0983 <= figures["shift_high"] < SEED_HIGH + 0.1003
+    assert len(probes_of(text, "high")) <= 11
 
 
 def test_stub_flip_below_the_seed(tmp_path):
@@ -129,6 +139,14 @@ def test_stub_flip_at_nominal_fails(tmp_path):
         column_read.parse_results(run_stub(tmp_path, -0.01, 0.65), VDD)
 
 
+def test_stub_undecided_probe_is_straddled(tmp_path):
+    print("checking a first probe 0.2 mV under the threshold, where the amplifier stays undecided")
+    text = run_stub(tmp_path, SEED_HIGH + 0.0002, 0.65, undecided=0.0005)
+    figures = column_read.parse_results(text, VDD)
+    assert probes_of(text, "high") == pytest.approx([SEED_HIGH, SEED_HIGH - 0.001, SEED_HIGH + 0.001], abs=1e-6)
+    assert figures["shift_high"] == pytest.approx(SEED_HIGH - 0.001, abs=1e-6)
+
+
 def test_stub_undecided_fails(tmp_path):
     print("checking an amplifier that gives no decision within 3 mV of its threshold")
     with pytest.raises(column_read.ColumnReadError, match="undecided"):
@@ -165,6 +183,8 @@ def test_known_figures():
     assert figures["d_high"] == pytest.approx(0.370, abs=1e-9)
     assert figures["d_low"] == pytest.approx(1.520, abs=1e-9)
     assert figures["latch_one"] == pytest.approx(1.05, abs=1e-9)
+    assert figures["latch_high"] == pytest.approx(0.35, abs=1e-9)
+    assert figures["latch_low"] == pytest.approx(0.5, abs=1e-9)
     assert figures["swing"] == pytest.approx(1.770, abs=1e-9)
     assert figures["shift_high"] == pytest.approx(0.364, abs=1e-9)
     assert figures["margin"] == pytest.approx(0.364, abs=1e-9)
@@ -203,11 +223,18 @@ def test_wide_bracket_fails():
         column_read.parse_results(output_text(high, [(0.362, 1)], low_status=column_read.CHECKED), VDD)
 
 
-def test_undecided_probe_fails():
-    print("checking an undecided probe reported as found")
-    high = HIGH + [(0.365, -1)]
-    with pytest.raises(column_read.ColumnReadError, match="undecided"):
-        column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
+def test_undecided_probe_inside_the_bracket_is_kept():
+    print("checking an undecided probe between the last correct read and the last flip")
+    high = [(0.365, -1), (0.364, 0), (0.366, 1)]
+    figures = column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
+    assert figures["shift_high"] == pytest.approx(0.364, abs=1e-9)
+
+
+def test_undecided_probe_outside_the_bracket_fails():
+    print("checking an undecided probe away from the final bracket, and two undecided probes")
+    for high in [HIGH + [(0.30, -1)], [(0.365, -1), (0.3655, -1), (0.364, 0), (0.366, 1)]]:
+        with pytest.raises(column_read.ColumnReadError, match="undecided"):
+            column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
 
 
 def test_search_status_fails():
@@ -242,8 +269,8 @@ def test_wrong_read_back_fails():
 
 
 def test_short_sense_enable_fails():
-    print("checking an SAE pulse shorter than the decision time")
-    text = output_text(HIGH, [(0.364, 1)], main={"t_sae_fall_zero": 35.0e-9}, low_status=column_read.CHECKED)
+    print("checking an SAE pulse of 0.8 ns, too short to sample the amplifier in")
+    text = output_text(HIGH, [(0.364, 1)], main={"t_sae_fall_zero": 34.6e-9}, low_status=column_read.CHECKED)
     with pytest.raises(column_read.ColumnReadError, match="SAE"):
         column_read.parse_results(text, VDD)
 
@@ -267,6 +294,16 @@ def test_missing_and_garbled_output_fails():
         assert text != good
         with pytest.raises(column_read.ColumnReadError):
             column_read.parse_results(text, VDD)
+
+
+def test_latch_nodes_of_both_netlists():
+    print("checking the latch node names of the schematic and the extracted column")
+    schematic = (ROOT / "cells" / "bearf_column.spice").read_text()
+    assert column_read.latch_nodes(schematic) == ("xcol.xsa.s", "xcol.xsa.sb")
+    extracted = "X38 xsa_s SAE rbl VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nX41 xsa_sb SAE VREF VDD pfet\n"
+    assert column_read.latch_nodes(extracted) == ("xcol.xsa_s", "xcol.xsa_sb")
+    with pytest.raises(column_read.ColumnReadError):
+        column_read.latch_nodes("X1 a b c d nfet\n")
 
 
 def test_script_without_environment_fails():
