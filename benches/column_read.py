@@ -165,10 +165,11 @@ def latch_nodes(netlist_text):
 def search_lines(side, seed, read_edge_ns, latch):
     """One side of the VREF search, as a loop in the const plot.
 
-    The first probe sits at the seed. Until a flip is seen the shift grows by a
-    step that doubles each time, and until a correct read is seen it shrinks the
-    same way; then the bracket is halved down to RESOLUTION. The low side first
-    reads at the high side's shift and stops there if that read is correct.
+    The first probe sits at the seed. Each next probe moves away from the last
+    read, towards the other outcome, by a step that doubles each time, but never
+    past the middle of a known bracket, so that the search gallops out from the
+    seed and then halves the bracket down to RESOLUTION. The low side first reads
+    at the high side's shift and stops there if that read is correct.
     """
     rule = SIDES[side]
     flipped_test = "value > 0.5" if rule["flipped"] == 1 else "value < 0.5"
@@ -248,7 +249,19 @@ def search_lines(side, seed, read_edge_ns, latch):
         "        let have_pending = 0",
         "      else",
         "        if have_correct > 0.5 and have_flip > 0.5",
-        "          let shift = (correct + flip) / 2",
+        "          let middle = (correct + flip) / 2",
+        f"          if {flipped_test}",
+        "            let shift = flip - step",
+        "            if shift < middle",
+        "              let shift = middle",
+        "            end",
+        "          else",
+        "            let shift = correct + step",
+        "            if shift > middle",
+        "              let shift = middle",
+        "            end",
+        "          end",
+        "          let step = 2 * step",
         "        else",
         "          if have_correct > 0.5",
         "            if correct > limit - tolerance",
@@ -258,6 +271,7 @@ def search_lines(side, seed, read_edge_ns, latch):
         "              let step = 2 * step",
         "              if shift < seed",
         "                let shift = seed",
+        "                let step = first_step",
         "              end",
         "              if shift > limit",
         "                let shift = limit",
@@ -271,6 +285,7 @@ def search_lines(side, seed, read_edge_ns, latch):
         "              let step = 2 * step",
         "              if shift > seed",
         "                let shift = seed",
+        "                let step = first_step",
         "              end",
         "              if shift < 0",
         "                let shift = 0",
@@ -295,7 +310,7 @@ def search_lines(side, seed, read_edge_ns, latch):
 
 
 def control_lines(program, main_end_ns, latch):
-    """Main transient, then the high side, then the low side, in one session."""
+    """Main transient, then the high side, then the low side, in one ngspice run."""
     read_zero = program.edge_ns(1)
     read_one = program.edge_ns(3)
     nodes = ["sae", "xcol.rbl", "vref", *latch, "out", "outb", "q"]

@@ -77,21 +77,25 @@ cw_wep WEP VSS 8f $ estimated wire, 60 um
 xr_p web WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two gate loads
 xr_n web WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
-* sense delay from WIN, two slow edges on nfet pull-downs to track the read stack
+* sense delay from WIN, slow edges on nfet pull-downs to track the read stack
 xs1_p s1 win VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
-xs1_n s1 win VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay, RBL swings 1.0 V by SAE at fs_hot
+xs1_n s1 win VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay
 xs2_p s2 s1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
 xs2_n s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xs3_p s3 s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
-xs3_n s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay, RBL swings 1.0 V by SAE at fs_hot
+xs3_n s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay
 xs4_p s4 s3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
 xs4_n s4 s3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xs5_p s5 s4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise, unused edge
+xs5_n s5 s4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=2 slow fall carries the delay
+xs6_p s6 s5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast rise after a slow fall
+xs6_n s6 s5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * SAE = delayed WIN and EN and not WE
-xsa_p1 sae_b s4  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
+xsa_p1 sae_b s6  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
 xsa_p2 sae_b EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
 xsa_p3 sae_b web VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
-xsa_n1 sae_b s4  sa1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
+xsa_n1 sae_b s6  sa1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
 xsa_n2 sa1   EN  sa2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
 xsa_n3 sa2   web VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
 xsd_p SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 amplifiers and wire, 140 fF

@@ -2,13 +2,13 @@
 .subckt bearf_sense RBL VREF SAE OUT OUTB VDD VSS
 
 * isolation pair, on while SAE is low
-xiso_r s  SAE RBL  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ passes RBL to s in 40 ps, adds little RBL load
-xiso_v sb SAE VREF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matched to xiso_r for equal kickback
+xiso_r s  SAE RBL  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ wide, so the latch node follows a falling RBL before SAE closes the pair
+xiso_v sb SAE VREF VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ matched to xiso_r for equal kickback
 
 * local enables, the latch fires only once the isolation pair is off
 xsi_p saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4:1 over the nfet puts the trip near VDD - |Vtp|, where the isolation pair turns off
-xsi_n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, weak for the high trip point
-xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak and long, ramps the foot over about 0.4 ns so that regeneration spans many time steps
+xsi_n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ weak for the high trip point, sized for the drawn saeb wiring
+xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, ramps the drawn foot over about 0.5 ns so that regeneration spans many time steps
 xsd_n sae_d saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the foot, 5 fF
 
 * cross-coupled pair

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading the specification,
-the limits, the kit's model files and the sign-off tool's help. The reviews ran
-no simulation. Each case below was fixed in the plan or the design, and the last
+the limits, the kit's model files and the sign-off tool's help. Those reviews
+ran no simulation. A third review read the first landing as netlists and ran
+it (the whole sign-off, column_read at fs_hot and ss_cold, and a profiled cut
+of the checkerboard deck); its cases are the last eight rows. Each case below was fixed in the plan or the design, and the last
 column names the bench or run that covers it now.
 
 .. list-table::
@@ -69,8 +71,9 @@ column names the bench or run that covers it now.
    * - Retention current is judged on the transistors alone, without the
        sequencer's share, and active power likewise.
      - serious
-     - Not fixed yet. The sequencer has no flow run, so its power report does
-       not exist. The retention bench prints that its figure covers the
+     - Not fixed yet. The sequencer's flow run reports 3.5 uW at ff, 100 C
+       and 1.95 V (about 1.8 uA), but that share is not in the transistor
+       figure. The retention bench prints that its figure covers the
        transistors only, and the item stays on the pending list.
      - retention (transistors only); pending
    * - A user who stops CLK once READY falls leaves both headers off and the
@@ -86,3 +89,64 @@ column names the bench or run that covers it now.
      - wakeup fails when any read accepted with READY high returns wrong data
        or Q moves before READY, and reads both written words after wake-up.
      - wakeup readout and its tests
+   * - The offset search was centred on the stored-0 RBL level at SAE, which
+       the SAE and RWL edges lift 70 to 100 mV above VDD on the floating RBL,
+       so 29 of 100 runs found no flip inside +-40 mV.
+     - serious
+     - column_read raises VREF from its nominal level on the stored-0 read,
+       brackets the flip within a quarter of VDD and bisects to 2 mV, then
+       checks the stored 1 at the same shift and searches that side only if
+       it fails.
+     - column_read tests (a flip outside the first window, either side
+       binding, garbled input); read_margin at all five corners
+   * - The whole sign-off cost about 350 CPU-minutes, which a 2-core CI
+       machine cannot finish inside 120 minutes.
+     - serious
+     - A budget of 200 CPU-minutes, printed by .ci/run. Shorter wake-up,
+       retention and power benches, device bypass and reltol=2e-3 in the
+       whole-macro decks. ngspice's default trtol was measured and rejected,
+       because it moved the amplifier's threshold by up to 99 mV.
+     - the cost line of .ci/run; cpu_time.rst from ``rusage all``
+   * - Access time was 5.06 ns at ss_cold on the schematic, and RWL rose
+       3.0 ns after CLK.
+     - serious
+     - The address settle delay and the SAE chain were shortened, and the
+       sense foot now ramps over about 0.4 ns so the latch decides across
+       many time steps.
+     - access_time on the extracted column at every corner
+   * - A two-sided bisection of the margin would cost several times the
+       landed search.
+     - serious
+     - Only the stored-0 side is bisected; the stored-1 side is checked with
+       one transient at the same shift.
+     - column_read CPU per sample in cpu_time.rst
+   * - The model had no input that lifts RBL above VDD, and an offset taken
+       from column_read's own distances would make agreement zero by
+       construction.
+     - serious
+     - The model will take the RBL kick from coupling measured in its own
+       block run and the offset from a standalone bearf_sense. The next piece
+       of work, the model, closes this case.
+     - not covered yet; model_agreement stays on the pending list
+   * - On a stored-1 read the pfet isolation device passes RBL only down to
+       about 0.65 to 0.95 V, so the latch sees that clamp level, not RBL.
+     - moderate
+     - column_read prints the latch input level on the stored-1 side beside
+       d_low.
+     - column_read output
+   * - The kit's cell netlists carry no junction areas, and their port order
+       differs from the Verilog's, so a positional netlist writer would put
+       rails on signals.
+     - moderate
+     - Instance lines will be written by port name, with a test on
+       dlclkp_1 and one flip-flop. The next piece of work, the transistor
+       sequencer, closes this case.
+     - not covered yet; sequencer_share stays on the pending list
+   * - A column configuration that names only bearf_column cannot find the
+       cell and the sense amplifier, and a dummy that shares diffusion with a
+       latch device stays in LVS as an extra device.
+     - serious
+     - signoff/column.toml lists the column, cell and sense files as the
+       column's schematic. Every dummy sits on its own diffusion with all
+       terminals on a rail.
+     - DRC, LVS and column_rw of signoff/column.toml

@@ -10,11 +10,11 @@ import klayout.db as db
 # Device sizes of the sense amplifier's netlist and of the column's precharge
 # pfet: kind, w over all fingers, l (um), fingers
 DEVICES = {
-    "xiso_r": ("pfet", 0.84, 0.15, 2),
-    "xiso_v": ("pfet", 0.84, 0.15, 2),
+    "xiso_r": ("pfet", 1.68, 0.15, 2),
+    "xiso_v": ("pfet", 1.68, 0.15, 2),
     "xsi_p": ("pfet", 1.68, 0.15, 2),
-    "xsi_n": ("nfet", 0.42, 0.15, 1),
-    "xsd_p": ("pfet", 0.42, 0.7, 1),
+    "xsi_n": ("nfet", 0.64, 0.15, 1),
+    "xsd_p": ("pfet", 0.84, 0.7, 1),
     "xsd_n": ("nfet", 0.84, 0.15, 2),
     "xlp_s": ("pfet", 1.5, 0.3, 2),
     "xlp_b": ("pfet", 1.5, 0.3, 2),

@@ -1,4 +1,5 @@
 """Tests of the column read-margin measurement"""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ SEED_HIGH = VDD + KICK - NOMINAL
 
 # Stub slice in ngspice, running the real control block
 
-def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD):
+def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
     """The column_read control block on an ideal amplifier with known thresholds."""
     program = column_read.main_program()
     edges = [program.edge_ns(1), program.edge_ns(3)]
@@ -29,7 +30,7 @@ def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD):
     lines = [
         "column_read stub slice",
         f".param vdd={vdd} vret=1.2 shift_high={shift_high} shift_low={shift_low} undecided={undecided}",
-        f".param kick={KICK} clamp={CLAMP} one_level={ONE_LEVEL}",
+        f".param kick={KICK} clamp={clamp} one_level={ONE_LEVEL}",
         f".include {STUB}",
         ".csparam vdd_v={vdd}",
         f"vsae sae 0 pwl(0 0 {pulses})",
@@ -41,11 +42,12 @@ def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD):
     return "\n".join(lines) + "\n"
 
 
-def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD):
+def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
     deck = tmp_path / "stub.sp"
-    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd))
+    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd, clamp))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert not re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I), result.stdout + result.stderr
     return result.stdout
 
 
@@ -105,6 +107,16 @@ def test_stub_low_side_binds(tmp_path):
     low = probes_of(text, "low")
     assert low[0] == figures["shift_high"]
     assert figures["transients"] == len(probes_of(text, "high")) + len(low)
+
+
+def test_stub_low_side_gallops_from_its_seed(tmp_path):
+    print("checking a low-side flip 5.3 mV above its seed of 190 mV, far under the failed check")
+    text = run_stub(tmp_path, 0.3663, 0.1953, clamp=NOMINAL - 0.19)
+    figures = column_read.parse_results(text, VDD)
+    low = probes_of(text, "low")
+    assert low[1] == pytest.approx(0.19, abs=1e-4)
+    assert 0.1933 <= figures["shift_low"] < 0.1953
+    assert len(low) <= 6
 
 
 @pytest.mark.parametrize("high, low, binding", [(0.3403, 0.3347, "low"), (0.3347, 0.3403, "high")])
