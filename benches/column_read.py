@@ -35,11 +35,10 @@ MAX_PROBES = 20
 TOLERANCE = 1e-6
 
 # Search status codes echoed by the deck
-FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, UNDECIDED, PROBES_EXHAUSTED, CHECKED = 1, 2, 3, 4, 5, 6
+FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, PROBES_EXHAUSTED, CHECKED = 1, 2, 3, 5, 6
 STATUS_TEXT = {
     NO_BRACKET: "no flip within a shift of a quarter of VDD",
     FLIPPED_AT_NOMINAL: "the read fails already at the nominal VREF",
-    UNDECIDED: "the amplifier was undecided at the end of SAE at two probes",
     PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} transients",
 }
 
@@ -185,9 +184,6 @@ def search_lines(side, seed, read_edge_ns, latch):
         "let flip = 0",
         "let probes = 0",
         "let status = 0",
-        "let undecided = 0",
-        "let have_pending = 0",
-        "let pending = 0",
     ]
     if side == "low":
         lines.append("let shift = shift_high")
@@ -213,24 +209,18 @@ def search_lines(side, seed, read_edge_ns, latch):
         "  end",
         f"  echo probe_{side} $&probes $&shift $&tran.rbl_probe $&tran.vref_probe $&tran.latch_probe $&value",
         "  let probes = probes + 1",
-        # Read half a resolution either side of the first undecided probe, which sits at the threshold
-        "  if value < -0.5",
-        "    if undecided > 0.5",
-        f"      let status = {UNDECIDED}",
-        "    else",
-        "      let undecided = 1",
-        "      let have_pending = 1",
-        "      let pending = shift + resolution / 2",
-        "      let shift = shift - resolution / 2",
-        "    end",
+        # Count a read that is still undecided at the end of SAE as a failed read, because
+        # the output latch then keeps its old value
+        "  let failed = 0",
+        f"  if value < -0.5 or {flipped_test}",
+        "    let failed = 1",
+        "  end",
+        "  if failed > 0.5",
+        "    let flip = shift",
+        "    let have_flip = 1",
         "  else",
-        f"    if {flipped_test}",
-        "      let flip = shift",
-        "      let have_flip = 1",
-        "    else",
-        "      let correct = shift",
-        "      let have_correct = 1",
-        "    end",
+        "    let correct = shift",
+        "    let have_correct = 1",
         "  end",
     ]
     if side == "low":
@@ -240,56 +230,51 @@ def search_lines(side, seed, read_edge_ns, latch):
             "  end",
         ]
     lines += [
-        "  if status < 0.5 and value > -0.5",
+        "  if status < 0.5",
         "    if have_correct > 0.5 and have_flip > 0.5 and flip - correct < resolution + tolerance",
         f"      let status = {FOUND}",
         "    else",
-        "      if have_pending > 0.5",
-        "        let shift = pending",
-        "        let have_pending = 0",
+        "      if have_correct > 0.5 and have_flip > 0.5",
+        "        let middle = (correct + flip) / 2",
+        "        if failed > 0.5",
+        "          let shift = flip - step",
+        "          if shift < middle",
+        "            let shift = middle",
+        "          end",
+        "        else",
+        "          let shift = correct + step",
+        "          if shift > middle",
+        "            let shift = middle",
+        "          end",
+        "        end",
+        "        let step = 2 * step",
         "      else",
-        "        if have_correct > 0.5 and have_flip > 0.5",
-        "          let middle = (correct + flip) / 2",
-        f"          if {flipped_test}",
-        "            let shift = flip - step",
-        "            if shift < middle",
-        "              let shift = middle",
-        "            end",
+        "        if have_correct > 0.5",
+        "          if correct > limit - tolerance",
+        f"            let status = {NO_BRACKET}",
         "          else",
         "            let shift = correct + step",
-        "            if shift > middle",
-        "              let shift = middle",
+        "            let step = 2 * step",
+        "            if shift < seed",
+        "              let shift = seed",
+        "              let step = first_step",
+        "            end",
+        "            if shift > limit",
+        "              let shift = limit",
         "            end",
         "          end",
-        "          let step = 2 * step",
         "        else",
-        "          if have_correct > 0.5",
-        "            if correct > limit - tolerance",
-        f"              let status = {NO_BRACKET}",
-        "            else",
-        "              let shift = correct + step",
-        "              let step = 2 * step",
-        "              if shift < seed",
-        "                let shift = seed",
-        "                let step = first_step",
-        "              end",
-        "              if shift > limit",
-        "                let shift = limit",
-        "              end",
-        "            end",
+        "          if flip < tolerance",
+        f"            let status = {FLIPPED_AT_NOMINAL}",
         "          else",
-        "            if flip < tolerance",
-        f"              let status = {FLIPPED_AT_NOMINAL}",
-        "            else",
-        "              let shift = flip - step",
-        "              let step = 2 * step",
-        "              if shift > seed",
-        "                let shift = seed",
-        "                let step = first_step",
-        "              end",
-        "              if shift < 0",
-        "                let shift = 0",
-        "              end",
+        "            let shift = flip - step",
+        "            let step = 2 * step",
+        "            if shift > seed",
+        "              let shift = seed",
+        "              let step = first_step",
+        "            end",
+        "            if shift < 0",
+        "              let shift = 0",
         "            end",
         "          end",
         "        end",
@@ -457,8 +442,9 @@ def side_shift(side, probes, limit):
             raise ColumnReadError(f"{side} side: probe {position} has no valid decision")
         if probe["shift"] < -TOLERANCE or probe["shift"] > limit + TOLERANCE:
             raise ColumnReadError(f"{side} side: probe at {probe['shift'] * 1e3:.1f} mV is outside 0 to VDD/4")
+    # an undecided read leaves the output latch as it was, so it counts as a failed read
     correct = [probe["shift"] for probe in probes if probe["value"] == rule["stored"]]
-    flipped = [probe["shift"] for probe in probes if probe["value"] == rule["flipped"]]
+    flipped = [probe["shift"] for probe in probes if probe["value"] in (rule["flipped"], -1.0)]
     if not correct or not flipped:
         raise ColumnReadError(f"{side} side: no bracket, {len(correct)} correct reads and {len(flipped)} flips")
     if max(correct) >= min(flipped):
@@ -467,11 +453,6 @@ def side_shift(side, probes, limit):
     if min(flipped) - max(correct) > RESOLUTION + TOLERANCE:
         raise ColumnReadError(f"{side} side: the bracket from {max(correct) * 1e3:.1f} to "
                               f"{min(flipped) * 1e3:.1f} mV is wider than {RESOLUTION * 1e3:.0f} mV")
-    # Accept one undecided read, and only inside the bracket, where the threshold lies
-    undecided = [probe["shift"] for probe in probes if probe["value"] == -1.0]
-    if len(undecided) > 1 or any(not max(correct) < shift < min(flipped) for shift in undecided):
-        raise ColumnReadError(f"{side} side: undecided reads at {', '.join(f'{shift * 1e3:.1f}' for shift in undecided)}"
-                              " mV, outside the final bracket")
     return max(correct), min(flipped)
 
 

@@ -134,14 +134,27 @@ by an enumeration.
 Offset search window too narrow
 -------------------------------
 
-In the whole sign-off run with six simulations at once, 29 of the 100
-column_read runs (tt 7, ss_cold 11, fs_hot 5, sf_hot 4, ff_hot none) stopped
-with "the amplifier does not flip inside the VREF search range": the
-amplifier still read 0 with VREF 40 mV above the RBL level, so its offset in
-those samples lies beyond 40 mV, against a sigma of about 10 mV in the runs
-that finished. The cause is not found yet; the next step is a wider window and
-a look at the isolation pair's kickback on RBL at SAE. The row stays on the
-pending list with this reason.
+In the first whole sign-off run, 29 of the 100 column_read runs (tt 7,
+ss_cold 11, fs_hot 5, sf_hot 4, ff_hot none) stopped with "the amplifier does
+not flip inside the VREF search range". The search was centred on the stored-0
+RBL level at SAE with a window of 40 mV, but the SAE and RWL edges kick the
+floating RBL 70 to 100 mV above VDD, so the window sat well above the
+threshold in those samples. column_read now raises VREF from its nominal level
+on the stored-0 read, seeds the first probe from the latch input difference of
+the main run, brackets the flip within a quarter of VDD and bisects it to
+2 mV. The stored 1 is then read once with VREF lowered by the same shift, and
+that side is searched only if the read fails.
+
+Looser tolerances in the whole-macro decks
+------------------------------------------
+
+The whole-macro decks now run with ``reltol=2e-3`` and a 2 ns step limit
+besides bypass. Over the checkerboard deck on the extracted column at all five
+corners (2026-12-24, the four-stage SAE chain), both settings gave the same
+bit errors at every corner, the looser one in 42% less CPU time, but its access
+times read 4.6 to 5.6% longer than those of ngspice's default reltol with a
+0.5 ns step limit. The error is on the slow side, so the access_time row is
+judged pessimistically. column_read and column_rw keep the default reltol.
 
 Access time too close to the limit
 ----------------------------------
@@ -152,8 +165,66 @@ WIN rose 2.29 ns after CLK, because the address settle delay (two l=1
 inverters) took 1.40 ns, and RWL rose at 2.99 ns. The predecode lines had
 settled by 0.93 ns, so most of that delay was idle. The two inverters are now
 l=0.2 devices, which leaves RLEN 0.33 ns behind the predecode lines at tt and
-0.47 ns at ss_cold, and the SAE chain lost two of its six stages. The slice
-then gave 3.70 ns at ss_cold, with 1.43 V of RBL swing at SAE at fs_hot.
+0.47 ns at ss_cold. With the SAE chain also cut from six stages to four, the
+schematic slice gave 3.70 ns at ss_cold, with 1.43 V of RBL swing at SAE at
+fs_hot, but the drawn column then lost its stored 1 (next notes), and the chain
+has six stages again.
+
+Faster sense enable lost the stored 1
+-------------------------------------
+
+A shorter SAE chain, with its two slow stages at l=1.2 instead of l=2, fired
+SAE 0.28 ns after RWL at fs_hot. RBL had then fallen 551 mV, yet the slice read
+the stored 1 as 0 at tt, ss_cold and fs_hot. The pfet isolation device passes a
+falling RBL only slowly, so the latch node on the RBL side still sat above the
+VREF side when the isolation pair opened. The chain keeps its two l=2 stages.
+
+Sense latch decided inside one time step
+----------------------------------------
+
+With the retimed control, a strong foot driver (pfet 1.68/0.18) and trtol=3,
+the slice at ss_cold read a stored 0 as 1 with VREF raised to VDD, 80 mV under
+RBL. ngspice took one 111 ps step across the whole turn-on of the foot, in
+which the latch nodes fell 0.51 V and 0.38 V and the higher node lost. The
+searched thresholds were not monotonic. The foot driver is now a weak, long
+pfet (0.42/0.7), so the foot turns on over about 0.4 ns and regeneration spans
+many time steps. Bisection to 1.5 mV then found the same threshold at trtol 3
+as at trtol 1 within 1.3 mV at tt and ss_cold and 5 mV at fs_hot (nominal
+slices, 2026-12-24). A driver of 0.42/0.5 left 8 mV between the two at tt. The
+slower foot costs about 0.4 ns from SAE to Q at ss_cold.
+
+ngspice's default trtol still misdecides
+----------------------------------------
+
+At the default truncation-error tolerance (7) the final design read a stored
+0 as 0 with VREF up to 99 mV above RBL at fs_hot and ss_cold, where trtol 1 and
+3 put the threshold within 10 mV of RBL. The decks that hold a sense amplifier
+therefore keep trtol=3, and the 30% fewer iterations of the default are not
+taken.
+
+Device bypass checked near the threshold
+----------------------------------------
+
+With ``.option bypass=1`` and trtol=3, the nominal schematic slice at tt with
+the first 0.42/0.7 foot driver put the amplifier's threshold 8 mV lower than
+without bypass, which agreed with trtol 1 to 1 mV. With the drawn column and
+the final sizes, column_read found the same threshold with and without bypass
+within 0.1 mV at tt and at fs_hot (nominal runs of 2026-12-24), so every deck
+now uses it.
+
+Access time too close to the limit
+----------------------------------
+
+The first schematic sign-off gave 5.06 ns from CLK to Q at ss_cold against the
+6 ns limit, before any wiring was extracted. In the one-bit slice at ss_cold
+WIN rose 2.29 ns after CLK, because the address settle delay (two l=1
+inverters) took 1.40 ns, and RWL rose at 2.99 ns. The predecode lines had
+settled by 0.93 ns, so most of that delay was idle. The two inverters are now
+l=0.2 devices, which leaves RLEN 0.33 ns behind the predecode lines at tt and
+0.47 ns at ss_cold. With the SAE chain also cut from six stages to four, the
+schematic slice gave 3.70 ns at ss_cold, with 1.43 V of RBL swing at SAE at
+fs_hot, but the drawn column then lost its stored 1 (next notes), and the chain
+has six stages again.
 
 Faster sense enable lost the stored 1
 -------------------------------------
@@ -195,3 +266,18 @@ amplifier's threshold 8 mV lower than without bypass, which agreed with trtol
 1 to 1 mV. column_read and column_rw, whose reads come close to the threshold,
 run without bypass. The whole-macro decks use it, because every read there has
 300 mV or more at the amplifier.
+
+The drawn column lost the stored 1 at ss_cold
+---------------------------------------------
+
+With the four-stage SAE chain, the first checkerboard run on the extracted
+column at ss_cold read words 7, 11 and 15 as 0000 instead of AAAA (24 bit
+errors). A probed rerun showed the latch node on the RBL side stopping near
+1.36 V while RBL fell to 0.6 V, level with the VREF side at 1.37 V. SAE began
+to rise 0.35 ns after RWL, and the drawn node (about 10 fF of wiring more than
+the schematic) could not follow RBL through the 0.84 um isolation pfet before
+SAE closed it. The drawn foot driver also took 1.3 ns from SAE to the foot.
+In column_read on that netlist the stored-1 side bound in 64 of 70 samples,
+with a mean margin of 67 mV at fs_hot and 13 mV at ss_cold. The isolation pair
+is now 1.68 um wide, the foot driver 0.84/0.7 and the SAE input inverter's
+nfet 0.64 um, and the SAE chain has its six stages back.

@@ -78,9 +78,9 @@ def deck(title, body, end_ns, saves, control):
              ".include $ROOT/cells/bearf_core.spice"]
     if any("bearf_seq_cosim" in line for line in body):
         lines.append(".include $ROOT/benches/seq_cosim.spice")
-    # trtol=3 keeps ngspice from stepping across a sense latch's regeneration. Device
-    # bypass and reltol=2e-3 moved a near-threshold decision by 8 mV, so they serve only
-    # these decks, whose reads have 300 mV or more at the amplifier.
+    # trtol=3 keeps ngspice from stepping across a sense latch's regeneration. reltol=2e-3
+    # and the 2 ns step limit serve only these decks, whose reads have 300 mV or more at the
+    # amplifier, and they read access times about 5% long.
     lines += [f".option num_threads=1 klu trtol=3 {MACRO_OPTIONS}", ""]
     lines += body
     # end off the 0.5 ns step grid, or the cosim bridges stop ngspice a few ulps short of the end

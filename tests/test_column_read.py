@@ -151,18 +151,11 @@ def test_stub_flip_at_nominal_fails(tmp_path):
         column_read.parse_results(run_stub(tmp_path, -0.01, 0.65), VDD)
 
 
-def test_stub_undecided_probe_is_straddled(tmp_path):
-    print("checking a first probe 0.2 mV under the threshold, where the amplifier stays undecided")
-    text = run_stub(tmp_path, SEED_HIGH + 0.0002, 0.65, undecided=0.0005)
-    figures = column_read.parse_results(text, VDD)
-    assert probes_of(text, "high") == pytest.approx([SEED_HIGH, SEED_HIGH - 0.001, SEED_HIGH + 0.001], abs=1e-6)
-    assert figures["shift_high"] == pytest.approx(SEED_HIGH - 0.001, abs=1e-6)
-
-
-def test_stub_undecided_fails(tmp_path):
-    print("checking an amplifier that gives no decision within 3 mV of its threshold")
-    with pytest.raises(column_read.ColumnReadError, match="undecided"):
-        column_read.parse_results(run_stub(tmp_path, SEED_HIGH + 0.0043, 0.65, undecided=0.003), VDD)
+def test_stub_undecided_probe_counts_as_failed(tmp_path):
+    print("checking that reads left undecided within 3 mV of the threshold count as failed reads")
+    threshold = SEED_HIGH + 0.0043
+    figures = column_read.parse_results(run_stub(tmp_path, threshold, 0.65, undecided=0.003), VDD)
+    assert threshold - 0.003 - column_read.RESOLUTION <= figures["shift_high"] < threshold - 0.003
 
 
 # Known ngspice output, written out here
@@ -235,24 +228,20 @@ def test_wide_bracket_fails():
         column_read.parse_results(output_text(high, [(0.362, 1)], low_status=column_read.CHECKED), VDD)
 
 
-def test_undecided_probe_inside_the_bracket_is_kept():
-    print("checking an undecided probe between the last correct read and the last flip")
-    high = [(0.365, -1), (0.364, 0), (0.366, 1)]
-    figures = column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
-    assert figures["shift_high"] == pytest.approx(0.364, abs=1e-9)
-
-
-def test_undecided_probe_outside_the_bracket_fails():
-    print("checking an undecided probe away from the final bracket, and two undecided probes")
-    for high in [HIGH + [(0.30, -1)], [(0.365, -1), (0.3655, -1), (0.364, 0), (0.366, 1)]]:
-        with pytest.raises(column_read.ColumnReadError, match="undecided"):
-            column_read.parse_results(output_text(high, [(0.364, 1)], low_status=column_read.CHECKED), VDD)
+def test_undecided_probe_bounds_the_shift():
+    print("checking that an undecided probe closes the bracket as a failed read, above and below a correct one")
+    high = [(0.365, -1), (0.364, 0), (0.3645, 0)]
+    figures = column_read.parse_results(output_text(high, [(0.3645, 1)], low_status=column_read.CHECKED), VDD)
+    assert figures["shift_high"] == pytest.approx(0.3645, abs=1e-9)
+    with pytest.raises(column_read.ColumnReadError, match="not monotonic"):
+        column_read.parse_results(output_text([(0.364, -1), (0.365, 0), (0.366, 1)], [(0.365, 1)],
+                                              low_status=column_read.CHECKED), VDD)
 
 
 def test_search_status_fails():
     print("checking each failure status of the deck")
     for status, message in [(column_read.NO_BRACKET, "quarter of VDD"), (column_read.FLIPPED_AT_NOMINAL, "nominal"),
-                            (column_read.UNDECIDED, "undecided"), (column_read.PROBES_EXHAUSTED, "transients")]:
+                            (column_read.PROBES_EXHAUSTED, "transients")]:
         with pytest.raises(column_read.ColumnReadError, match=message):
             column_read.parse_results(output_text(HIGH, [], high_status=status), VDD)
 
