@@ -281,3 +281,72 @@ In column_read on that netlist the stored-1 side bound in 64 of 70 samples,
 with a mean margin of 67 mV at fs_hot and 13 mV at ss_cold. The isolation pair
 is now 1.68 um wide, the foot driver 0.84/0.7 and the SAE input inverter's
 nfet 0.64 um, and the SAE chain has its six stages back.
+
+Access time target at ss_cold not reached
+-----------------------------------------
+
+The plan aims at 4.0 ns from CLK to Q at ss_cold on the drawn column, against
+the 6 ns limit. Three attempts were recorded on 2026-12-24:
+
+1. Address settle delay cut to two l=0.2 inverters and the SAE chain to four
+   stages. The schematic slice gave 3.70 ns, but the drawn column then read
+   the stored 1 as 0 at ss_cold (24 bit errors in the checkerboard).
+2. The same timing with the isolation pair widened to 1.68 um, the foot driver
+   to 0.84/0.7 and the SAE input inverter's nfet to 0.64 um. A probed 20-cycle
+   run of the macro on the drawn column at ss_cold read every word correctly
+   in 4.76 ns, but the latch node on the stored-1 side sat only about 90 mV
+   under VREF when the isolation pair closed, which leaves no room for the
+   100 mV margin with mismatch.
+3. The six-stage SAE chain with the sizes of attempt 2. The checkerboard on
+   the drawn column gave 5.18 ns at ss_cold with no error, and column_read gave
+   a margin of 283 mV (mean minus 3 sigma of 20 samples) there.
+
+The drawn latch node needs about 1 ns after RWL to follow RBL down to the
+isolation device's clamp level, so the time from RWL to SAE cannot shrink
+without a faster path from RBL to the latch. A gated precharge of the latch
+nodes, or an nfet isolation device, would be the next step. The target stays on
+the pending list with the figure of attempt 3.
+
+Crossing runs
+-------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that no
+corner holds, with ``signoff sim`` on 2026-12-24 at the final design (nominal,
+no mismatch, drawn column where a bench holds one). fs0 is fs at 0 C and
+1.62 V, ff162 is ff at 70 C and 1.62 V, and sf0 is sf at 0 C and 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - fs0
+     - ff162
+     - sf0
+   * - hold_snm (bearf_cell), SNM at 1.2 V
+     - 502.9 mV
+     - 448.2 mV
+     - 338.2 mV
+   * - leak_ratio (bearf_cell read port)
+     - 1.09e9
+     - 5.80e7
+     - 2.76e9
+   * - column_rw (bearf_column, bearf_sense), errors
+     - 0
+     - 0
+     - 0
+   * - column_read (slice with bearf_ctrl, bearf_decoder, bearf_dff,
+       bearf_write, bearf_outlatch), margin
+     - 324.1 mV
+     - 332.0 mV
+     - 337.6 mV
+   * - retention (bearf_header and the whole macro), current
+     - 0.0093 uA
+     - 0.174 uA
+     - -0.011 uA
+
+No block stopped working or missed a row at a crossing, so no case was added
+to the configuration. At sf0 the retention average is negative: VDD supplied
+0.023 uA while 0.034 uA flowed back into VRET, because at 0 C the array rail
+was still settling towards VRET through the header 110 ns after RET_EN rose.
+At ff_hot, where the row is judged, leakage is ten times larger than that
+settling current.
