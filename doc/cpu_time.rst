@@ -1,46 +1,31 @@
 CPU time of the benches
 =======================
 
-Each figure is the time of one single-threaded run of one bench at one corner,
-taken from the file times of the whole sign-off run of 2026-12-24 (``bash
-.ci/run`` on a clean clone, ``signoff run -j 6``), while six runs shared the
-8-core machine. A whole-macro run spends about eight minutes of it expanding
-the kit's device subcircuits before its first time step (see the design
-notes). column_read is given as the median over its 20 samples at the corner.
+The tables below are taken from ngspice's ``rusage all`` report in every run
+log, and from the ``cpu_s`` figure that column_read prints for its whole
+ngspice session, in the whole sign-off run of 2026-12-24 (``bash .ci/run`` on
+a clean clone, six simulations at once on the 8-core machine). A row gives the
+median run where a bench has mismatch samples. Six whole-macro runs side by
+side share the memory bandwidth, and the same column_read sample took 37 s
+alone against 40 to 50 s in the whole run, so a machine with fewer cores
+spends somewhat less CPU time on the same runs.
 
-.. list-table::
-   :header-rows: 1
+The whole sign-off of both configurations spent about 250 CPU-minutes, of
+which 232 were ngspice's analyses in the tables. The budget is 200, so the
+cost stands on the pending list. The pattern benches take half of it: each
+whole-macro run of 48 cycles costs about 30,000 Newton iterations over 6,000
+time points, 70% of it in device evaluation. In one pair of checkerboard runs
+at tt with the same options, the drawn column took about a third longer than
+the schematic one. Device bypass, ``reltol=2e-3`` and a 2 ns step limit
+cut the whole-macro runs by 42%, and the wake-up, retention and power benches
+were shortened to 29, 25 and 12 cycles. ngspice's default trtol was measured
+and rejected (design notes).
 
-   * - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-   * - checkerboard
-     - 957 s
-     - 913 s
-     - 958 s
-   * - inverse
-     - 955 s
-     - 750 s
-     - 792 s
-   * - wakeup
-     - 816 s
-     - 803 s
-     - 813 s
-   * - retention
-     - row at ff_hot only
-     - row at ff_hot only
-     - 371 s
-   * - power
-     - 293 s
-     - row at tt only
-     - row at tt only
-   * - column_read, per sample
-     - 55 s
-     - 67 s
-     - 68 s
+.. include:: cpu_table_bearf.rst
 
-hold_snm runs 60 DC sweeps at each corner in a few seconds each. The whole run
-took 58 minutes, which is well over the 30-minute aim and under the
-120-minute limit. Eight whole-macro runs at once hold about 27 GB and exhaust
-the machine's memory, so the run is limited to six simulations at once.
+.. include:: cpu_table_column.rst
+
+hold_snm, the sequencer's Icarus benches and its OpenROAD flow print no CPU
+time of their own. hold_snm ran 300 DC sweeps in about five CPU-minutes, and
+the planted faults reran hold_snm at every corner and sample, the sequencer
+bench and the column's LVS in 69 s of wall time.

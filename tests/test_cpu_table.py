@@ -15,10 +15,15 @@ Transient load time = {load}
 """
 
 
-def write_run(folder, iterations, points, analysis, load, name="run.log"):
+def write_run(folder, iterations, points, analysis, load):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text("ngspice chatter\n" + REPORT.format(iterations=iterations, points=points,
-                                                                   analysis=analysis, load=load))
+    (folder / "run.log").write_text("ngspice chatter\n" + REPORT.format(iterations=iterations, points=points,
+                                                                       analysis=analysis, load=load))
+
+
+def write_command(folder, cpu_s):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(f"running deck\nmargin_mv = 300.0\ncpu_s = {cpu_s}\n")
 
 
 def test_known_report():
@@ -35,31 +40,37 @@ def test_reports_of_one_session_add_up():
 
 def test_median_of_samples_and_total(tmp_path):
     print("checking the median and the total over three samples, in both orders")
-    write_run(tmp_path / "column_read" / "tt" / "sample2", 300, 30, 30.0, 20.0, "column_read.log")
-    write_run(tmp_path / "column_read" / "tt" / "sample0", 100, 10, 10.0, 5.0, "column_read.log")
-    write_run(tmp_path / "column_read" / "tt" / "sample1", 200, 20, 20.0, 10.0, "column_read.log")
+    write_command(tmp_path / "column_read" / "tt_sample_2", 30.0)
+    write_command(tmp_path / "column_read" / "tt_sample_10", 10.0)
+    write_command(tmp_path / "column_read" / "tt_sample_1", 20.0)
     write_run(tmp_path / "checkerboard" / "ss_cold", 6000, 1300, 600.0, 450.0)
-    runs = cpu_table.collect(tmp_path)
-    assert len(runs[("column_read", "tt")]) == 3
-    table = cpu_table.rst_table(runs, "test")
-    assert "     - 200\n" in table and "     - 20 s\n" in table and "     - 1.0 min" in table
-    assert "     - 6000\n" in table and "     - 10.0 min" in table
+    runs, unmeasured = cpu_table.collect(tmp_path)
+    assert len(runs[("column_read", "tt")]) == 3 and not unmeasured
+    table = cpu_table.rst_table(runs, unmeasured, "test")
+    assert "     - 20 s\n     - 1.0 min" in table
+    assert "     - 6000\n" in table and "     - 600 s\n     - 10.0 min" in table
     assert "11.0 CPU-minutes" in table
 
 
-def test_missing_line_fails(tmp_path):
-    print("checking a report without its iteration count")
-    folder = tmp_path / "power" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("Transient timepoints = 5\nTotal analysis time (seconds) = 1\nTransient load time = 1\n")
-    with pytest.raises(cpu_table.TableError):
-        cpu_table.collect(tmp_path)
+def test_runs_without_a_report_are_listed(tmp_path):
+    print("checking that a bench whose runs print no CPU time is named, not dropped")
+    write_run(tmp_path / "power" / "tt", 100, 10, 5.0, 3.0)
+    (tmp_path / "hold_snm" / "tt_sample_1").mkdir(parents=True)
+    (tmp_path / "hold_snm" / "tt_sample_1" / "run.log").write_text("snm_mv = 300\n")
+    runs, unmeasured = cpu_table.collect(tmp_path)
+    assert unmeasured == {"hold_snm": 1}
+    assert "hold_snm (1 runs)" in cpu_table.rst_table(runs, unmeasured, "test")
 
 
-def test_garbled_line_fails():
-    print("checking a garbled value")
+def test_garbled_lines_fail(tmp_path):
+    print("checking a garbled iteration count and a garbled cpu_s")
     with pytest.raises(cpu_table.TableError):
         cpu_table.parse_rusage(REPORT.format(iterations="12x", points=1, analysis=1, load=1))
+    folder = tmp_path / "column_read" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("cpu_s = 3.x\n")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.collect(tmp_path)
 
 
 def test_empty_folder_fails(tmp_path):

@@ -50,40 +50,67 @@ sequencer turns the retention header on at the second falling edge after
 READY falls, and a clock stopped before then leaves the array rail floating.
 An access requested while READY is low is ignored.
 
+## Drawn column
+
+bearf_column is drawn by scripts/draw_column.py with klayout.db under the kit's
+logic rules: sixteen abutting 4.73 x 3.58 um cells and, below them, a
+6.00 x 24.68 um tile (scripts/draw_sense.py) with the RBL precharge and
+bearf_sense. The latch pairs and the isolation pair are each drawn as a
+common-centroid group, with dummies on their own diffusion and every terminal
+on a rail. The column is 6.50 x 82.63 um (537 um2). `make layout` writes
+build/gds/bearf_column.gds, which is not committed, and
+scripts/plot_layout.py draws doc/bearf_column_layout.png and
+doc/bearf_sense_group.png from it.
+
+signoff/column.toml judges the drawn column alone (DRC in the kit's KLayout
+deck and Magic's full rules, LVS, and the column_rw row), and signoff/bearf.toml
+simulates its extraction (capacitance only) in every bench that holds a column.
+
 ## Results
 
-Every figure below is on the schematic, because the column is not drawn yet.
-All come from one whole sign-off run, `bash .ci/run` on a clean clone of this
-repository on 2026-12-24 (`signoff run -j 6`, 58 minutes, verdict SIGNOFF
-OPEN). The stretch rows are printed and gate nothing.
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a
+clean clone of this repository with an empty HOME on 2026-12-24 (six
+simulations at once on 8 cores, 43 minutes, verdicts SIGNOFF OPEN for
+bearf.toml and SIGNOFF PASS for column.toml). In every bench that holds a
+column, the column is the drawn one, extracted with its capacitance; the cell
+alone (hold SNM, leak ratio) and the periphery are simulated from their
+netlists, which is why signoff labels those rows "met on the schematic". The
+stretch rows are printed and gate nothing.
 
-| Row | Limit | Figure | Worst corner |
-|---|---|---|---|
-| pattern_typical, checkerboard errors | 0 bits | 0 at every corner | all five |
-| inverse errors | 0 bits | 0 at every corner | all five |
-| access_time | 6 ns | 5.06 ns (2.49 to 5.06) | ss_cold |
-| read_margin, mean - 3 sigma of 20 samples | 100 mV | no figure: 29 of 100 runs found no amplifier threshold in the search window; the other 71 gave 296 mV or more | |
-| model_agreement | 15 % | not built | |
-| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot |
-| hold_snm_1v0 (stretch) | 60 mV | 217 mV | sf_hot |
-| wake_time | 500 ns | 110 ns (107 to 110) | ss_cold |
-| retention_current, transistors only | 3 uA | 0.26 uA | ff_hot |
-| active_power | 0.5 mW | 0.28 mW | tt |
-| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot |
-| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast |
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| pattern_typical, checkerboard errors | 0 bits | 0 at every corner | all five | drawn column |
+| inverse errors | 0 bits | 0 at every corner | all five | drawn column |
+| access_time | 6 ns | 5.18 ns (2.51 to 5.18); inverse 5.30 ns | ss_cold | drawn column |
+| read_margin, mean - 3 sigma of 20 samples | 100 mV | 283 mV (283 to 327 over the corners) | ss_cold | drawn column |
+| model_agreement | 15 % | not built | | |
+| column_rw errors (column.toml) | 0 bits | 0 at every corner | all five | drawn column |
+| hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot | schematic cell |
+| hold_snm_1v0 (stretch) | 60 mV | 217 mV | sf_hot | schematic cell |
+| wake_time | 500 ns | 110 ns (107 to 110) | ss_cold | drawn column |
+| retention_current, transistors only | 3 uA | 0.25 uA | ff_hot | drawn column |
+| active_power | 0.5 mW | 0.39 mW | tt | drawn column |
+| leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | schematic cell |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic |
+| sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | flow |
 
-The retention figure leaves out the sequencer, whose flow reports 3.5 uW
-(about 1.8 uA) at ff, 100 C and 1.95 V. The read-margin model and its
-agreement row are not built yet. signoff/pending lists every open item, and
-doc/design_notes.rst the failures met on the way.
+The drawn column is clean in KLayout's and Magic's DRC and matches its
+schematic in LVS (537 um2), and the planted layout slip is caught by LVS. The
+whole-macro decks run with a looser reltol and step limit, which read access
+times about 5% long (see the design notes). Access time misses the design's
+own target of 4.0 ns at ss_cold, and the sign-off costs more CPU time than its
+budget; both stand on the pending list. The retention figure leaves out the
+sequencer, whose flow reports 3.5 uW (about 1.8 uA) at ff, 100 C and 1.95 V.
+signoff/pending lists every open item, doc/design_notes.rst the failures met
+on the way, and doc/cpu_time.rst the CPU time of every bench.
 
 ## Running it
 
 The project needs the tools of this machine image: ngspice 45 with its XSPICE
 code models and the Icarus shim for d_cosim, Icarus Verilog, the OpenROAD flow
-scripts for the sequencer flow, the sky130A PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool. Only a run whose last line reads
+scripts for the sequencer flow, Magic, Netgen and KLayout for the drawn column,
+a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the pending list in `signoff/pending`.
 
@@ -94,20 +121,25 @@ corner:
 python3 -m pip install pytest numpy && make checkerboard
 ```
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests and the whole sign-off of both configurations, as CI does:
 
 ```
 make check
 ```
+
+`bash .ci/run` does the same on a clean clone, sizes the number of parallel
+simulations from the cores and the memory (3.6 GB for each whole-macro run),
+and prints the sign-off's cost in CPU-minutes and its wall time.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | cells/ | One subcircuit per block; bearf_core.spice and bearf_decoder.spice are generated |
+| scripts/draw_column.py, scripts/draw_sense.py | The column layout in klayout.db |
 | rtl/, tb/ | The sequencer and its Icarus testbenches |
 | benches/ | ngspice decks, the column_read command and the readout scripts |
 | scripts/ | Generators, the sequencer build, testbench and flow scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the project's own measurements and generators |
-| doc/ | Design review, design notes and the CPU table |
+| doc/ | Design review, design notes, the CPU table and the layout plots |
