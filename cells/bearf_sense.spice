@@ -6,7 +6,7 @@ xiso_r s  SAE RBL  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 xiso_v sb SAE VREF VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ matched to xiso_r for equal kickback
 
 * local enables, the latch fires only once the isolation pair is off
-xsi_p saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 4:1 over the nfet puts the trip near VDD - |Vtp|, where the isolation pair turns off
+xsi_p saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2.6:1 over the nfet puts the trip high, near where the isolation pair turns off
 xsi_n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ weak for the high trip point, sized for the drawn saeb wiring
 xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, ramps the drawn foot over about 0.5 ns so that regeneration spans many time steps
 xsd_n sae_d saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the foot, 5 fF
@@ -19,7 +19,7 @@ xln_b sb s  foot VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 p
 
 * latch enables
 xtop  top  saeb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the pfets off RBL and VREF until SAE, l=0.18 because it is off in retention
-xfoot foot sae_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resolves 250 mV in about 150 ps at ss_cold
+xfoot foot sae_d VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the latch current once sae_d has ramped, 2 um for a fast finish
 
 * outputs, high only while SAE is high: OUT from s low (RBL below VREF), OUTB from sb low
 xo_p1 o1 s    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR series pfet, 2x for the stack
