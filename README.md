@@ -70,8 +70,8 @@ simulates its extraction (capacitance only) in every bench that holds a column.
 
 Every figure below comes from one whole sign-off run, `bash .ci/run` on a
 clean clone of this repository with an empty HOME on 2026-12-24 (six
-simulations at once on 8 cores, 43 minutes, verdicts SIGNOFF OPEN for
-bearf.toml and SIGNOFF PASS for column.toml). In every bench that holds a
+simulations at once on 8 cores, 38 minutes and 223.6 CPU-minutes, verdicts
+SIGNOFF OPEN for bearf.toml and SIGNOFF PASS for column.toml). In every bench that holds a
 column, the column is the drawn one, extracted with its capacitance; the cell
 alone (hold SNM, leak ratio) and the periphery are simulated from their
 netlists, which is why signoff labels those rows "met on the schematic". The
