@@ -350,3 +350,12 @@ to the configuration. At sf0 the retention average is negative: VDD supplied
 was still settling towards VRET through the header 110 ns after RET_EN rose.
 At ff_hot, where the row is judged, leakage is ten times larger than that
 settling current.
+
+CI cost line printed zero
+-------------------------
+
+The first cost line of .ci/run read ``times`` inside a process substitution,
+which runs in a subshell with no finished children, so the first whole run on
+a clean clone printed 0.0 CPU-minutes. .ci/run now writes the output of
+``times`` to a file from its own shell before and after the sign-off, and the
+next whole run printed 223.6 CPU-minutes.

@@ -105,15 +105,17 @@ column names the bench or run that covers it now.
      - A budget of 200 CPU-minutes, printed by .ci/run. Shorter wake-up,
        retention and power benches, device bypass and reltol=2e-3 in the
        whole-macro decks. ngspice's default trtol was measured and rejected,
-       because it moved the amplifier's threshold by up to 99 mV.
+       because it moved the amplifier's threshold by 99 mV or more.
      - the cost line of .ci/run; cpu_time.rst from ``rusage all``
    * - Access time was 5.06 ns at ss_cold on the schematic, and RWL rose
        3.0 ns after CLK.
      - serious
      - The address settle delay and the SAE chain were shortened, and the
-       sense foot now ramps over about 0.4 ns so the latch decides across
-       many time steps.
-     - access_time on the extracted column at every corner
+       sense foot now ramps over about 0.5 ns so the latch decides across
+       many time steps. The drawn column then needed the six-stage SAE chain
+       back, so the 4.0 ns target is not met (5.18 ns at ss_cold).
+     - access_time on the extracted column at every corner; the target stays
+       on the pending list
    * - A two-sided bisection of the margin would cost several times the
        landed search.
      - serious

@@ -57,7 +57,7 @@ logic rules: sixteen abutting 4.73 x 3.58 um cells and, below them, a
 6.00 x 24.68 um tile (scripts/draw_sense.py) with the RBL precharge and
 bearf_sense. The latch pairs and the isolation pair are each drawn as a
 common-centroid group, with dummies on their own diffusion and every terminal
-on a rail. The column is 6.50 x 82.63 um (537 um2). `make layout` writes
+on a rail. The column is 6.50 x 82.63 um (537 um2 by LVS in the run below). `make layout` writes
 build/gds/bearf_column.gds, which is not committed, and
 scripts/plot_layout.py draws doc/bearf_column_layout.png and
 doc/bearf_sense_group.png from it.
