@@ -23,7 +23,7 @@ FIRST_EDGE_NS = 12.0
 ACCESS_NS = 7.0      # Q is checked this long after the read's clock edge
 SEED_NS = 0.25       # the latch inputs that seed the search are taken this long after SAE rises
 BEFORE_FALL_NS = 0.2  # the amplifier's outputs are sampled this long before SAE falls
-TAIL_NS = 0.1        # a search transient ends this long after the outputs are sampled
+PAUSE_NS = 10.0      # each read is judged, and VREF moved, this long after its clock edge
 MIN_SAE_WIDTH_NS = 1.0
 
 # VREF search, in volts
@@ -39,7 +39,7 @@ FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, PROBES_EXHAUSTED, CHECKED = 1, 2, 3, 5, 6
 STATUS_TEXT = {
     NO_BRACKET: "no flip within a shift of a quarter of VDD",
     FLIPPED_AT_NOMINAL: "the read fails already at the nominal VREF",
-    PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} transients",
+    PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} reads",
 }
 
 # Sides of the search: the stored value read, and the value read once VREF has moved too far
@@ -50,6 +50,9 @@ SIDES = {
 
 MAIN_FIELDS = ["t_sae_zero", "t_sae_fall_zero", "t_sae_one", "rbl_pre", "rbl_one", "vref_one",
                "latch_one", "rbl_zero", "vref_zero", "q_one", "q_zero", "seed_high", "seed_low"]
+# the transient of each main field: the stored 0 is read in the first, the stored 1 in the second
+MAIN_PLOTS = {name: "tran2" if name in ("t_sae_one", "rbl_pre", "rbl_one", "vref_one", "latch_one", "q_one",
+                                        "seed_low") else "tran1" for name in MAIN_FIELDS}
 PROBE_FIELDS = ["index", "shift", "rbl", "vref", "latch", "value"]
 SCHEMATIC_LATCH = ("xcol.xsa.s", "xcol.xsa.sb")
 EXTRACTED_LATCH = ("xcol.xsa_s", "xcol.xsa_sb")
@@ -63,12 +66,17 @@ def slice_program(operations):
     return stimulus.Program([stimulus.Operation(*operation) for operation in operations], FIRST_EDGE_NS)
 
 
-def main_program():
-    return slice_program([("write", ROW_ZERO, 0), ("read", ROW_ZERO), ("write", ROW_ONE, 1), ("read", ROW_ONE)])
+def side_program(row, value):
+    """A write, the read at the nominal VREF, then one read each cycle for the probes of the search."""
+    return slice_program([("write", row, value)] + [("read", row)] * (1 + MAX_PROBES))
+
+
+def high_program():
+    return side_program(ROW_ZERO, 0)
 
 
 def low_program():
-    return slice_program([("write", ROW_ONE, 1), ("read", ROW_ONE)])
+    return side_program(ROW_ONE, 1)
 
 
 def pin_points(program):
@@ -94,7 +102,9 @@ def stimulus_lines(program):
         f"vvdd_tb vdd_tb 0 pwl(0 0 {ramp} {{vdd}})",
         f"vvret vret_src 0 pwl(0 0 {ramp} {{vret}})",
         "rvret vret_src vret 10",
-        f"vvref vref_src 0 pwl(0 0 {ramp} {{vdd-{VREF_BELOW_VDD}}})",
+        f"vvref vref_nom 0 pwl(0 0 {ramp} {{vdd-{VREF_BELOW_VDD}}})",
+        "* the search moves VREF by this source, between reads",
+        "vshift vref_src vref_nom dc 0",
         "rvref vref_src vref 200",
         "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
     ]
@@ -143,7 +153,7 @@ def slice_lines(program):
 
 
 def low_program_lines():
-    """Alter commands that turn the first two cycles into a write of 1 to ROW_ONE and its read."""
+    """Alter commands that turn the stimulus into the write of 1 to ROW_ONE and its reads."""
     points = pin_points(low_program())
     lines = []
     for pin in LOW_PINS:
@@ -161,9 +171,11 @@ def latch_nodes(netlist_text):
     raise ColumnReadError("the column netlist has neither the instance xsa nor the nets xsa_s and xsa_sb")
 
 
-def search_lines(side, seed, read_edge_ns, latch):
+def search_lines(side, seed, plot, latch):
     """One side of the VREF search, as a loop in the const plot.
 
+    The search goes on in the paused transient of its side: each probe moves
+    VREF, resumes the transient through the next read, and judges that read.
     The first probe sits at the seed. Each next probe moves away from the last
     read, towards the other outcome, by a step that doubles each time, but never
     past the middle of a known bracket, so that the search gallops out from the
@@ -172,7 +184,8 @@ def search_lines(side, seed, read_edge_ns, latch):
     """
     rule = SIDES[side]
     flipped_test = "value > 0.5" if rule["flipped"] == 1 else "value < 0.5"
-    level = "nominal + shift" if rule["sign"] > 0 else "nominal - shift"
+    level = "shift" if rule["sign"] > 0 else "-shift"
+    first_edge = side_program(0, 0).edge_ns(2)
     lines = [
         f"* {side} side",
         f"let seed = {seed}",
@@ -184,16 +197,21 @@ def search_lines(side, seed, read_edge_ns, latch):
         "let flip = 0",
         "let probes = 0",
         "let status = 0",
+        f"let probe_edge = {first_edge:.3f}e-9",
     ]
     if side == "low":
         lines.append("let shift = shift_high")
     lines += [
         f"repeat {MAX_PROBES}",
         f"  let level = {level}",
-        f"  alter @vvref[pwl] = [ 0 0 {RAMP_NS}n $&level ]",
-        "  tran 0.02n $&probe_end 0 0.5n uic",
-        f"  meas tran t_sae when v(sae)=$&const.vdd_v/2 rise=1 td={read_edge_ns:.3f}n",
-        "  let t_decide = t_sae + decision",
+        "  alter vshift dc = $&level",
+        f"  let probe_pause = probe_edge + {PAUSE_NS}e-9",
+        "  delete all",
+        "  stop when time > $&probe_pause",
+        "  resume",
+        f"  setplot {plot}",
+        "  meas tran t_sae when v(sae)=$&const.vdd_v/2 rise=1 td=$&const.probe_edge",
+        "  let t_decide = t_sae + const.decision",
         "  meas tran out_decide find v(out) at=$&t_decide",
         "  meas tran outb_decide find v(outb) at=$&t_decide",
         "  meas tran rbl_probe find v(xcol.rbl) at=t_sae",
@@ -201,14 +219,15 @@ def search_lines(side, seed, read_edge_ns, latch):
         f"  meas tran latch_probe find v({latch[0]}) at=t_sae",
         "  setplot const",
         "  let value = -1",
-        "  if tran.out_decide > vdd_v / 2 and tran.outb_decide < vdd_v / 2",
+        f"  if {plot}.out_decide > vdd_v / 2 and {plot}.outb_decide < vdd_v / 2",
         "    let value = 1",
         "  end",
-        "  if tran.outb_decide > vdd_v / 2 and tran.out_decide < vdd_v / 2",
+        f"  if {plot}.outb_decide > vdd_v / 2 and {plot}.out_decide < vdd_v / 2",
         "    let value = 0",
         "  end",
-        f"  echo probe_{side} $&probes $&shift $&tran.rbl_probe $&tran.vref_probe $&tran.latch_probe $&value",
+        f"  echo probe_{side} $&probes $&shift $&{plot}.rbl_probe $&{plot}.vref_probe $&{plot}.latch_probe $&value",
         "  let probes = probes + 1",
+        f"  let probe_edge = probe_edge + {stimulus.CYCLE_NS}e-9",
         # Count a read that is still undecided at the end of SAE as a failed read, because
         # the output latch then keeps its old value
         "  let failed = 0",
@@ -294,38 +313,41 @@ def search_lines(side, seed, read_edge_ns, latch):
     return lines
 
 
-def control_lines(program, main_end_ns, latch):
-    """Main transient, then the high side, then the low side, in one ngspice run."""
-    read_zero = program.edge_ns(1)
-    read_one = program.edge_ns(3)
+def main_lines(measures):
+    """Measures of the read at the nominal VREF, from which the search starts."""
+    return [f"meas tran {line}" for line in measures]
+
+
+def control_lines(latch):
+    """The stored-0 transient with the high side, then the stored-1 transient with the low side.
+
+    Each transient writes its row and reads it at the nominal VREF, then pauses
+    after every read, so that each probe of the search costs one more cycle of
+    the same transient instead of a new power-up, write and read.
+    """
+    program = high_program()
+    read_edge = program.edge_ns(1)
+    end_ns = program.end_ns()
+    pause = read_edge + PAUSE_NS
     nodes = ["sae", "xcol.rbl", "vref", *latch, "out", "outb", "q"]
+    seed_time = f"{SEED_NS}e-9"
     lines = [
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({node})" for node in nodes),
-        f"tran 0.02n {main_end_ns:.3f}n 0 0.5n uic",
-        # Measure both reads of the main run at the nominal VREF
-        f"meas tran t_sae_zero when v(sae)=$&vdd_v/2 rise=1 td={read_zero:.3f}n",
-        f"meas tran t_sae_fall_zero when v(sae)=$&vdd_v/2 fall=1 td={read_zero:.3f}n",
-        f"meas tran t_sae_one when v(sae)=$&vdd_v/2 rise=1 td={read_one:.3f}n",
-        f"meas tran rbl_pre find v(xcol.rbl) at={read_one - 0.5:.3f}n",
-        "meas tran rbl_one find v(xcol.rbl) at=t_sae_one",
-        "meas tran vref_one find v(vref) at=t_sae_one",
-        f"meas tran latch_one find v({latch[0]}) at=t_sae_one",
+        f"stop when time > {pause:.3f}n",
+        f"tran 0.02n {end_ns:.3f}n 0 0.5n uic",
+        # The stored 0 at the nominal VREF
+        f"meas tran t_sae_zero when v(sae)=$&vdd_v/2 rise=1 td={read_edge:.3f}n",
+        f"meas tran t_sae_fall_zero when v(sae)=$&vdd_v/2 fall=1 td={read_edge:.3f}n",
         "meas tran rbl_zero find v(xcol.rbl) at=t_sae_zero",
         "meas tran vref_zero find v(vref) at=t_sae_zero",
-        f"meas tran q_one find v(q) at={read_one + ACCESS_NS:.3f}n",
-        f"meas tran q_zero find v(q) at={read_zero + ACCESS_NS:.3f}n",
-        # Take the latch input difference of each read just before the latch fires
-        f"let t_seed = t_sae_zero + {SEED_NS}e-9",
+        f"meas tran q_zero find v(q) at={read_edge + ACCESS_NS:.3f}n",
+        # Take the latch input difference just before the latch fires
+        f"let t_seed = t_sae_zero + {seed_time}",
         f"meas tran s_high find v({latch[0]}) at=$&t_seed",
         f"meas tran sb_high find v({latch[1]}) at=$&t_seed",
         "let seed_high = s_high - sb_high",
-        f"let t_seed = t_sae_one + {SEED_NS}e-9",
-        f"meas tran s_low find v({latch[0]}) at=$&t_seed",
-        f"meas tran sb_low find v({latch[1]}) at=$&t_seed",
-        "let seed_low = sb_low - s_low",
-        "echo main_result " + " ".join(f"$&{name}" for name in MAIN_FIELDS),
         # Keep the loop state in the const plot, because every tran opens a new plot
         "setplot const",
         f"let nominal = vdd_v - {VREF_BELOW_VDD}",
@@ -333,33 +355,50 @@ def control_lines(program, main_end_ns, latch):
         f"let first_step = {FIRST_STEP}",
         f"let limit = {LIMIT_FRACTION} * vdd_v",
         f"let tolerance = {TOLERANCE}",
-        # Give the amplifier the whole SAE pulse of the main run, as the macro does
+        # Give the amplifier the whole SAE pulse of the nominal read, as the macro does
         f"let decision = tran1.t_sae_fall_zero - tran1.t_sae_zero - {BEFORE_FALL_NS}e-9",
-        f"let probe_end = tran1.t_sae_zero + decision + {TAIL_NS}e-9",
     ]
-    # Seed each side at the latch input difference of the main run, just before the latch fires
-    lines += search_lines("high", "tran1.seed_high", read_zero, latch)
+    # Seed each side at the latch input difference of its nominal read
+    lines += search_lines("high", "tran1.seed_high", "tran1", latch)
     lines += [
         "let shift_high = correct",
         "let high_status = status",
+        # The stored 1, from a new power-up, at the nominal VREF again
+        "alter vshift dc = 0",
+    ]
+    lines += low_program_lines()
+    # The first transient is still paused, so ngspice warns that it cannot set this stop as a
+    # breakpoint of that transient; the stop holds, and the pause falls on the first time point after it
+    lines += [
+        "delete all",
+        f"stop when time > {pause:.3f}n",
+        f"tran 0.02n {end_ns:.3f}n 0 0.5n uic",
+        f"meas tran t_sae_one when v(sae)=$&vdd_v/2 rise=1 td={read_edge:.3f}n",
+        f"meas tran rbl_pre find v(xcol.rbl) at={read_edge - 0.5:.3f}n",
+        "meas tran rbl_one find v(xcol.rbl) at=t_sae_one",
+        "meas tran vref_one find v(vref) at=t_sae_one",
+        f"meas tran latch_one find v({latch[0]}) at=t_sae_one",
+        f"meas tran q_one find v(q) at={read_edge + ACCESS_NS:.3f}n",
+        f"let t_seed = t_sae_one + {seed_time}",
+        f"meas tran s_low find v({latch[0]}) at=$&t_seed",
+        f"meas tran sb_low find v({latch[1]}) at=$&t_seed",
+        "let seed_low = sb_low - s_low",
+        "setplot const",
+        "echo main_result " + " ".join(f"$&{MAIN_PLOTS[name]}.{name}" for name in MAIN_FIELDS),
         "if high_status < 1.5",
     ]
-    # Read the stored 1 in the first two cycles
-    lines += ["  " + line for line in low_program_lines()]
-    lines += ["  " + line for line in search_lines("low", "tran1.seed_low", read_zero, latch)]
+    lines += ["  " + line for line in search_lines("low", "tran2.seed_low", "tran2", latch)]
     lines += [
         "end",
+        # Leave the paused transient behind
+        "quit",
         ".endc",
     ]
     return lines
 
 
-def main_end_ns(program):
-    return program.edge_ns(3) + ACCESS_NS + 0.2
-
-
 def build_deck(header, netlist, periphery, latch):
-    program = main_program()
+    program = high_program()
     lines = [
         "BEARF column read slice",
         f".include {header}",
@@ -374,7 +413,7 @@ def build_deck(header, netlist, periphery, latch):
         ".csparam vdd_v={vdd}",
     ]
     lines += slice_lines(program)
-    lines += control_lines(program, main_end_ns(program), latch)
+    lines += control_lines(latch)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -488,7 +527,7 @@ def margin_from(measured, probes, vdd):
         "swing": measured["rbl_pre"] - measured["rbl_one"],
         "shift_high": shift_high,
         "shift_low": None,
-        "transients": len(probes["high"]) + len(low),
+        "reads": len(probes["high"]) + len(low),
     }
     if low_checked:
         figures["margin"] = shift_high
@@ -515,7 +554,7 @@ def report_lines(figures):
     else:
         lines.append(f"shift_low_mv = {figures['shift_low'] * 1e3:.1f}")
     lines += [
-        f"search_transients = {figures['transients']}",
+        f"search_reads = {figures['reads']}",
         f"margin_mv = {figures['margin'] * 1e3:.1f}",
     ]
     return lines

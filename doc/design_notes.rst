@@ -202,6 +202,14 @@ At the default truncation-error tolerance (7) the final design read a stored
 therefore keep trtol=3, and the 30% fewer iterations of the default are not
 taken.
 
+The whole-macro pattern decks misdecide at the default too. Copies of the
+checkerboard and inverse decks of the whole run of 2026-12-24, with trtol 7 in
+place of 3 and nothing else changed, were run outside CI on the same day:
+checkerboard read 16 bit errors at ss_cold, 16 at fs_hot, 8 at ff_hot and 128
+at tt, inverse 32 at ss_cold and 8 at fs_hot, where trtol 3 read none (the
+runs at the other corners were stopped). They took 27 to 30% fewer iterations.
+The pattern decks keep trtol=3.
+
 Device bypass checked near the threshold
 ----------------------------------------
 
@@ -211,61 +219,6 @@ without bypass, which agreed with trtol 1 to 1 mV. With the drawn column and
 the final sizes, column_read found the same threshold with and without bypass
 within 0.1 mV at tt and at fs_hot (nominal runs of 2026-12-24), so every deck
 now uses it.
-
-Access time too close to the limit
-----------------------------------
-
-The first schematic sign-off gave 5.06 ns from CLK to Q at ss_cold against the
-6 ns limit, before any wiring was extracted. In the one-bit slice at ss_cold
-WIN rose 2.29 ns after CLK, because the address settle delay (two l=1
-inverters) took 1.40 ns, and RWL rose at 2.99 ns. The predecode lines had
-settled by 0.93 ns, so most of that delay was idle. The two inverters are now
-l=0.2 devices, which leaves RLEN 0.33 ns behind the predecode lines at tt and
-0.47 ns at ss_cold. With the SAE chain also cut from six stages to four, the
-schematic slice gave 3.70 ns at ss_cold, with 1.43 V of RBL swing at SAE at
-fs_hot, but the drawn column then lost its stored 1 (next notes), and the chain
-has six stages again.
-
-Faster sense enable lost the stored 1
--------------------------------------
-
-A shorter SAE chain, with its two slow stages at l=1.2 instead of l=2, fired
-SAE 0.28 ns after RWL at fs_hot. RBL had then fallen 551 mV, yet the slice read
-the stored 1 as 0 at tt, ss_cold and fs_hot. The pfet isolation device passes a
-falling RBL only slowly, so the latch node on the RBL side still sat above the
-VREF side when the isolation pair opened. The chain keeps its two l=2 stages.
-
-Sense latch decided inside one time step
-----------------------------------------
-
-With the retimed control, a strong foot driver (pfet 1.68/0.18) and trtol=3,
-the slice at ss_cold read a stored 0 as 1 with VREF raised to VDD, 80 mV under
-RBL. ngspice took one 111 ps step across the whole turn-on of the foot, in
-which the latch nodes fell 0.51 V and 0.38 V and the higher node lost. The
-searched thresholds were not monotonic. The foot driver is now a weak, long
-pfet (0.42/0.7), so the foot turns on over about 0.4 ns and regeneration spans
-many time steps. Bisection to 1.5 mV then found the same threshold at trtol 3
-as at trtol 1 within 1.3 mV at tt and ss_cold and 5 mV at fs_hot (nominal
-slices, 2026-12-24). A driver of 0.42/0.5 left 8 mV between the two at tt. The
-slower foot costs about 0.4 ns from SAE to Q at ss_cold.
-
-ngspice's default trtol still misdecides
-----------------------------------------
-
-At the default truncation-error tolerance (7) the final design read a stored
-0 as 0 with VREF up to 99 mV above RBL at fs_hot and ss_cold, where trtol 1 and
-3 put the threshold within 10 mV of RBL. The decks that hold a sense amplifier
-therefore keep trtol=3, and the 30% fewer iterations of the default are not
-taken.
-
-Device bypass moved a decision near the threshold
--------------------------------------------------
-
-With ``.option bypass=1`` and trtol=3 the nominal slice at tt put the
-amplifier's threshold 8 mV lower than without bypass, which agreed with trtol
-1 to 1 mV. column_read and column_rw, whose reads come close to the threshold,
-run without bypass. The whole-macro decks use it, because every read there has
-300 mV or more at the amplifier.
 
 The drawn column lost the stored 1 at ss_cold
 ---------------------------------------------
@@ -359,3 +312,36 @@ which runs in a subshell with no finished children, so the first whole run on
 a clean clone printed 0.0 CPU-minutes. .ci/run now writes the output of
 ``times`` to a file from its own shell before and after the sign-off, and the
 next whole run printed 223.6 CPU-minutes.
+
+XSPICE lowered trtol to 1 in the sequencer decks
+------------------------------------------------
+
+ngspice lowers trtol to 1 in any deck with XSPICE devices unless the control
+variable xtrtol is set, so the wake-up and retention decks, which run the
+sequencer through d_cosim, took smaller steps than every other deck. With
+``set xtrtol=3`` copies of the five wake-up decks of the whole run of
+2026-12-24 (run outside CI on the same day) took 34% fewer iterations and 20%
+less CPU time, and gave wake_ns within 0.2 ns of trtol 1 at every corner
+(ss_cold 110.11 against 109.92 ns, tt 108.31 against 108.16, ff_hot 107.42
+against 107.31, fs_hot 109.09 against 108.90, sf_hot 107.90 against 107.79),
+with no read fault. The retention deck at ff_hot, run the same way, gave
+0.2517 against 0.2531 uA in 39% less CPU time. Both decks now set xtrtol=3, the
+tolerance of the other decks that hold a sense amplifier.
+
+Search probes inside one transient
+----------------------------------
+
+Each search probe of column_read was a new transient that repeated the
+power-up, the write and the read, although only the read differs between
+probes: of the 2,260 iterations of a probe at tt, 700 went to the power-up and
+860 to the write. The search now pauses its transient after each read, moves
+VREF with a series source, and resumes through the next read of the same word,
+so a probe costs one cycle of about 1,070 iterations. The stored 1 gets its
+own transient. Each probe is thus a read that follows a read of the same word
+instead of one that follows its write. On 20 samples of the whole run of
+2026-12-24 (four at each corner, the same headers and extracted netlists, run
+outside CI on the same day) the new search found the same margin in 8, 2 mV
+lower in 6, 2 mV higher in 4 and 4 mV lower in 2 (tt sample 1, fs_hot
+sample 3), against a search resolution of 2 mV, in 32% less CPU time (26.8
+against 39.4 s a sample on average).
+

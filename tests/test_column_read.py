@@ -23,8 +23,8 @@ SEED_HIGH = VDD + KICK - NOMINAL
 
 def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
     """The column_read control block on an ideal amplifier with known thresholds."""
-    program = column_read.main_program()
-    edges = [program.edge_ns(1), program.edge_ns(3)]
+    program = column_read.high_program()
+    edges = [program.edge_ns(cycle) for cycle in range(1, len(program.operations))]
     pulses = " ".join(f"{edge + 1.7:.3f}n 0 {edge + 1.9:.3f}n {vdd} {edge + 4.4:.3f}n {vdd} {edge + 4.6:.3f}n 0"
                       for edge in edges)
     lines = [
@@ -37,7 +37,7 @@ def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
     ]
     # Keep the sources of the slice's stimulus and leave out its drivers
     lines += [line for line in column_read.stimulus_lines(program) if line.startswith(("v", "rv"))]
-    lines += column_read.control_lines(program, column_read.main_end_ns(program), column_read.SCHEMATIC_LATCH)
+    lines += column_read.control_lines(column_read.SCHEMATIC_LATCH)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -68,7 +68,7 @@ def test_stub_high_side_binds(tmp_path):
     assert figures["latch_high"] == pytest.approx(SEED_HIGH, abs=1e-4)
     assert figures["latch_low"] == pytest.approx(NOMINAL - CLAMP, abs=1e-4)
     assert probes_of(text, "low") == [figures["shift_high"]]
-    assert figures["transients"] == len(probes_of(text, "high")) + 1
+    assert figures["reads"] == len(probes_of(text, "high")) + 1
 
 
 def test_stub_bracket_widens(tmp_path):
@@ -81,8 +81,8 @@ def test_stub_bracket_widens(tmp_path):
     assert SEED_HIGH + 0.0283 <= figures["shift_high"] < SEED_HIGH + 0.0303
 
 
-def test_stub_far_flip_takes_few_transients(tmp_path):
-    print("checking that a flip 100 mV above the seed is found within 11 transients")
+def test_stub_far_flip_takes_few_reads(tmp_path):
+    print("checking that a flip 100 mV above the seed is found within 11 reads")
     text = run_stub(tmp_path, SEED_HIGH + 0.1003, 0.65)
     figures = column_read.parse_results(text, VDD)
     assert SEED_HIGH + 0.0983 <= figures["shift_high"] < SEED_HIGH + 0.1003
@@ -106,7 +106,7 @@ def test_stub_low_side_binds(tmp_path):
     assert figures["margin"] == figures["shift_low"]
     low = probes_of(text, "low")
     assert low[0] == figures["shift_high"]
-    assert figures["transients"] == len(probes_of(text, "high")) + len(low)
+    assert figures["reads"] == len(probes_of(text, "high")) + len(low)
 
 
 def test_stub_low_side_gallops_from_its_seed(tmp_path):
@@ -193,7 +193,7 @@ def test_known_figures():
     assert figures["swing"] == pytest.approx(1.770, abs=1e-9)
     assert figures["shift_high"] == pytest.approx(0.364, abs=1e-9)
     assert figures["margin"] == pytest.approx(0.364, abs=1e-9)
-    assert figures["transients"] == 5
+    assert figures["reads"] == 5
     report = column_read.report_lines(figures)
     assert "margin_mv = 364.0" in report
     assert not any(line.startswith("shift_low_mv") for line in report)
@@ -241,7 +241,7 @@ def test_undecided_probe_bounds_the_shift():
 def test_search_status_fails():
     print("checking each failure status of the deck")
     for status, message in [(column_read.NO_BRACKET, "quarter of VDD"), (column_read.FLIPPED_AT_NOMINAL, "nominal"),
-                            (column_read.PROBES_EXHAUSTED, "transients")]:
+                            (column_read.PROBES_EXHAUSTED, "reads")]:
         with pytest.raises(column_read.ColumnReadError, match=message):
             column_read.parse_results(output_text(HIGH, [], high_status=status), VDD)
 
