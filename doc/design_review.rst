@@ -104,9 +104,12 @@ column names the bench or run that covers it now.
      - serious
      - A budget of 200 CPU-minutes, printed by .ci/run. Shorter wake-up,
        retention and power benches, device bypass and reltol=2e-3 in the
-       whole-macro decks. ngspice's default trtol was measured and rejected,
-       because it moved the amplifier's threshold by 99 mV or more.
-     - the cost line of .ci/run; cpu_time.rst from ``rusage all``
+       whole-macro decks, xtrtol=3 in the decks with d_cosim, and
+       column_read's probes inside one paused transient. ngspice's default
+       trtol was measured and rejected, because it moved the amplifier's
+       threshold by 99 mV or more and misread pattern words.
+     - the cost line of .ci/run (188.1 CPU-minutes in the whole run of
+       2026-12-24); cpu_time.rst from ``rusage all``
    * - Access time was 5.06 ns at ss_cold on the schematic, and RWL rose
        3.0 ns after CLK.
      - serious
@@ -120,7 +123,7 @@ column names the bench or run that covers it now.
        landed search.
      - serious
      - Only the stored-0 side is bisected; the stored-1 side is checked with
-       one transient at the same shift.
+       one read at the same shift.
      - column_read CPU per sample in cpu_time.rst
    * - The model had no input that lifts RBL above VDD, and an offset taken
        from column_read's own distances would make agreement zero by

@@ -69,8 +69,9 @@ simulates its extraction (capacitance only) in every bench that holds a column.
 ## Results
 
 Every figure below comes from one whole sign-off run, `bash .ci/run` on a
-clean clone of this repository with an empty HOME on 2026-12-24 (six
-simulations at once on 8 cores, 38 minutes and 223.6 CPU-minutes, verdicts
+clean clone of this repository at commit 50331a6 with an empty HOME on
+2026-12-24 (six simulations at once on 8 cores, 33 minutes and 188.1
+CPU-minutes, verdicts
 SIGNOFF OPEN for bearf.toml and SIGNOFF PASS for column.toml). In every bench that holds a
 column, the column is the drawn one, extracted with its capacitance; the cell
 alone (hold SNM, leak ratio) and the periphery are simulated from their
@@ -82,7 +83,7 @@ stretch rows are printed and gate nothing.
 | pattern_typical, checkerboard errors | 0 bits | 0 at every corner | all five | drawn column |
 | inverse errors | 0 bits | 0 at every corner | all five | drawn column |
 | access_time | 6 ns | 5.18 ns (2.51 to 5.18); inverse 5.30 ns | ss_cold | drawn column |
-| read_margin, mean - 3 sigma of 20 samples | 100 mV | 283 mV (283 to 327 over the corners) | ss_cold | drawn column |
+| read_margin, mean - 3 sigma of 20 samples | 100 mV | 284 mV (284 to 328 over the corners) | ss_cold | drawn column |
 | model_agreement | 15 % | not built | | |
 | column_rw errors (column.toml) | 0 bits | 0 at every corner | all five | drawn column |
 | hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot | schematic cell |
@@ -98,8 +99,7 @@ The drawn column is clean in KLayout's and Magic's DRC and matches its
 schematic in LVS (537 um2), and the planted layout slip is caught by LVS. The
 whole-macro decks run with a looser reltol and step limit, which read access
 times about 5% long (see the design notes). Access time misses the design's
-own target of 4.0 ns at ss_cold, and the sign-off costs more CPU time than its
-budget; both stand on the pending list. The retention figure leaves out the
+own target of 4.0 ns at ss_cold, which stands on the pending list. The retention figure leaves out the
 sequencer, whose flow reports 3.5 uW (about 1.8 uA) at ff, 100 C and 1.95 V.
 signoff/pending lists every open item, doc/design_notes.rst the failures met
 on the way, and doc/cpu_time.rst the CPU time of every bench.
