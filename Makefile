@@ -10,7 +10,7 @@ CONFIGS := signoff/bearf.toml signoff/column.toml
 # about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
 SIGNOFF_JOBS ?= 6
 
-.PHONY: all rtl netlists layout test signoff checkerboard check clean
+.PHONY: all rtl netlists layout test signoff checkerboard march check clean
 
 all: rtl netlists layout
 
@@ -43,6 +43,14 @@ signoff: all
 # Main job: checkerboard write and read at the typical corner
 checkerboard: all
 	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
+
+# March C- on the transistors at tt and at ss_cold, the corner with the smallest read margin
+MARCH_CORNERS := tt ss_cold
+
+march: $(addprefix march-,$(MARCH_CORNERS))
+
+march-%: all
+	$(SIGNOFF) sim $(CONFIG) march --corner $* --out build/march/$*
 
 check: test signoff
 

@@ -117,6 +117,27 @@ def alternating_program(pairs, first_edge_ns=40.0):
     return Program(operations, first_edge_ns)
 
 
+def march_c_minus_program(first_edge_ns=40.0):
+    """March C- with solid data backgrounds: up(w0) up(r0,w1) up(r1,w0) down(r0,w1) down(r1,w0) up(r0)."""
+    zero, one = 0x0000, 0xFFFF
+    up = list(range(WORDS))
+    down = up[::-1]
+    elements = [
+        (up, [("write", zero)]),
+        (up, [("read", None), ("write", one)]),
+        (up, [("read", None), ("write", zero)]),
+        (down, [("read", None), ("write", one)]),
+        (down, [("read", None), ("write", zero)]),
+        (up, [("read", None)]),
+    ]
+    operations = []
+    for addresses, steps in elements:
+        for address in addresses:
+            for kind, word in steps:
+                operations.append(Operation(kind, address, word or 0))
+    return Program(operations, first_edge_ns)
+
+
 def read_checks(program):
     """Expected Q after each read, from the words the program wrote."""
     memory = {}

@@ -108,6 +108,15 @@ def pattern_bench(name, title, inverse):
     return deck(title, body, program.end_ns(), saves, waveform_control(saves)), plan
 
 
+def march_bench():
+    """March C- on the whole macro, outside CI."""
+    program = stimulus.march_c_minus_program()
+    saves = " ".join(["v(clk)"] + [f"v(q{j})" for j in range(stimulus.BITS)])
+    body = supply_lines() + input_lines(program) + static_power_lines(20.0) + macro_lines()
+    plan = {"bench": "march", "reads": stimulus.read_checks(program)}
+    return deck("BEARF March C- write and read", body, program.end_ns(), saves, waveform_control(saves)), plan
+
+
 def power_bench():
     program = stimulus.alternating_program(5)
     start = program.edge_ns(2)
@@ -286,6 +295,7 @@ def main():
         "retention": retention_bench(),
         "wakeup": wakeup_bench(),
         "column_rw": column_rw_bench(),
+        "march": march_bench(),
     }
     for name, (text, plan) in benches.items():
         print(f"writing {target / name}.sp")

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_FILES = ["checkerboard.sp", "checkerboard.json", "inverse.sp", "inverse.json", "column_rw.sp", "column_rw.json",
-               "power.sp", "retention.sp", "wakeup.sp", "wakeup.json"]
+               "power.sp", "retention.sp", "wakeup.sp", "wakeup.json", "march.sp", "march.json"]
 
 
 def test_core_netlist_is_current(tmp_path):
@@ -21,3 +21,24 @@ def test_bench_is_current(tmp_path, name):
     print(f"regenerating {name}")
     subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_benches.py"), str(tmp_path)], check=True)
     assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text()
+
+
+def test_march_c_minus_order():
+    print("checking the March C- program: six elements, 160 operations, reads of the last word written")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import stimulus
+    program = stimulus.march_c_minus_program()
+    operations = [(operation.kind, operation.address, operation.word) for operation in program.operations]
+    assert len(operations) == 160
+    assert operations[:2] == [("write", 0, 0), ("write", 1, 0)]
+    assert operations[16:18] == [("read", 0, 0), ("write", 0, 0xFFFF)]
+    assert operations[48:50] == [("read", 0, 0), ("write", 0, 0)]
+    assert operations[80:82] == [("read", 15, 0), ("write", 15, 0xFFFF)]
+    assert operations[112:114] == [("read", 15, 0), ("write", 15, 0)]
+    assert operations[144:] == [("read", address, 0) for address in range(16)]
+    checks = stimulus.read_checks(program)
+    assert len(checks) == 80
+    assert [check["word"] for check in checks[16:20]] == [0xFFFF] * 4
+    assert [check["address"] for check in checks[48:51]] == [15, 14, 13]
+    assert [check["word"] for check in checks[48:51]] == [0xFFFF] * 3
+
