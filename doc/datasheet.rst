@@ -1,0 +1,266 @@
+BEARF datasheet
+===============
+
+BEARF is a 16-word by 16-bit register file for SKY130, built as a hard macro
+for the always-on domain of a power-management chip. Each bit is a 10T cell:
+a 6T latch written through WL, BL and BLB, and a buffered read port on RWL and
+a single-ended read bit line, RBL, so that a read never disturbs the stored
+data and the leakage on RBL does not depend on the data in unselected rows.
+A sense amplifier per column compares RBL with VREF at a self-timed sense
+enable. The array runs on its own rail, VDDA, which two pfet headers move
+between VDD and a 1.2 V retention rail, VRET, under a small power sequencer.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock, 50 MHz. The rising edge starts an access
+   * - EN, WE
+     - in
+     - Access enable and write select, registered at the rising edge
+   * - A[3:0]
+     - in
+     - Word address, registered
+   * - D[15:0]
+     - in
+     - Write data, registered
+   * - Q[15:0]
+     - out
+     - Read data, held until the next read and through retention
+   * - VREF
+     - in
+     - Sense reference, 250 mV below VDD, fed through about 200 ohm onto a
+       1 pF capacitor inside the macro
+   * - SLEEP
+     - in
+     - Retention request, asynchronous
+   * - RST_N
+     - in
+     - Sequencer reset, active low
+   * - READY
+     - out
+     - Array powered and accesses accepted
+   * - VDD, VRET, VSS
+     - supply
+     - 1.62 to 1.98 V, 1.2 V, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 1.62 to 1.98 V
+   * - VRET
+     - 1.2 V, fed through a source impedance with decoupling that can absorb
+       about 1.5 pC when retention starts
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 50 MHz, inputs launched at the falling edge
+   * - Q load
+     - 10 fF
+
+Timing
+------
+
+Inputs are sampled at the rising edge of CLK. A write raises the word line
+and the write drivers together for about 2 ns. A read stops the RBL
+precharge, raises one RWL, and fires the sense amplifier about 1.2 ns later
+at the typical corner; Q changes within the same cycle and holds until the
+next read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_hot
+   * - CLK to valid Q, checkerboard
+     - 6 ns
+     - 3.41 ns
+     - 5.18 ns
+     - 2.51 ns
+     - 4.22 ns
+     - 3.00 ns
+   * - CLK to valid Q, inverse
+     - 6 ns
+     - 3.41 ns
+     - 5.30 ns
+     - 2.51 ns
+     - 4.22 ns
+     - 3.01 ns
+
+Access time is taken at the latest Q bit to reach 10% of its rail. The
+whole-macro decks run with a relaxed tolerance that reads access times about
+5% long. The design's own target of 4.0 ns at ss_cold is not met.
+
+.. figure:: bearf_read_cycle.png
+
+   The last write and the first two reads of the checkerboard bench at tt:
+   Q0 and Q1 follow the words 5555 and AAAA read at 680 and 700 ns.
+
+Retention and wake-up
+---------------------
+
+Raise SLEEP to enter retention. The sequencer synchronises SLEEP over two
+flip-flops, then at a falling edge of CLK sets the clamp and drops READY,
+turns the active header off one cycle later, leaves both headers off for one
+cycle, turns the retention header on and stops its own clock. Keep CLK running
+for at least four cycles after READY falls, because a clock stopped earlier
+leaves VDDA floating. Lower SLEEP to wake: the sequence runs backwards, and
+READY rises at a falling edge once VDDA has settled for two cycles. An access
+requested while READY is low is ignored, and Q keeps its last value.
+
+.. figure:: bearf_wakeup.png
+
+   The wake-up bench at ss_cold: a word written in the cycle in which SLEEP
+   rises, retention, and reads every cycle after SLEEP falls until the
+   retained word comes out (Q1 of 5A5A).
+
+Results
+-------
+
+Every figure comes from the whole sign-off run of 2026-12-24 at commit
+50331a6 (``bash .ci/run`` on a clean clone). In every bench that holds a
+column, the column is the drawn one with its extracted capacitance; the cell
+alone and the periphery are simulated from their netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_hot
+     - Source
+   * - Checkerboard and inverse, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - Read margin, mean - 3 sigma of 20 samples
+     - 100 mV
+     - 303 mV
+     - 284 mV
+     - 328 mV
+     - 299 mV
+     - 318 mV
+     - extracted column
+   * - Hold SNM at 1.2 V, mean - 3 sigma of 30 samples
+     - 100 mV
+     - 380 mV
+     - 394 mV
+     - 375 mV
+     - 478 mV
+     - 308 mV
+     - schematic cell
+   * - Hold SNM at 1.0 V, mean - 3 sigma of 30 samples
+     - 60 mV
+     - 291 mV
+     - 305 mV
+     - 284 mV
+     - 384 mV
+     - 217 mV
+     - schematic cell
+   * - Wake-up to first correct read
+     - 500 ns
+     - 108 ns
+     - 110 ns
+     - 107 ns
+     - 109 ns
+     - 108 ns
+     - extracted column
+   * - Drawn column alone, every row written and read both ways, bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Retention current from VDD and VRET, CLK running
+     - 3 uA
+     - 0.25 uA, transistors of the macro only
+     - ff_hot
+     - extracted column
+   * - Active power, alternating writes and reads
+     - 0.5 mW
+     - 0.39 mW, without the sequencer
+     - tt
+     - extracted column
+   * - Read current over the RBL leakage of 15 unselected cells
+     - 1000
+     - 9.3e7
+     - ff_hot
+     - schematic cell
+
+The retention current and the active power do not yet include the
+sequencer, whose flow reports 3.5 uW (about 1.8 uA) at ff, 100 C and 1.95 V.
+
+.. figure:: bearf_butterfly.png
+
+   Hold butterfly curves of sample 1 at VDDA = 1.2 V, at tt and at sf_hot,
+   where the hold SNM is smallest.
+
+.. figure:: bearf_read_margin.png
+
+   Read margin of each column_read sample: the smaller VREF shift, on either
+   side, at which the sense amplifier still reads correctly.
+
+Drawn column
+------------
+
+The column of sixteen cells, the RBL precharge and the sense amplifier is
+drawn under the kit's logic rules. It measures 6.50 by 82.63 um (537 um2),
+passes DRC in the kit's KLayout deck and Magic's full rules, and matches its
+schematic in LVS. The latch pairs and the isolation pair are drawn as
+common-centroid groups with dummies.
+
+.. figure:: bearf_column_layout.png
+
+   The drawn column, cells at the top and the sense tile at the bottom.
+
+.. figure:: bearf_sense_group.png
+
+   The sense amplifier's matched groups.
+
+Not drawn or characterised yet
+------------------------------
+
+- Only the column is drawn. The decoder, control, flip-flops, write drivers,
+  output latches, headers and the sequencer are simulated from their
+  netlists, and the whole macro has no layout, LEF or Liberty view.
+- The read-margin model, its margin and error rate against rows and supply,
+  and its agreement with the transistors are not built yet.
+- The retention current and active power leave out the sequencer.
+- The million-read error-rate record on the model is not taken yet.

@@ -131,6 +131,13 @@ make check
 simulations from the cores and the memory (3.6 GB for each whole-macro run),
 and prints the sign-off's cost in CPU-minutes and its wall time.
 
+Two targets run outside CI. `make march` runs March C- on the whole macro's
+transistors at tt and ss_cold (about 35 CPU-minutes each), and
+`python3 scripts/plot_datasheet.py build/signoff/bearf/spec` draws the
+datasheet's plots from a whole run, for which you need matplotlib
+(`python3 -m pip install matplotlib`). Their results are in doc/records.rst
+and doc/datasheet.rst.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -142,4 +149,4 @@ and prints the sign-off's cost in CPU-minutes and its wall time.
 | scripts/ | Generators, the sequencer build, testbench and flow scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the project's own measurements and generators |
-| doc/ | Design review, design notes, the CPU table and the layout plots |
+| doc/ | Datasheet, records, design review, design notes, the CPU table and the plots |
