@@ -21,9 +21,14 @@ build/rtl/bearf_seq.vvp: rtl/bearf_seq.sv scripts/build_seq_cosim.sh
 	bash scripts/build_seq_cosim.sh
 
 # Regenerate the netlists and decks that scripts type out
-netlists:
+netlists: build/seq_gates/bearf_seq.json
 	$(PYTHON) scripts/gen_core.py cells/bearf_core.spice
+	$(PYTHON) scripts/gen_seq_netlist.py build/seq_gates/bearf_seq.json cells/bearf_seq_gates.spice
 	$(PYTHON) scripts/gen_benches.py
+
+# Map the sequencer to the kit's cells with Yosys
+build/seq_gates/bearf_seq.json: rtl/bearf_seq.sv scripts/synth_seq.sh
+	bash scripts/synth_seq.sh
 
 # Draw the column layout with klayout.db
 layout: build/gds/bearf_column.gds

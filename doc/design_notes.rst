@@ -345,3 +345,14 @@ lower in 6, 2 mV higher in 4 and 4 mV lower in 2 (tt sample 1, fs_hot
 sample 3), against a search resolution of 2 mV, in 32% less CPU time (26.8
 against 39.4 s a sample on average).
 
+
+Slang refused the sequencer's RTL
+---------------------------------
+
+Yosys's read_slang stopped on the clock gate of bearf_seq.sv with "expected a
+declaration name", because the instance of sky130_fd_sc_hd__dlclkp_1 is named
+cell, a reserved word of SystemVerilog's configurations. Icarus and Yosys's
+read_verilog -sv accept the name. The synthesis that types out the sequencer's
+gate netlist therefore reads the RTL with read_verilog -sv, as the OpenROAD
+flow does. Renaming the instance would let a strict parser read the file too,
+and would leave its function alone.

@@ -71,11 +71,11 @@ column names the bench or run that covers it now.
    * - Retention current is judged on the transistors alone, without the
        sequencer's share, and active power likewise.
      - serious
-     - Not fixed yet. The sequencer's flow run reports 3.5 uW at ff, 100 C
-       and 1.95 V (about 1.8 uA), but that share is not in the transistor
-       figure. The retention bench prints that its figure covers the
-       transistors only, and the item stays on the pending list.
-     - retention (transistors only); pending
+     - The retention and power benches run the sequencer as its Yosys
+       mapping to sky130_fd_sc_hd cells, supplied from the measured VDD, in
+       place of d_cosim. The power bench prints no figure unless READY is high
+       and CLAMP low through its average.
+     - retention; power
    * - A user who stops CLK once READY falls leaves both headers off and the
        array rail floating, because RET_EN needs one more falling edge.
      - serious
@@ -140,10 +140,10 @@ column names the bench or run that covers it now.
        differs from the Verilog's, so a positional netlist writer would put
        rails on signals.
      - moderate
-     - Instance lines will be written by port name, with a test on
-       dlclkp_1 and one flip-flop. The next piece of work, the transistor
-       sequencer, closes this case.
-     - not covered yet; sequencer_share stays on the pending list
+     - Instance lines are written by port name from the kit's .subckt lines,
+       and every kit cell of the sequencer is simulated from its own layout,
+       extracted by signoff with junction areas.
+     - netlist writer tests; retention
    * - A column configuration that names only bearf_column cannot find the
        cell and the sense amplifier, and a dummy that shares diffusion with a
        latch device stays in LVS as an extra device.

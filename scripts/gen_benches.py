@@ -22,6 +22,10 @@ RETAINED_WORD = 0x5A5A
 SECOND_WORD = 0xA5A5
 RETAINED_ADDRESS = 3
 SECOND_ADDRESS = 12
+RESET_RELEASE_NS = 15.0
+# The sequencer raises READY at the third falling edge after reset, so the
+# first access goes in the fifth cycle.
+READY_CYCLES = 4
 
 
 def supply_lines():
@@ -65,6 +69,16 @@ def sequencer_lines(reset_release_ns, sleep_points):
     return lines
 
 
+def gate_sequencer_lines(reset_release_ns, sleep_points):
+    """The sequencer in kit cells, on the measured supply so that its current is in the figure."""
+    lines = ["", "* power sequencer in kit cells, supplied from vdd"]
+    lines += stimulus.driven_input("rst_n", "rst_n", [(0.0, 0), (reset_release_ns, 1)])
+    lines += stimulus.driven_input("sleep", "sleep", sleep_points)
+    lines += ["xseq clk rst_n sleep act_en ret_en clamp ready vdd 0 bearf_seq_gates",
+              "xready ready ready_b vdd_tb 0 bearf_tb_driver"]
+    return lines
+
+
 def macro_lines():
     address = " ".join(f"a{i}" for i in range(stimulus.ADDRESS_BITS))
     data_in = " ".join(f"d{j}" for j in range(stimulus.BITS))
@@ -80,6 +94,8 @@ def deck(title, body, end_ns, saves, control):
     cosim = any("bearf_seq_cosim" in line for line in body)
     if cosim:
         lines.append(".include $ROOT/benches/seq_cosim.spice")
+    if any("bearf_seq_gates" in line for line in body):
+        lines.append(".include $ROOT/cells/bearf_seq_gates.spice")
     # trtol=3 keeps ngspice from stepping across a sense latch's regeneration. reltol=2e-3
     # and the 2 ns step limit serve only these decks, whose reads have 300 mV or more at the
     # amplifier, and they read access times about 5% long.
@@ -108,42 +124,49 @@ def pattern_bench(name, title, inverse):
     return deck(title, body, program.end_ns(), saves, waveform_control(saves)), plan
 
 
-def power_bench():
-    program = stimulus.alternating_program(5)
-    start = program.edge_ns(2)
-    stop = program.edge_ns(10)
-    body = supply_lines() + input_lines(program) + static_power_lines(20.0) + macro_lines()
-    control = [
-        f"meas tran i_vdd avg i(vvdd) from={start:.1f}n to={stop:.1f}n",
-        f"meas tran i_vret avg i(vvret) from={start:.1f}n to={stop:.1f}n",
+def power_control(start, stop):
+    """Average power over whole cycles, printed only while the sequencer holds the macro active."""
+    window = f"from={start:.1f}n to={stop:.1f}n"
+    return [
+        f"meas tran i_vdd avg i(vvdd) {window}",
+        f"meas tran i_vret avg i(vvret) {window}",
+        f"meas tran ready_min min v(ready) {window}",
+        f"meas tran clamp_max max v(clamp) {window}",
+        f"meas tran act_en_min min v(act_en) {window}",
+        f"meas tran ret_en_max max v(ret_en) {window}",
         "let power = -(i_vdd * vdd_v + i_vret * vret_v) * 1e3",
-        "echo power_mw = $&power",
+        "if ready_min > vdd_v / 2 and clamp_max < vdd_v / 2 and act_en_min > vdd_v / 2 and ret_en_max < vdd_v / 2",
+        "  echo power_mw = $&power",
+        "else",
+        "  echo the sequencer was not active through the average, so no power is given",
+        "end",
     ]
-    text = deck("BEARF active power, alternating writes and reads", body + [".csparam vdd_v={vdd}", ".csparam vret_v={vret}"],
-                program.end_ns(), "i(vvdd) i(vvret)", control)
+
+
+def power_bench():
+    alternating = stimulus.alternating_program(5).operations
+    program = Program([Operation("idle")] * READY_CYCLES + alternating, 20.0)
+    start = program.edge_ns(READY_CYCLES + 2)
+    stop = program.edge_ns(READY_CYCLES + 10)
+    body = supply_lines() + input_lines(program) + gate_sequencer_lines(RESET_RELEASE_NS, [(0.0, 0)]) + macro_lines()
+    body += [".csparam vdd_v={vdd}", ".csparam vret_v={vret}"]
+    saves = "i(vvdd) i(vvret) v(ready) v(clamp) v(act_en) v(ret_en)"
+    text = deck("BEARF active power, alternating writes and reads", body, program.end_ns(), saves,
+                power_control(start, stop))
     return text, None
 
 
 def sleep_program(before, retained_cycles, after):
     """Reset, idle, the writes and reads around retention, and the sleep request."""
-    # the sequencer raises READY at the third falling edge after reset, before the fifth edge
-    operations = [Operation("idle")] * 4 + before
+    operations = [Operation("idle")] * READY_CYCLES + before
     sleep_cycle = len(operations) - 1
     operations += [Operation("idle")] * retained_cycles + after
     return Program(operations, 20.0), sleep_cycle
 
 
-def retention_bench():
-    before = [Operation("write", RETAINED_ADDRESS, RETAINED_WORD),
-              Operation("write", SECOND_ADDRESS, SECOND_WORD)]
-    # RET_EN rises about five cycles after SLEEP, and the average starts five cycles later
-    program, sleep_cycle = sleep_program(before, 19, [])
-    sleep_ns = program.edge_ns(sleep_cycle) + 1.0
-    start = program.edge_ns(sleep_cycle + 10)
-    stop = program.edge_ns(sleep_cycle + 18)
-    body = supply_lines() + input_lines(program) + sequencer_lines(15.0, [(0.0, 0), (sleep_ns, 1)]) + macro_lines()
-    body += [".csparam vdd_v={vdd}"]
-    control = [
+def retention_control(start, stop):
+    """Average supply current over whole cycles, printed only once the sequencer has reached retention."""
+    return [
         f"meas tran i_vdd avg i(vvdd) from={start:.1f}n to={stop:.1f}n",
         f"meas tran i_vret avg i(vvret) from={start:.1f}n to={stop:.1f}n",
         f"meas tran vdda_ret find v(xcore.vdda) at={stop:.1f}n",
@@ -157,13 +180,26 @@ def retention_bench():
         "  echo current_vret_ua = $&current_vret",
         "  echo vdda_v = $&vdda_ret",
         "  echo current_ua = $&current",
-        "  echo note: current_ua covers the transistors only, the sequencer's share is not in it yet",
         "else",
         "  echo the sequencer did not reach retention, so no current is given",
         "end",
     ]
+
+
+def retention_bench():
+    before = [Operation("write", RETAINED_ADDRESS, RETAINED_WORD),
+              Operation("write", SECOND_ADDRESS, SECOND_WORD)]
+    # RET_EN rises about five cycles after SLEEP, and the average starts five cycles later
+    program, sleep_cycle = sleep_program(before, 19, [])
+    sleep_ns = program.edge_ns(sleep_cycle) + 1.0
+    start = program.edge_ns(sleep_cycle + 10)
+    stop = program.edge_ns(sleep_cycle + 18)
+    body = supply_lines() + input_lines(program)
+    body += gate_sequencer_lines(RESET_RELEASE_NS, [(0.0, 0), (sleep_ns, 1)]) + macro_lines()
+    body += [".csparam vdd_v={vdd}"]
     saves = "i(vvdd) i(vvret) v(xcore.vdda) v(ret_en) v(act_en)"
-    return deck("BEARF retention current with CLK running", body, program.end_ns(), saves, control), None
+    return deck("BEARF retention current with CLK running", body, program.end_ns(), saves,
+                retention_control(start, stop)), None
 
 
 def wakeup_bench():
@@ -180,7 +216,7 @@ def wakeup_bench():
     sleep_fall_ns = program.edge_ns(first_read) - 5.0
     saves = " ".join(["v(clk)", "v(sleep)", "v(ready)"] + [f"v(q{j})" for j in range(stimulus.BITS)])
     body = supply_lines() + input_lines(program)
-    body += sequencer_lines(15.0, [(0.0, 0), (sleep_rise_ns, 1), (sleep_fall_ns, 0)]) + macro_lines()
+    body += sequencer_lines(RESET_RELEASE_NS, [(0.0, 0), (sleep_rise_ns, 1), (sleep_fall_ns, 0)]) + macro_lines()
     reads = []
     for cycle in range(first_read, len(program.operations)):
         operation = program.operations[cycle]

@@ -1,4 +1,5 @@
 """Generated netlists and decks match their generators"""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,3 +22,28 @@ def test_bench_is_current(tmp_path, name):
     print(f"regenerating {name}")
     subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_benches.py"), str(tmp_path)], check=True)
     assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text()
+
+
+def test_seq_gates_netlist_is_current(tmp_path):
+    print("synthesising the sequencer again and retyping bearf_seq_gates")
+    subprocess.run(["bash", str(ROOT / "scripts" / "synth_seq.sh"), str(tmp_path)], check=True)
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_seq_netlist.py"), str(tmp_path / "bearf_seq.json"),
+                    str(tmp_path / "gates.spice")], check=True)
+    assert (tmp_path / "gates.spice").read_text() == (ROOT / "cells" / "bearf_seq_gates.spice").read_text()
+
+
+@pytest.mark.parametrize("name", ["retention.sp", "power.sp"])
+def test_supply_benches_hold_the_gate_sequencer(name):
+    print(f"checking that {name} runs the sequencer in kit cells on the measured supply")
+    text = (ROOT / "benches" / name).read_text()
+    assert ".include $ROOT/cells/bearf_seq_gates.spice" in text
+    assert "\nxseq clk rst_n sleep act_en ret_en clamp ready vdd 0 bearf_seq_gates\n" in text
+    assert "bearf_seq_cosim" not in text and "seq_cosim.spice" not in text
+    assert not [line for line in text.splitlines() if re.match(r"v(act_en|ret_en|clamp) ", line)]
+    assert "transistors only" not in text
+
+
+def test_wakeup_bench_keeps_cosim():
+    print("checking that wakeup.sp still runs the sequencer through d_cosim")
+    text = (ROOT / "benches" / "wakeup.sp").read_text()
+    assert "bearf_seq_cosim" in text and "bearf_seq_gates" not in text

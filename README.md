@@ -7,8 +7,14 @@ port on RWL and RBL. Because the read port of an unselected row holds its
 inner node at the array rail and cuts its path to ground, the leakage on a read
 bit line does not depend on the data in unselected rows. The array sits on its
 own rail, VDDA, which two pfet headers move between VDD and a 1.2 V retention
-rail, VRET, under a SystemVerilog power sequencer. Every block is a
-hand-written ngspice subcircuit on nfet_01v8 and pfet_01v8.
+rail, VRET, under a SystemVerilog power sequencer. Every block of the macro is
+a hand-written ngspice subcircuit on nfet_01v8 and pfet_01v8. The sequencer
+runs through d_cosim in the wake-up bench. In the retention and power benches
+it runs as transistors instead: Yosys maps it to the kit's sky130_fd_sc_hd
+cells, scripts/gen_seq_netlist.py types the mapping out as
+cells/bearf_seq_gates.spice with estimated wire loads, and signoff simulates
+each kit cell from its own layout, extracted, because the kit's cell netlists
+carry no junction areas.
 
 ## Block diagram
 
@@ -107,9 +113,9 @@ on the way, and doc/cpu_time.rst the CPU time of every bench.
 ## Running it
 
 The project needs the tools of this machine image: ngspice 45 with its XSPICE
-code models and the Icarus shim for d_cosim, Icarus Verilog, the OpenROAD flow
-scripts for the sequencer flow, Magic, Netgen and KLayout for the drawn column,
-a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under
+code models and the Icarus shim for d_cosim, Icarus Verilog, Yosys for the
+sequencer's gate netlist, the OpenROAD flow scripts for the sequencer flow,
+Magic, Netgen and KLayout for the drawn column, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the pending list in `signoff/pending`.
@@ -135,7 +141,7 @@ and prints the sign-off's cost in CPU-minutes and its wall time.
 
 | Folder | Content |
 |---|---|
-| cells/ | One subcircuit per block; bearf_core.spice and bearf_decoder.spice are generated |
+| cells/ | One subcircuit per block; bearf_core.spice, bearf_decoder.spice and bearf_seq_gates.spice are generated |
 | scripts/draw_column.py, scripts/draw_sense.py | The column layout in klayout.db |
 | rtl/, tb/ | The sequencer and its Icarus testbenches |
 | benches/ | ngspice decks, the column_read command and the readout scripts |
