@@ -356,3 +356,17 @@ read_verilog -sv accept the name. The synthesis that types out the sequencer's
 gate netlist therefore reads the RTL with read_verilog -sv, as the OpenROAD
 flow does. Renaming the instance would let a strict parser read the file too,
 and would leave its function alone.
+
+Clock gate over its retention allocation
+----------------------------------------
+
+With the sequencer's kit cells simulated from their extracted layouts, the
+retention bench at ff_hot gave 1.10 uA for the whole macro, against 0.25 uA
+for the macro's own transistors (runs of 2026-12-24 with ``signoff sim``,
+outside CI). Of the sequencer's 0.86 uA, dlclkp_1 draws 0.85 uA, because its
+clock input and latch keep switching with CLK running; every other cell draws
+under 1 nA. The kit's netlists without junction areas gave 0.48 uA. The budget
+allocates 0.8 uA to the sequencer and 0.45 uA to the clock gate, so both are
+exceeded, while the macro stays inside its 2 uA target and 3 uA limit. No
+change was made.
+
