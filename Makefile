@@ -10,7 +10,7 @@ CONFIGS := signoff/bearf.toml signoff/column.toml
 # about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
 SIGNOFF_JOBS ?= 6
 
-.PHONY: all rtl netlists layout test signoff checkerboard check clean
+.PHONY: all rtl netlists layout test signoff checkerboard check model-sweep model-agreement clean
 
 all: rtl netlists layout
 
@@ -43,6 +43,17 @@ signoff: all
 # Main job: checkerboard write and read at the typical corner
 checkerboard: all
 	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
+
+# Read margin and error rate of the model against rows and supply, outside CI. It
+# takes the extracted column and ngspice's start-up file from the last sign-off run.
+MODEL_SPICEINIT := $(CURDIR)/build/signoff/bearf/spice
+model-sweep:
+	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/model_sweep.py
+
+# The model against column_read's transistors for every sample of the last sign-off run, outside CI
+COLUMN_READ_RUNS ?= build/signoff/bearf/spec/column_read
+model-agreement:
+	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/model_agreement.py $(COLUMN_READ_RUNS) --samples 20
 
 check: test signoff
 

@@ -83,7 +83,7 @@ stretch rows are printed and gate nothing.
 | inverse errors | 0 bits | 0 at every corner | all five | drawn column |
 | access_time | 6 ns | 5.18 ns (2.51 to 5.18); inverse 5.30 ns | ss_cold | drawn column |
 | read_margin, mean - 3 sigma of 20 samples | 100 mV | 283 mV (283 to 327 over the corners) | ss_cold | drawn column |
-| model_agreement | 15 % | not built | | |
+| model_agreement | 15 % | not wired into column_read yet | | |
 | column_rw errors (column.toml) | 0 bits | 0 at every corner | all five | drawn column |
 | hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot | schematic cell |
 | hold_snm_1v0 (stretch) | 60 mV | 217 mV | sf_hot | schematic cell |
@@ -131,6 +131,42 @@ make check
 simulations from the cores and the memory (3.6 GB for each whole-macro run),
 and prints the sign-off's cost in CPU-minutes and its wall time.
 
+## Read-margin model
+
+model/bearf_model.py predicts the read margin of each side at SAE, and the
+error rate per read, from block quantities that benches/model_blocks.py
+measures at the same corner and sample in three short ngspice runs. A stored 0
+is seen at VDD plus the kick of the PRE_N, RWL and SAE edges less the leakage
+droop over the RWL-to-SAE delay. A stored 1 falls from VDD plus the PRE_N and
+RWL kicks by the cell current and the leakage into the RBL capacitance over the
+same delay, then rises by the SAE kick, and the latch sees the larger of that
+level and the isolation pfet's clamp level. The high side's margin is that RBL
+level less VREF and the amplifier's offset, and the low side's is VREF less the
+latch input plus the offset. The model takes no figure from column_read.
+
+| Run | Blocks | Quantities |
+|---|---|---|
+| model_column.sp | bearf_column (extracted in the sign-off) with its lines driven by bench inverters | Kick of each edge with the read stack off, RBL capacitance against RBL from a known sink current |
+| model_timing.sp | bearf_ctrl and bearf_decoder on one read, with the column read slice's loads | RWL-to-SAE delay at half VDD |
+| model_sense.sp | One selected and one unselected bearf_cell, the precharge pfet and bearf_sense, then standalone bearf_sense copies loaded with the column's RBL | Cell current and row leakage against RBL (the unselected row with each stored value in turn), pin capacitances, offset of each copy by bisection to 1.2 mV, clamp level |
+
+Rows scale the RBL capacitance by the drawn column's share of one row, the
+leakage by the number of unselected rows and the kick by the inverse of the
+capacitance. The RWL-to-SAE delay is held at the 16-row figure. The error
+rate comes from the mean and spread of the copies' offsets, with stored 0 and
+1 equally likely.
+
+Run the model against rows and supply at every corner, and against the
+transistors for every sample of the last sign-off run, with
+
+```
+make model-sweep
+make model-agreement
+```
+
+which write build/model/sweep (table, values and an SVG plot) and
+build/model/agreement. Neither runs in CI.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -138,7 +174,8 @@ and prints the sign-off's cost in CPU-minutes and its wall time.
 | cells/ | One subcircuit per block; bearf_core.spice and bearf_decoder.spice are generated |
 | scripts/draw_column.py, scripts/draw_sense.py | The column layout in klayout.db |
 | rtl/, tb/ | The sequencer and its Icarus testbenches |
-| benches/ | ngspice decks, the column_read command and the readout scripts |
+| benches/ | ngspice decks, the column_read command, the model's block decks and the readout scripts |
+| model/ | The read-margin and error-rate model |
 | scripts/ | Generators, the sequencer build, testbench and flow scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the project's own measurements and generators |
