@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+import bearf_model  # noqa: E402
+import model_blocks  # noqa: E402
 import stimulus  # noqa: E402
 
 ROW_ONE = 5          # stores 1 for the d_low read and the low side
@@ -560,6 +562,18 @@ def report_lines(figures):
     return lines
 
 
+def model_lines(prediction, margin, cpu_seconds):
+    """The model's margins for this sample and their agreement with the transistors' margin."""
+    agreement = bearf_model.agreement_pct(prediction.margin, margin)
+    return [
+        f"model_margin_high_mv = {prediction.margin_high * 1e3:.1f}",
+        f"model_margin_low_mv = {prediction.margin_low * 1e3:.1f}",
+        f"model_margin_mv = {prediction.margin * 1e3:.1f}",
+        f"agreement_pct = {agreement:.2f}",
+        f"model_cpu_s = {cpu_seconds:.1f}",
+    ]
+
+
 def main():
     # Read the run's environment
     try:
@@ -602,7 +616,18 @@ def main():
     for line in report_lines(figures):
         print(line)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}", flush=True)
+
+    # Predict the same sample from its own block simulations
+    try:
+        blocks = model_blocks.measure(header, netlist, run_dir / "model", copies=1)
+        prediction = bearf_model.predict(blocks)
+        lines = model_lines(prediction, figures["margin"], blocks.cpu_seconds)
+    except (model_blocks.BlockError, ValueError) as error:
+        print(f"column_read: model: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
     return 0
 
 

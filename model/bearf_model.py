@@ -21,8 +21,8 @@ class Prediction:
     margin_high: float
     margin_low: float
     margin: float
-    margin_3sigma: float    # smaller distance less the mean offset's share and 3 sigma
-    error_rate_log10: float
+    margin_3sigma: float    # smaller distance less the mean offset's share and 3 sigma, None for one amplifier
+    error_rate_log10: float  # None for one amplifier
 
     @property
     def binding(self):
@@ -161,13 +161,18 @@ def predict(blocks, rows=DRAWN_ROWS, offset=None):
 
     margin_high = d_high - offset
     margin_low = d_low + offset
-    mean, sigma = offset_statistics(blocks.offsets)
+
+    # Spread only where more than one amplifier was measured
+    margin_3sigma = rate = None
+    if len(blocks.offsets) > 1:
+        mean, sigma = offset_statistics(blocks.offsets)
+        margin_3sigma = min(d_high - mean, d_low + mean) - 3 * sigma
+        rate = error_rate_log10(d_high, d_low, mean, sigma)
     return Prediction(
         rows=rows, vdd=vdd, rbl_high=rbl_high, rbl_low=rbl_low, latch_low=latch_low,
         d_high=d_high, d_low=d_low, offset=offset,
         margin_high=margin_high, margin_low=margin_low, margin=min(margin_high, margin_low),
-        margin_3sigma=min(d_high - mean, d_low + mean) - 3 * sigma,
-        error_rate_log10=error_rate_log10(d_high, d_low, mean, sigma),
+        margin_3sigma=margin_3sigma, error_rate_log10=rate,
     )
 
 

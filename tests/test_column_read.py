@@ -313,3 +313,19 @@ def test_script_without_environment_fails():
                             env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "margin_mv" not in result.stdout
+
+
+def test_model_lines_give_agreement():
+    print("checking agreement of a model margin of 300 mV against 330 mV of transistors, and the reverse")
+    prediction = column_read.bearf_model.Prediction(
+        rows=16, vdd=VDD, rbl_high=1.9, rbl_low=0.5, latch_low=0.9, d_high=0.32, d_low=0.65, offset=0.02,
+        margin_high=0.30, margin_low=0.67, margin=0.30, margin_3sigma=None, error_rate_log10=None)
+    lines = column_read.model_lines(prediction, 0.33, 2.5)
+    assert "agreement_pct = 9.09" in lines
+    assert "model_margin_high_mv = 300.0" in lines and "model_margin_low_mv = 670.0" in lines
+    assert "model_margin_mv = 300.0" in lines and "model_cpu_s = 2.5" in lines
+    reverse = column_read.model_lines(prediction, 0.27, 2.5)
+    assert "agreement_pct = 11.11" in reverse
+    with pytest.raises(ValueError):
+        column_read.model_lines(prediction, 0.0, 2.5)
+

@@ -159,3 +159,12 @@ def test_agreement():
     assert bearf_model.agreement_pct(0.27, 0.30) == pytest.approx(10.0)
     with pytest.raises(ValueError):
         bearf_model.agreement_pct(0.3, 0.0)
+
+
+def test_one_amplifier_gives_margins_without_spread():
+    print("checking a sample with one measured amplifier: margins, and no spread or error rate")
+    prediction = bearf_model.predict(hand_blocks(offsets=[0.02]))
+    assert prediction.margin_high == pytest.approx(0.330, abs=1e-4)
+    assert prediction.margin_low == pytest.approx(0.170, abs=1e-4)
+    assert prediction.margin_3sigma is None and prediction.error_rate_log10 is None
+
