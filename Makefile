@@ -10,7 +10,7 @@ CONFIGS := signoff/bearf.toml signoff/column.toml
 # about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
 SIGNOFF_JOBS ?= 6
 
-.PHONY: all rtl netlists layout test signoff checkerboard march check model-sweep model-agreement error-rate clean
+.PHONY: all rtl netlists layout test signoff checkerboard march check model-sweep model-agreement error-rate low-side clean
 
 all: rtl netlists layout
 
@@ -67,6 +67,14 @@ model-sweep:
 COLUMN_READ_RUNS ?= build/signoff/bearf/spec/column_read
 model-agreement:
 	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/model_agreement.py $(COLUMN_READ_RUNS) --samples 20
+
+# column_read with the stored-1 side searched in full at every corner, outside CI
+LOW_SIDE_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
+
+low-side: $(addprefix low-side-,$(LOW_SIDE_CORNERS))
+
+low-side-%: all
+	$(SIGNOFF) sim $(CONFIG) column_read_low --corner $* --out build/low_side/$*
 
 # A million seeded reads on the model at every corner, outside CI
 error-rate:

@@ -33,13 +33,14 @@ VREF_BELOW_VDD = 0.25
 RESOLUTION = 0.002
 FIRST_STEP = 0.008
 LIMIT_FRACTION = 0.25
+FULL_LOW_LIMIT_FRACTION = 0.5  # a stored 1 searched in full, outside the sign-off, may reach past VDD/4
 MAX_PROBES = 20
 TOLERANCE = 1e-6
 
 # Search status codes echoed by the deck
 FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, PROBES_EXHAUSTED, CHECKED = 1, 2, 3, 5, 6
 STATUS_TEXT = {
-    NO_BRACKET: "no flip within a shift of a quarter of VDD",
+    NO_BRACKET: "no flip within the searched shift, a quarter of VDD (half of it in a full low-side search)",
     FLIPPED_AT_NOMINAL: "the read fails already at the nominal VREF",
     PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} reads",
 }
@@ -173,7 +174,7 @@ def latch_nodes(netlist_text):
     raise ColumnReadError("the column netlist has neither the instance xsa nor the nets xsa_s and xsa_sb")
 
 
-def search_lines(side, seed, plot, latch):
+def search_lines(side, seed, plot, latch, full=False):
     """One side of the VREF search, as a loop in the const plot.
 
     The search goes on in the paused transient of its side: each probe moves
@@ -182,7 +183,8 @@ def search_lines(side, seed, plot, latch):
     read, towards the other outcome, by a step that doubles each time, but never
     past the middle of a known bracket, so that the search gallops out from the
     seed and then halves the bracket down to RESOLUTION. The low side first reads
-    at the high side's shift and stops there if that read is correct.
+    at the high side's shift and stops there if that read is correct, unless it
+    is searched in full.
     """
     rule = SIDES[side]
     flipped_test = "value > 0.5" if rule["flipped"] == 1 else "value < 0.5"
@@ -201,7 +203,16 @@ def search_lines(side, seed, plot, latch):
         "let status = 0",
         f"let probe_edge = {first_edge:.3f}e-9",
     ]
-    if side == "low":
+    # Start inside the searched range
+    lines += [
+        "if shift > limit",
+        "  let shift = limit",
+        "end",
+        "if shift < 0",
+        "  let shift = 0",
+        "end",
+    ]
+    if side == "low" and not full:
         lines.append("let shift = shift_high")
     lines += [
         f"repeat {MAX_PROBES}",
@@ -244,7 +255,7 @@ def search_lines(side, seed, plot, latch):
         "    let have_correct = 1",
         "  end",
     ]
-    if side == "low":
+    if side == "low" and not full:
         lines += [
             "  if probes < 1.5 and have_correct > 0.5",
             f"    let status = {CHECKED}",
@@ -320,7 +331,7 @@ def main_lines(measures):
     return [f"meas tran {line}" for line in measures]
 
 
-def control_lines(latch):
+def control_lines(latch, full_low=False):
     """The stored-0 transient with the high side, then the stored-1 transient with the low side.
 
     Each transient writes its row and reads it at the nominal VREF, then pauses
@@ -389,7 +400,9 @@ def control_lines(latch):
         "echo main_result " + " ".join(f"$&{MAIN_PLOTS[name]}.{name}" for name in MAIN_FIELDS),
         "if high_status < 1.5",
     ]
-    lines += ["  " + line for line in search_lines("low", "tran2.seed_low", "tran2", latch)]
+    if full_low:
+        lines.append(f"  let limit = {FULL_LOW_LIMIT_FRACTION} * vdd_v")
+    lines += ["  " + line for line in search_lines("low", "tran2.seed_low", "tran2", latch, full_low)]
     lines += [
         "end",
         # Leave the paused transient behind
@@ -399,7 +412,7 @@ def control_lines(latch):
     return lines
 
 
-def build_deck(header, netlist, periphery, latch):
+def build_deck(header, netlist, periphery, latch, full_low=False):
     program = high_program()
     lines = [
         "BEARF column read slice",
@@ -415,7 +428,7 @@ def build_deck(header, netlist, periphery, latch):
         ".csparam vdd_v={vdd}",
     ]
     lines += slice_lines(program)
-    lines += control_lines(latch)
+    lines += control_lines(latch, full_low)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -437,7 +450,7 @@ def number_lines(text, name, count):
     return rows
 
 
-def parse_results(text, vdd):
+def parse_results(text, vdd, full_low=False):
     """Figures from the echo lines of one run."""
     main = number_lines(text, "main_result", len(MAIN_FIELDS))
     if len(main) != 1:
@@ -456,15 +469,15 @@ def parse_results(text, vdd):
             if count != len(rows):
                 raise ColumnReadError(f"the {side} side reports {count:.0f} probes, {len(rows)} printed")
         probes[f"{side}_status"] = status
-    return margin_from(measured, probes, vdd)
+    return margin_from(measured, probes, vdd, full_low)
 
 
-def check_status(side, status):
+def check_status(side, status, full=False):
     if status is None:
         raise ColumnReadError(f"the {side} side of the search did not finish")
     if status in STATUS_TEXT:
         raise ColumnReadError(f"{side} side: {STATUS_TEXT[status]}")
-    allowed = {FOUND, CHECKED} if side == "low" else {FOUND}
+    allowed = {FOUND, CHECKED} if side == "low" and not full else {FOUND}
     if status not in allowed:
         raise ColumnReadError(f"{side} side: unknown search status {status}")
 
@@ -497,7 +510,7 @@ def side_shift(side, probes, limit):
     return max(correct), min(flipped)
 
 
-def margin_from(measured, probes, vdd):
+def margin_from(measured, probes, vdd, full_low=False):
     """Distances at SAE, the shift of each side, and the margin, all in volts.
 
     A shift is the distance by which the VREF source moves from its nominal
@@ -513,13 +526,20 @@ def margin_from(measured, probes, vdd):
     limit = LIMIT_FRACTION * vdd
     check_status("high", probes["high_status"])
     shift_high, _ = side_shift("high", probes["high"], limit)
-    check_status("low", probes["low_status"])
+    check_status("low", probes["low_status"], full_low)
     low = probes["low"]
-    if not low or abs(low[0]["shift"] - shift_high) > TOLERANCE:
-        raise ColumnReadError("the low side did not start at the high side's shift")
-    low_checked = low[0]["value"] == SIDES["low"]["stored"]
-    if low_checked != (probes["low_status"] == CHECKED) or (low_checked and len(low) != 1):
-        raise ColumnReadError("the low-side check and the low-side search disagree")
+    if full_low:
+        low_checked = False
+        limit_low = FULL_LOW_LIMIT_FRACTION * vdd
+        start = min(max(measured["seed_low"], 0.0), limit_low)
+        if not low or abs(low[0]["shift"] - start) > TOLERANCE:
+            raise ColumnReadError("the low side did not start at its seed")
+    else:
+        if not low or abs(low[0]["shift"] - shift_high) > TOLERANCE:
+            raise ColumnReadError("the low side did not start at the high side's shift")
+        low_checked = low[0]["value"] == SIDES["low"]["stored"]
+        if low_checked != (probes["low_status"] == CHECKED) or (low_checked and len(low) != 1):
+            raise ColumnReadError("the low-side check and the low-side search disagree")
     figures = {
         "d_high": measured["rbl_zero"] - measured["vref_zero"],
         "d_low": measured["vref_one"] - measured["rbl_one"],
@@ -534,7 +554,7 @@ def margin_from(measured, probes, vdd):
     if low_checked:
         figures["margin"] = shift_high
     else:
-        shift_low, _ = side_shift("low", low, limit)
+        shift_low, _ = side_shift("low", low, FULL_LOW_LIMIT_FRACTION * vdd if full_low else limit)
         figures["shift_low"] = shift_low
         figures["margin"] = min(shift_high, shift_low)
     return figures
@@ -562,19 +582,27 @@ def report_lines(figures):
     return lines
 
 
-def model_lines(prediction, margin, cpu_seconds):
+def model_lines(prediction, margin, cpu_seconds, shift_low=None):
     """The model's margins for this sample and their agreement with the transistors' margin."""
     agreement = bearf_model.agreement_pct(prediction.margin, margin)
-    return [
+    lines = [
         f"model_margin_high_mv = {prediction.margin_high * 1e3:.1f}",
         f"model_margin_low_mv = {prediction.margin_low * 1e3:.1f}",
         f"model_margin_mv = {prediction.margin * 1e3:.1f}",
         f"agreement_pct = {agreement:.2f}",
-        f"model_cpu_s = {cpu_seconds:.1f}",
     ]
+    if shift_low is not None:
+        low = bearf_model.agreement_pct(prediction.margin_low, shift_low)
+        lines.append(f"low_agreement_pct = {low:.2f}")
+    return lines + [f"model_cpu_s = {cpu_seconds:.1f}"]
 
 
-def main():
+def main(argv):
+    full_low = argv[1:] == ["--full-low-side"]
+    if argv[1:] and not full_low:
+        print("usage: column_read.py [--full-low-side]", file=sys.stderr)
+        return 2
+
     # Read the run's environment
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -598,7 +626,7 @@ def main():
         return 2
     # Write and run the deck, timing ngspice alone
     deck = run_dir / "column_read.sp"
-    deck.write_text(build_deck(header, netlist, periphery, latch))
+    deck.write_text(build_deck(header, netlist, periphery, latch, full_low))
     print(f"running {deck}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
@@ -609,7 +637,7 @@ def main():
         return 1
     # Judge the search and print the figures
     try:
-        figures = parse_results(result.stdout, vdd)
+        figures = parse_results(result.stdout, vdd, full_low)
     except ColumnReadError as error:
         print(f"column_read: {error}", file=sys.stderr)
         return 1
@@ -622,7 +650,7 @@ def main():
     try:
         blocks = model_blocks.measure(header, netlist, run_dir / "model", copies=1)
         prediction = bearf_model.predict(blocks)
-        lines = model_lines(prediction, figures["margin"], blocks.cpu_seconds)
+        lines = model_lines(prediction, figures["margin"], blocks.cpu_seconds, figures["shift_low"])
     except (model_blocks.BlockError, ValueError) as error:
         print(f"column_read: model: {error}", file=sys.stderr)
         return 1
@@ -632,4 +660,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -21,7 +21,7 @@ SEED_HIGH = VDD + KICK - NOMINAL
 
 # Stub slice in ngspice, running the real control block
 
-def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
+def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False):
     """The column_read control block on an ideal amplifier with known thresholds."""
     program = column_read.high_program()
     edges = [program.edge_ns(cycle) for cycle in range(1, len(program.operations))]
@@ -37,14 +37,14 @@ def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
     ]
     # Keep the sources of the slice's stimulus and leave out its drivers
     lines += [line for line in column_read.stimulus_lines(program) if line.startswith(("v", "rv"))]
-    lines += column_read.control_lines(column_read.SCHEMATIC_LATCH)
+    lines += column_read.control_lines(column_read.SCHEMATIC_LATCH, full_low)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP):
+def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False):
     deck = tmp_path / "stub.sp"
-    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd, clamp))
+    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd, clamp, full_low))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert not re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I), result.stdout + result.stderr
@@ -328,4 +328,32 @@ def test_model_lines_give_agreement():
     assert "agreement_pct = 11.11" in reverse
     with pytest.raises(ValueError):
         column_read.model_lines(prediction, 0.0, 2.5)
+
+
+def test_stub_full_low_side_search(tmp_path):
+    print("checking a low side searched in full from its seed, flip at 420.3 mV under a high side at 366.3 mV")
+    text = run_stub(tmp_path, 0.3663, 0.4203, full_low=True)
+    figures = column_read.parse_results(text, VDD, full_low=True)
+    assert probes_of(text, "low")[0] == pytest.approx(NOMINAL - CLAMP, abs=1e-4)
+    assert 0.4183 <= figures["shift_low"] < 0.4203
+    assert figures["margin"] == figures["shift_high"]
+    with pytest.raises(column_read.ColumnReadError, match="high side's shift"):
+        column_read.parse_results(text, VDD)
+
+
+def test_full_low_side_must_be_found():
+    print("checking that a low side searched in full may not stop at a check")
+    text = output_text(HIGH, [(0.5, 1)], main={"seed_low": 0.5}, low_status=column_read.CHECKED)
+    with pytest.raises(column_read.ColumnReadError, match="unknown search status"):
+        column_read.parse_results(text, VDD, full_low=True)
+
+
+def test_low_side_agreement_line():
+    print("checking the low-side agreement of a searched low side, 320 mV of model against 300 mV")
+    prediction = column_read.bearf_model.Prediction(
+        rows=16, vdd=VDD, rbl_high=1.9, rbl_low=0.5, latch_low=0.9, d_high=0.37, d_low=0.30, offset=0.02,
+        margin_high=0.35, margin_low=0.32, margin=0.32, margin_3sigma=None, error_rate_log10=None)
+    lines = column_read.model_lines(prediction, 0.30, 1.0, shift_low=0.30)
+    assert "low_agreement_pct = 6.67" in lines
+    assert not any(line.startswith("low_agreement") for line in column_read.model_lines(prediction, 0.30, 1.0))
 
