@@ -18,7 +18,7 @@ LEAKAGE_GMIN = ".option gmin=1e-16"
 
 # Cell and periphery sweeps
 SWEEP_ABOVE_VDD = 0.2       # RBL sweeps past VDD, where the kick takes it on a stored 0
-SWEEP_STEP = 0.04
+SWEEP_STEP = 0.08           # the currents are smooth in RBL, and the model interpolates them
 AC_FREQUENCY = 1e8
 CAP_BIAS_FRACTIONS = (0.1, 0.25, 0.5, 0.75, 1.0, 1.05)
 
@@ -41,19 +41,26 @@ SINK_PER_VOLT = 23e-6       # sink current per volt of VDD, about 1.7 V of RBL o
 # Control and decoder transient, in ns
 CLOCK_EDGE_NS = 0.1
 TIMING_END_NS = 6.0
+# Gate load of a decoder device cut from the timing block, in fF per um2 and per um of width.
+# 3.9 eps0 over the 4.0 to 4.4 nm oxide of nfet_01v8 and pfet_01v8, and the kit's cgso and cgdo.
+OXIDE_CAP = 8.3
+OVERLAP_PER_WIDTH = {"nfet": 0.24, "pfet": 0.05}
 
 # Sense amplifier, volts and ns
 SENSE_COPIES = 4
 OFFSET_WINDOW = 0.15
-OFFSET_STEPS = 8
+OFFSET_STEPS = 7
 SENSE_PRE_NS = 0.3
 SENSE_SAE_NS = 0.7
 DECISION_NS = 0.8           # the latch nodes have split by then, though OUT may still be rising at ss_cold
+DECISION_AFTER_NS = 0.2     # SAE lags its source by up to 0.42 ns at ss_cold
 DECIDED = 0.05              # split of the latch nodes, as a fraction of VDD, that counts as a decision
-CLAMP_PULL_NS = 0.5
 SAE_WIDTH_NS = 1.2
 SAE_LAG_NS = 0.3            # from the SAE source edge to SAE at half VDD, about
-PARKED_NS = 1000.0          # the pull-down stays off in the offset probes
+PARKED_NS = 1000.0          # the clamp block's RWL stays low in the offset probes
+CLAMP_RWL_NS = 0.6
+CLAMP_AFTER_NS = 0.3
+CLAMP_TOLERANCE = 5e-12     # RWL to SAE of the clamp read against the timing block's delay
 
 # Loads of the other fifteen bit slices, as in the column read slice
 SLICE_LOADS = {"gclk": "40f", "pre_n": "70f", "wep": "45f", "sae": "110f", "wl": "28f", "rwl": "37f"}
@@ -259,10 +266,96 @@ def column_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
+def device_size(line, key):
+    found = re.search(rf"\b{key}=({NUMBER})", line)
+    if not found:
+        raise BlockError(f"no {key}= on the decoder line: {line.strip()}")
+    return float(found.group(1))
+
+
+def gate_capacitance(line):
+    """Gate load of one decoder device that the timing block leaves out, in farads, from its W and L."""
+    width, length = device_size(line, "w"), device_size(line, "l")
+    overlap = OVERLAP_PER_WIDTH["pfet" if "pfet" in line else "nfet"]
+    return (width * length * OXIDE_CAP + 2 * width * overlap) * 1e-15
+
+
+def row_nand(decoder_text, row, name, predecode, count):
+    """The RWL NAND3 of one left-out row as kit devices with m=count, its predecode inputs tied as in a read."""
+    lines = []
+    for line in decoder_text.splitlines():
+        if not line.lower().startswith(f"xrwl{row}_nand_"):
+            continue
+        body, _, reason = line.partition("$")
+        fields = body.split()
+        fields[0] = fields[0].lower().replace(f"xrwl{row}_", f"x{name}_")
+        for index in range(1, 5):
+            node = fields[index]
+            if node.startswith(f"rwl{row}_"):
+                fields[index] = node.replace(f"rwl{row}_", f"{name}_")
+            elif node in predecode:
+                fields[index] = predecode[node]
+        lines.append(" ".join(fields) + f" m={count} $ {reason.strip()}")
+    if len(lines) != 6:
+        raise BlockError(f"row {row} of the decoder has {len(lines)} RWL NAND devices, 6 expected")
+    return lines
+
+
+def decoder_cut(decoder_text, row):
+    """The selected row's RWL driver and its two predecode gates, as a subcircuit.
+
+    The address is static through a read, so the other predecode gates are left out, and
+    the left-out rows' gates on WLEN and on the two predecode lines become capacitors from
+    their W and L. RLEN switches, and a left-out row's NAND loads it through its floating
+    stack, so those rows stay as kit devices, one instance with m= for each state of
+    their predecode inputs.
+    """
+    pa, pb = row & 3, row >> 2
+    kept_names = (f"xpa{pa}_", f"xpb{pb}_", f"xrwl{row}_")
+    kept_wires = (f"cw_pa{pa}", f"cw_pb{pb}", f"cw_rwl{row}")
+    loads = {"WLEN": 0.0, f"pa{pa}": 0.0, f"pb{pb}": 0.0}
+    counts = dict.fromkeys(loads, 0)
+    kept = []
+    for line in decoder_text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith(("x", "c")):
+            continue
+        name = fields[0].lower()
+        if name.startswith(kept_names) or name in kept_wires:
+            kept.append(line)
+        elif name.startswith("xwl") and fields[2] in loads:
+            loads[fields[2]] += gate_capacitance(line)
+            counts[fields[2]] += 1
+    if len(kept) != 2 * 9 + 9:
+        raise BlockError(f"the decoder cut holds {len(kept)} lines, 27 expected")
+    if counts != {"WLEN": 32, f"pa{pa}": 8, f"pb{pb}": 8}:
+        raise BlockError(f"the decoder cut replaced the gates {counts}, not 16 and 4 word-line NANDs")
+
+    # Left-out RWL NANDs, grouped by which of their predecode lines is high
+    groups = {}
+    for other in range(16):
+        if other != row:
+            groups.setdefault((other >> 2 == pb, other & 3 == pa), []).append(other)
+    ports = f"A0 A1 A2 A3 A0B A1B A2B A3B CLAMP_N WLEN RLEN RWL{row} VDD VSS"
+    lines = [f".subckt model_decoder_row {ports}", *kept]
+    for (pb_high, pa_high), rows in sorted(groups.items()):
+        predecode = {f"pb{rows[0] >> 2}": f"pb{pb}" if pb_high else "VSS",
+                     f"pa{rows[0] & 3}": f"pa{pa}" if pa_high else "VSS"}
+        lines.append(f"* RWL NANDs of rows {' '.join(map(str, rows))}")
+        lines += row_nand(decoder_text, rows[0], f"rwl_rows{rows[0]}", predecode, len(rows))
+    for net, capacitance in loads.items():
+        lines.append(f"cg_{net.lower()} {net} VSS {capacitance * 1e15:.2f}f "
+                     f"$ word-line NAND gates of the left-out rows, W L Cox and overlap")
+    lines.append(".ends model_decoder_row")
+    return lines
+
+
 def timing_deck(header, vdd):
-    """RWL to SAE of the control and decoder on one read, with a static address and the slice's loads."""
-    cells = [ROOT / "cells" / f"{name}.spice" for name in ("bearf_cell", "bearf_sense", "bearf_ctrl", "bearf_decoder")]
+    """RWL to SAE of the control and the selected row's decoder path on one read, with a static address
+    and the slice's loads."""
+    cells = [ROOT / "cells" / f"{name}.spice" for name in ("bearf_cell", "bearf_sense", "bearf_ctrl")]
     lines = deck_head("BEARF model blocks, read timing", header, cells)
+    lines += decoder_cut((ROOT / "cells" / "bearf_decoder.spice").read_text(), ROW)
     half = vdd / 2
     lines += [
         f"vvdd vdd 0 dc {vdd:g}",
@@ -271,13 +364,10 @@ def timing_deck(header, vdd):
     lines += driven("clk", "clk", [(0.0, 0), (CLOCK_EDGE_NS, 1)], vdd)
     address = ["vdd" if bit else "0" for bit in address_bits(ROW)]
     address_bar = ["0" if bit else "vdd" for bit in address_bits(ROW)]
-    timing_words = " ".join(f"twl{k}" for k in range(16))
-    timing_reads = " ".join(f"trwl{k}" for k in range(16))
     lines += [
         "* a read of row ROW: EN high, WE low and CLAMP_N high, held at the rails",
         "xctrl clk vdd vdd 0 gclk tpre_n wlen rlen tsae wep vdd 0 bearf_ctrl",
-        f"xdec {' '.join(address)} {' '.join(address_bar)} vdd wlen rlen "
-        f"{timing_words} {timing_reads} vdd 0 bearf_decoder",
+        f"xdec {' '.join(address)} {' '.join(address_bar)} vdd wlen rlen trwl{ROW} vdd 0 model_decoder_row",
         f"xrwl_load 0 vdd vdd trwl{ROW} vdd vdd vdd 0 bearf_cell",
         "xsae_load vdd vref tsae tout toutb vdd 0 bearf_sense",
         "xpre_load vdd tpre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -285,7 +375,6 @@ def timing_deck(header, vdd):
         f"cl_tpre tpre_n 0 {SLICE_LOADS['pre_n']}",
         f"cl_wep wep 0 {SLICE_LOADS['wep']}",
         f"cl_tsae tsae 0 {SLICE_LOADS['sae']}",
-        f"cl_twl twl{ROW} 0 {SLICE_LOADS['wl']}",
         f"cl_trwl trwl{ROW} 0 {SLICE_LOADS['rwl']}",
         ".control",
         "set num_threads=1",
@@ -307,13 +396,13 @@ def sae_points(rise_ns):
     return [(0.0, 0), (rise_ns, 1), (rise_ns + SAE_WIDTH_NS, 0)]
 
 
-def pull_points(rise_ns):
-    return [(0.0, 1), (rise_ns, 0)]
+def rwl_points(rise_ns):
+    return [(0.0, 0), (rise_ns, 1)]
 
 
 def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_COPIES):
     """Cell currents and pin capacitances, then standalone amplifiers: offset by bisection of the
-    RBL level, and the clamp level of a stored 1."""
+    RBL level, and the latch input of a stored 1 read by a cell on the first amplifier's RBL."""
     netlist_text = Path(netlist).read_text()
     cells = project_cells(netlist_text, ["bearf_cell", "bearf_sense"])
     lines = deck_head("BEARF model blocks, cells and sense amplifier", header, [netlist, *cells],
@@ -321,9 +410,9 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
     lines += cell_lines(vdd)
     vref = vdd - VREF_BELOW_VDD
     half = vdd / 2
-    offset_end = SENSE_SAE_NS + SAE_LAG_NS + DECISION_NS + 0.3
-    clamp_sae = CLAMP_PULL_NS + delay * 1e9
-    clamp_end = clamp_sae + 0.4
+    offset_end = SENSE_SAE_NS + SAE_LAG_NS + DECISION_NS + DECISION_AFTER_NS
+    clamp_sae = CLAMP_RWL_NS + SAE_LAG_NS + delay * 1e9
+    clamp_end = clamp_sae + SAE_LAG_NS + CLAMP_AFTER_NS
 
     lines += [
         "* SAE buffer of bearf_ctrl, which drives the amplifiers in the macro",
@@ -334,12 +423,14 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
         "$ as the SAE driver of bearf_ctrl",
         ".ends model_sae_buffer",
         f"vvdd vdd 0 dc {vdd:g}",
-        "* SAE follows its source through two inverters, PRE_N and the pull-down gate through one",
+        "* SAE follows its source through two inverters, PRE_N through one",
         f"vsae sae_src 0 {pwl(sae_points(SENSE_SAE_NS), vdd)}",
         f"vpre pre_src 0 {pwl([(0.0, 1), (SENSE_PRE_NS, 0)], vdd)}",
-        f"vpull pull_src 0 {pwl(pull_points(PARKED_NS), vdd)}",
         "xdrv_pre pre_src pre_n vdd 0 bearf_tb_driver",
-        "xdrv_pull pull_src pull vdd 0 bearf_tb_driver",
+        "* a cell storing 1 on the first amplifier's RBL, read only in the clamp transient",
+        *driven("rwlc", "rwlc", rwl_points(PARKED_NS), vdd),
+        f"cl_rwlc rwlc 0 {SLICE_LOADS['rwl']}",
+        "xclamp_cell vdd vdd 0 rwlc rbl0 vdd vdd 0 bearf_cell",
     ]
     for copy in range(copies):
         lines += [
@@ -347,7 +438,6 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
             f"vlev{copy} lev{copy} 0 dc {vref:g}",
             f"xpre{copy} rbl{copy} pre_n lev{copy} vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
             "pd=2.58 ps=2.58",
-            f"xpull{copy} rbl{copy} pull 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             f"crbl{copy} rbl{copy} 0 {column_cap:.4g}",
             f"vvref{copy} vref_src{copy} 0 dc {vref:g}",
             f"rvref{copy} vref_src{copy} vref{copy} 200",
@@ -367,16 +457,19 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
     ]
     lines += cell_control(vdd, data_file)
     lines += [
-        "* load each amplifier with the column's RBL, less the precharge pfet and amplifier it has itself",
+        "* load each amplifier with the column's RBL, less the precharge pfet and amplifier it has itself,",
+        "* and the first one less its unselected cell too",
         f"alter vrbl dc = {vdd:g}",
         f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
         f"let load = {column_cap:.6g} - (imag(i(vam_sa)) + imag(i(vam_pre))) / (2 * pi * {AC_FREQUENCY:g})",
-        "echo sense_load $&load",
+        f"let load_cell = load - imag(i(vam_row)) / (2 * pi * {AC_FREQUENCY:g})",
+        "echo sense_load $&load $&load_cell",
+        "alter crbl0 = $&load_cell",
     ]
-    lines += [f"alter crbl{copy} = $&load" for copy in range(copies)]
+    lines += [f"alter crbl{copy} = $&load" for copy in range(1, copies)]
     lines += [
         "setplot const",
-        "save v(pull) " + " ".join(saves),
+        "save v(rwlc) " + " ".join(saves),
         f"let vref_nominal = {vref:g}",
         f"let window = {OFFSET_WINDOW:g}",
     ]
@@ -433,20 +526,36 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
                 "end",
             ]
 
-    # Clamp level: RBL pulled to ground one read delay before SAE
+    # Clamp level: the cell reads 1 from a precharged RBL, and SAE rises one read delay after RWL.
+    # The SAE edge is set once more from the first run, so that the interval is the delay itself.
     lines += [
-        f"alter @vsae[pwl] = [ {pwl(sae_points(clamp_sae - SAE_LAG_NS), vdd)[4:-1]} ]",
-        f"alter @vpull[pwl] = [ {pwl(pull_points(CLAMP_PULL_NS), vdd)[4:-1]} ]",
-        f"tran 0.01n {clamp_end:.3f}n 0 0.05n",
-        f"meas tran t_pull when v(pull)={half:.4f} rise=1",
+        f"alter vlev0 dc = {vdd:g}",
+        f"alter @vrwlc[pwl] = [ {pwl([(t, 1 - level) for t, level in rwl_points(CLAMP_RWL_NS)], vdd)[4:-1]} ]",
     ]
-    for copy in range(copies):
+    for attempt in range(2):
+        if attempt == 0:
+            lines.append(f"alter @vsae[pwl] = [ {pwl(sae_points(clamp_sae - SAE_LAG_NS), vdd)[4:-1]} ]")
+        else:
+            lines += [
+                f"let edge = {(clamp_sae - SAE_LAG_NS) * 1e-9:.6g} + {delay:.6g} - clamp_interval",
+                "let edge_top = edge + 0.2e-9",
+                f"let fall = edge + {SAE_WIDTH_NS}e-9",
+                "let fall_bottom = fall + 0.2e-9",
+                f"alter @vsae[pwl] = [ 0 0 $&edge 0 $&edge_top {vdd:g} $&fall {vdd:g} $&fall_bottom 0 ]",
+            ]
         lines += [
-            f"meas tran t_clamp{copy} when v(sae{copy})={half:.4f} rise=1",
-            f"meas tran s_clamp{copy} find v(xsa{copy}.s) at=t_clamp{copy}",
-            f"meas tran rbl_clamp{copy} find v(rbl{copy}) at=t_clamp{copy}",
-            f"echo clamp_result {copy} $&t_pull $&t_clamp{copy} $&s_clamp{copy} $&rbl_clamp{copy}",
+            f"tran 0.01n {clamp_end:.3f}n 0 0.05n",
+            f"meas tran t_rwl_clamp when v(rwlc)={half:.4f} rise=1",
+            f"meas tran t_sae_clamp when v(sae0)={half:.4f} rise=1",
+            "meas tran s_clamp find v(xsa0.s) at=t_sae_clamp",
+            "meas tran rbl_clamp find v(rbl0) at=t_sae_clamp",
+            "let interval = t_sae_clamp - t_rwl_clamp",
+            "set clamp_line = \"$&t_rwl_clamp $&t_sae_clamp $&s_clamp $&rbl_clamp\"",
+            "set interval_text = $&interval",
+            "setplot const",
+            "let clamp_interval = $interval_text",
         ]
+    lines.append(f"echo clamp_result {delay:.6g} $clamp_line")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -613,19 +722,17 @@ def parse_sense(text, vdd, copies=SENSE_COPIES):
             raise BlockError(f"amplifier {copy}: the bisection did not close")
         offsets.append((low[1] + high[1]) / 2 - vref)
 
-    clamps = number_lines(text, "clamp_result", 5)
-    if [int(row[0]) for row in clamps] != list(range(copies)):
-        raise BlockError("clamp results out of order")
-    for _, t_pull, t_clamp, level, rbl in clamps:
-        if not t_clamp > t_pull:
-            raise BlockError("SAE rose before RBL was pulled low in the clamp block")
-        if rbl > 0.2 * vdd:
-            raise BlockError(f"RBL reached only {rbl:.3f} V in the clamp block")
-    return {
-        "offsets": offsets,
-        "clamps": [row[3] for row in clamps],
-        "clamp_interval": clamps[0][2] - clamps[0][1],
-    }
+    delay, t_rwl, t_sae, level, rbl = one_line(text, "clamp_result", 5)
+    if not t_sae > t_rwl:
+        raise BlockError("SAE rose before RWL in the clamp block")
+    if abs(t_sae - t_rwl - delay) > CLAMP_TOLERANCE:
+        raise BlockError(f"RWL to SAE of the clamp read is {(t_sae - t_rwl) * 1e12:.0f} ps, "
+                         f"not the read delay of {delay * 1e12:.0f} ps")
+    if rbl > vref:
+        raise BlockError(f"RBL fell only to {rbl:.3f} V in the clamp block, so the cell does not read 1")
+    if not 0 < level < vdd:
+        raise BlockError(f"the latch input of {level:.3f} V in the clamp block is outside the rails")
+    return {"offsets": offsets, "clamp": level, "clamp_rbl": rbl, "clamp_interval": t_sae - t_rwl}
 
 
 # Runners
@@ -679,8 +786,8 @@ def measure(header, netlist, work_dir, copies=SENSE_COPIES):
         raise BlockError("the sense deck wrote no DC sweep table")
     cells = parse_cells(text, data_file.read_text(), zero_file(data_file).read_text(), vdd)
     sense = parse_sense(text, vdd, copies)
-    rbl_cap = one_line(text, "sense_load", 1)[0]
-    if rbl_cap <= 0:
+    rbl_cap, rbl_cap_clamp = one_line(text, "sense_load", 2)
+    if min(rbl_cap, rbl_cap_clamp) <= 0:
         raise BlockError("the column's RBL capacitance is smaller than its periphery's")
 
     return Blocks(
@@ -692,9 +799,9 @@ def measure(header, netlist, work_dir, copies=SENSE_COPIES):
         cell_cap=interpolate_table(cells["pin_volts"], cells["cell_cap_table"], read["cap_volts"]),
         kick_precharge=read["kick_precharge"], kick_read_line=read["kick_read_line"],
         kick_sense_enable=read["kick_sense_enable"],
-        delay=read["delay"], clamp=sense["clamps"][0], offsets=sense["offsets"],
+        delay=read["delay"], clamp=sense["clamp"], offsets=sense["offsets"],
         cpu_seconds=sum(cpu.values()),
-        notes={"cpu": cpu, "clamps": sense["clamps"], "clamp_interval": sense["clamp_interval"],
+        notes={"cpu": cpu, "clamp_rbl": sense["clamp_rbl"], "clamp_interval": sense["clamp_interval"],
                "sense_load": rbl_cap, "pin_volts": cells["pin_volts"],
                "bench_rwl_to_sae": read["bench_rwl_to_sae"]},
     )

@@ -125,7 +125,7 @@ def test_timing_known_answer_and_failures():
 
 # Sense parser on a bisection with a known offset
 
-def sense_text(offsets, kick=0.065, clamp=0.85):
+def sense_text(offsets, kick=0.065, clamp=0.85, interval=1.0e-9, rbl_at_sae=0.5):
     """The deck's own bisection on ideal amplifiers that read 1 below offset, with the latch nodes it echoes."""
     vref = VDD - model_blocks.VREF_BELOW_VDD
     lines = []
@@ -143,8 +143,7 @@ def sense_text(offsets, kick=0.065, clamp=0.85):
                     low[copy] = shift
                 else:
                     high[copy] = shift
-    for copy in range(len(offsets)):
-        lines.append(f"clamp_result {copy} 6.5e-10 1.33e-09 {clamp} 0.0006")
+    lines.append(f"clamp_result 1e-09 8.4e-10 {8.4e-10 + interval:.6g} {clamp} {rbl_at_sae}")
     return "\n".join(lines) + "\n"
 
 
@@ -155,7 +154,8 @@ def test_sense_offsets_in_both_orders(offsets):
     resolution = 2 * model_blocks.OFFSET_WINDOW / 2 ** model_blocks.OFFSET_STEPS
     for found, offset in zip(sense["offsets"], offsets):
         assert found == pytest.approx(offset, abs=resolution)
-    assert sense["clamps"] == [0.85, 0.85]
+    assert sense["clamp"] == pytest.approx(0.85)
+    assert sense["clamp_interval"] == pytest.approx(1e-9)
 
 
 def test_sense_missing_garbled_or_outside_fails():
@@ -170,6 +170,46 @@ def test_sense_missing_garbled_or_outside_fails():
     with pytest.raises(model_blocks.BlockError, match="clamp"):
         model_blocks.parse_sense("\n".join(line for line in text.splitlines()
                                            if not line.startswith("clamp")), VDD, copies=1)
+    with pytest.raises(model_blocks.BlockError, match="garbled"):
+        model_blocks.parse_sense(text.replace("clamp_result 1e-09", "clamp_result x"), VDD, copies=1)
+
+
+def test_clamp_read_off_its_delay_or_without_a_fall_fails():
+    print("checking a clamp read 20 ps off the read delay, SAE before RWL, and an RBL that stayed high")
+    with pytest.raises(model_blocks.BlockError, match="read delay"):
+        model_blocks.parse_sense(sense_text([0.012], interval=1.02e-9), VDD, copies=1)
+    with pytest.raises(model_blocks.BlockError, match="before RWL"):
+        model_blocks.parse_sense(sense_text([0.012], interval=-1e-9), VDD, copies=1)
+    with pytest.raises(model_blocks.BlockError, match="does not read 1"):
+        model_blocks.parse_sense(sense_text([0.012], rbl_at_sae=1.6), VDD, copies=1)
+
+
+# Decoder cut of the timing block
+
+def test_decoder_cut_keeps_the_read_path():
+    print("checking that the cut keeps row 10's RWL driver, two predecode gates and 15 rows of RLEN load")
+    text = (ROOT / "cells" / "bearf_decoder.spice").read_text()
+    lines = model_blocks.decoder_cut(text, 10)
+    names = [line.split()[0].lower() for line in lines if line.lower().startswith("x")]
+    assert sum(name.startswith("xrwl10_") for name in names) == 8
+    assert sum(name.startswith(("xpa2_", "xpb2_")) for name in names) == 16
+    assert not any(name.startswith(("xpa0_", "xpb3_", "xwl")) for name in names)
+    rows = [int(line.split("m=")[1].split()[0]) for line in lines if "_nand_nt" in line and "m=" in line]
+    assert sorted(rows) == [3, 3, 9]
+    loads = {line.split()[1]: float(line.split()[3][:-1]) for line in lines if line.startswith("cg_")}
+    # 16 NAND3 enables of W=2 and W=1 at L=0.15: 16 * (0.45 * 8.3 + 2 * (2 * 0.24 + 1 * 0.05)) fF
+    assert loads["WLEN"] == pytest.approx(16 * (0.45 * 8.3 + 2 * 0.53), rel=1e-3)
+
+
+def test_decoder_cut_of_a_changed_decoder_fails():
+    print("checking that a decoder without one of row 10's devices fails the cut")
+    text = (ROOT / "cells" / "bearf_decoder.spice").read_text()
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("xrwl10_inv_p"))
+    with pytest.raises(model_blocks.BlockError, match="27 expected"):
+        model_blocks.decoder_cut(broken, 10)
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("xwl3_nand_nt"))
+    with pytest.raises(model_blocks.BlockError, match="replaced"):
+        model_blocks.decoder_cut(broken, 10)
 
 
 def test_header_vdd():
