@@ -728,8 +728,10 @@ def parse_sense(text, vdd, copies=SENSE_COPIES):
     if abs(t_sae - t_rwl - delay) > CLAMP_TOLERANCE:
         raise BlockError(f"RWL to SAE of the clamp read is {(t_sae - t_rwl) * 1e12:.0f} ps, "
                          f"not the read delay of {delay * 1e12:.0f} ps")
-    if rbl > vref:
-        raise BlockError(f"RBL fell only to {rbl:.3f} V in the clamp block, so the cell does not read 1")
+    # A slow read may leave RBL above VREF, and the model then gives a small margin, but an RBL
+    # still at the precharge level means that the cell did not conduct at all
+    if rbl >= vdd:
+        raise BlockError(f"RBL stayed at {rbl:.3f} V in the clamp block, so the cell does not conduct")
     if not 0 < level < vdd:
         raise BlockError(f"the latch input of {level:.3f} V in the clamp block is outside the rails")
     return {"offsets": offsets, "clamp": level, "clamp_rbl": rbl, "clamp_interval": t_sae - t_rwl}

@@ -237,6 +237,35 @@ sequencer, whose flow reports 3.5 uW (about 1.8 uA) at ff, 100 C and 1.95 V.
    Read margin of each column_read sample: the smaller VREF shift, on either
    side, at which the sense amplifier still reads correctly.
 
+Read-margin model
+-----------------
+
+The model predicts both sides' margin at sense enable and the error rate per
+read from block simulations at the same corner: the kick of the PRE_N, RWL and
+SAE edges on a floating RBL, the RBL capacitance, the cell current and row
+leakage against RBL, the RWL-to-SAE delay of the real control and decoder
+path, the isolation pfet's clamp level and the offset of standalone sense
+amplifiers. On a stored 0 the latch sees VDD plus the kicks less the leakage
+droop, and on a stored 1 the larger of the discharged RBL and the clamp level.
+Every column_read sample runs it and prints agreement_pct against the
+transistors' margin.
+
+.. figure:: bearf_model_margin.png
+
+   The model's margin at the mean offset less 3 sigma of sixteen amplifiers,
+   against supply at 16 rows and against rows at 1.80 V (``make model-sweep``
+   on 2026-12-24 at commit 85e5d54, with the extracted column of the whole run
+   at 50331a6).
+
+At 16 rows the stored-0 side binds at every corner and supply, with 284 to
+305 mV of margin less 3 sigma, and a million seeded reads on the model give
+no error at any corner (doc/records.rst). The RWL-to-SAE delay is held at its
+16-row value, so at 64 rows the stored-1 side binds (98 mV at fs_hot) and at
+256 rows and more RBL no longer falls below VREF before SAE. A taller column
+needs sense timing that tracks its RBL. The model's stored-1 side reads 62 to
+85 mV high against a full search on the transistors (doc/records.rst), so its
+figures at 64 rows and more are optimistic.
+
 Drawn column
 ------------
 
@@ -260,7 +289,5 @@ Not drawn or characterised yet
 - Only the column is drawn. The decoder, control, flip-flops, write drivers,
   output latches, headers and the sequencer are simulated from their
   netlists, and the whole macro has no layout, LEF or Liberty view.
-- The read-margin model, its margin and error rate against rows and supply,
-  and its agreement with the transistors are not built yet.
-- The retention current and active power leave out the sequencer.
-- The million-read error-rate record on the model is not taken yet.
+- The model's stored-1 side is not yet within 15% of the transistors.
+- The access time misses the design's own target of 4.0 ns at ss_cold.

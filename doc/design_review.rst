@@ -129,16 +129,18 @@ column names the bench or run that covers it now.
        from column_read's own distances would make agreement zero by
        construction.
      - serious
-     - The model will take the RBL kick from coupling measured in its own
-       block run and the offset from a standalone bearf_sense. The next piece
-       of work, the model, closes this case.
-     - not covered yet; model_agreement stays on the pending list
+     - The model takes the kick of the PRE_N, RWL and SAE edges from its own
+       run of the column with the read stack off, and the offset from a
+       standalone bearf_sense with the sample's mismatch. It reads nothing
+       that column_read measures.
+     - model tests (a kick of zero gives d_high of 250 mV); model_agreement
+       at every corner and sample
    * - On a stored-1 read the pfet isolation device passes RBL only down to
        about 0.65 to 0.95 V, so the latch sees that clamp level, not RBL.
      - moderate
      - column_read prints the latch input level on the stored-1 side beside
-       d_low.
-     - column_read output
+       d_low, and the model takes the larger of RBL and the clamp level.
+     - column_read output; model tests; the stored-1 record in records.rst
    * - The kit's cell netlists carry no junction areas, and their port order
        differs from the Verilog's, so a positional netlist writer would put
        rails on signals.

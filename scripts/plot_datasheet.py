@@ -140,15 +140,63 @@ def plot_margins(spec):
     plt.close(figure)
 
 
+def read_sweep(path):
+    """Rows of the model sweep's values, as dictionaries of numbers."""
+    if not path.is_file():
+        raise PlotError(f"no file {path}")
+    lines = path.read_text().splitlines()
+    names = lines[0].split(",")
+    rows = []
+    for line in lines[1:]:
+        values = line.split(",")
+        if len(values) != len(names):
+            raise PlotError(f"garbled line in {path}: {line[:80]}")
+        rows.append({name: value if name == "corner" else float(value) for name, value in zip(names, values)})
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    return rows
+
+
+def plot_model(sweep):
+    """Model margin less 3 sigma against supply and rows."""
+    rows = read_sweep(sweep)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.4))
+    for corner in CORNERS:
+        by_supply = sorted((row["vdd"], row["margin_3sigma_mv"]) for row in rows
+                           if row["corner"] == corner and row["rows"] == 16)
+        by_rows = sorted((row["rows"], row["margin_3sigma_mv"]) for row in rows
+                         if row["corner"] == corner and abs(row["vdd"] - 1.80) < 1e-6)
+        if not by_supply or not by_rows:
+            raise PlotError(f"the sweep has no {corner} rows")
+        left.plot(*zip(*by_supply), "o-", markersize=3, label=corner)
+        right.plot(*zip(*by_rows), "o-", markersize=3, label=corner)
+    for axis in (left, right):
+        axis.axhline(100, color="red", linewidth=0.8)
+        axis.grid(True, linewidth=0.3)
+    left.set_xlabel("VDD (V), 16 rows")
+    left.set_ylabel("margin less 3 sigma (mV)")
+    right.set_xscale("log")
+    right.set_xticks([16, 64, 256, 1024], ["16", "64", "256", "1024"])
+    right.set_xlabel("rows, VDD 1.80 V")
+    right.legend(fontsize=7)
+    figure.suptitle("Read margin of the model, mean offset less 3 sigma", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(DOC / "bearf_model_margin.png", dpi=110)
+    plt.close(figure)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: plot_datasheet.py SPEC_FOLDER  (build/signoff/bearf/spec of a whole run)", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: plot_datasheet.py SPEC_FOLDER SWEEP_CSV  (build/signoff/bearf/spec of a whole run and "
+              "build/model/sweep/sweep.csv)", file=sys.stderr)
         return 2
     spec = Path(argv[1])
     try:
         for step in (plot_read, plot_wakeup, plot_butterfly, plot_margins):
             print(f"drawing {step.__doc__.splitlines()[0]}")
             step(spec)
+        print(f"drawing {plot_model.__doc__}")
+        plot_model(Path(argv[2]))
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

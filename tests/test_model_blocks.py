@@ -180,8 +180,10 @@ def test_clamp_read_off_its_delay_or_without_a_fall_fails():
         model_blocks.parse_sense(sense_text([0.012], interval=1.02e-9), VDD, copies=1)
     with pytest.raises(model_blocks.BlockError, match="before RWL"):
         model_blocks.parse_sense(sense_text([0.012], interval=-1e-9), VDD, copies=1)
-    with pytest.raises(model_blocks.BlockError, match="does not read 1"):
-        model_blocks.parse_sense(sense_text([0.012], rbl_at_sae=1.6), VDD, copies=1)
+    with pytest.raises(model_blocks.BlockError, match="does not conduct"):
+        model_blocks.parse_sense(sense_text([0.012], rbl_at_sae=1.85), VDD, copies=1)
+    slow = model_blocks.parse_sense(sense_text([0.012], rbl_at_sae=1.6), VDD, copies=1)
+    assert slow["clamp_rbl"] == pytest.approx(1.6)
 
 
 # Decoder cut of the timing block

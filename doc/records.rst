@@ -1,0 +1,175 @@
+Records outside CI
+==================
+
+These runs are too long or too wide for the sign-off, so they are recorded
+here with their command, commit and date. Each is rerun after a change to the
+blocks that it covers.
+
+March C- on the transistors
+---------------------------
+
+``make march`` runs March C- with solid data backgrounds (0000 and FFFF), up
+w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0, on the whole macro
+with the drawn column extracted, through ``signoff sim`` at tt and at ss_cold,
+the corner with the smallest read margin. That is 160 cycles at 50 MHz and 80
+checked reads of all 16 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reads
+     - Bit errors
+     - Access time
+     - Newton iterations
+     - CPU time
+   * - tt
+     - 80
+     - 0
+     - 3.42 ns
+     - 98,346
+     - 35.0 min
+   * - ss_cold
+     - 80
+     - 0
+     - 5.33 ns
+     - 95,066
+     - 33.1 min
+
+Run with ``make -j2 march`` on 2026-12-24 at commit 3ccf97b, two at once on the
+8-core machine; CPU time is ngspice's total analysis time from ``rusage all``.
+
+A million reads on the model
+----------------------------
+
+``make error-rate`` (scripts/error_rate.py) measures the model's blocks at each
+corner's own supply with sixteen standalone amplifiers, takes the mean and
+spread of their offsets, and draws a million seeded reads (seed 20261224) of
+random data, each on an amplifier drawn from that spread, against the model's
+d_high and d_low of the 16-row column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Offset mean
+     - Offset sigma
+     - d_high
+     - d_low
+     - Errors in 10^6 reads
+     - Model log10 error rate
+   * - tt
+     - 1.80 V
+     - 27.1 mV
+     - 10.7 mV
+     - 350.7 mV
+     - 532.7 mV
+     - 0
+     - -201.5
+   * - ss_cold
+     - 1.62 V
+     - 22.2 mV
+     - 9.7 mV
+     - 339.5 mV
+     - 315.0 mV
+     - 0
+     - -232.9
+   * - ff_hot
+     - 1.98 V
+     - 23.9 mV
+     - 10.2 mV
+     - 359.7 mV
+     - 730.2 mV
+     - 0
+     - -236.5
+   * - fs_hot
+     - 1.62 V
+     - 23.7 mV
+     - 10.3 mV
+     - 340.7 mV
+     - 319.6 mV
+     - 0
+     - -207.7
+   * - sf_hot
+     - 1.98 V
+     - 27.6 mV
+     - 10.4 mV
+     - 358.4 mV
+     - 712.1 mV
+     - 0
+     - -222.6
+
+Run on 2026-12-24 at commit 85e5d54 with the extracted column and signoff's
+start-up file of the whole run at 50331a6, as ``SPICE_USERINIT_DIR=...
+python3 scripts/error_rate.py --netlist .../netlists/bearf_column.spice``,
+which is what ``make error-rate`` runs after a sign-off in the same tree. With
+more than 30 sigma between the mean offset and either distance, a million
+reads cannot show an error, and the rate per read is the model's Gaussian tail.
+The spread of sixteen amplifiers is itself uncertain by about 18%.
+
+The stored-1 side searched in full
+----------------------------------
+
+column_read searches the stored-1 side only where it binds, and in the
+sign-off it seldom does. ``make low-side`` runs column_read with
+``--full-low-side`` at every corner (nominal devices, no mismatch samples),
+which searches that side from its own seed, and compares it with the model's
+low-side margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, low side
+     - Model, low side
+     - Error
+     - Latch input at SAE
+     - Transistors, high side
+     - Model, high side
+   * - tt
+     - 519.8 mV
+     - 604.4 mV
+     - 16.3%
+     - 1028 mV
+     - 332.0 mV
+     - 327.5 mV
+   * - ss_cold
+     - 318.5 mV
+     - 383.6 mV
+     - 20.4%
+     - 1044 mV
+     - 312.8 mV
+     - 320.0 mV
+   * - ff_hot
+     - 720.6 mV
+     - 782.5 mV
+     - 8.6%
+     - 997 mV
+     - 357.9 mV
+     - 338.9 mV
+   * - fs_hot
+     - 400.4 mV
+     - 479.5 mV
+     - 19.8%
+     - 1000 mV
+     - 331.5 mV
+     - 320.7 mV
+   * - sf_hot
+     - 668.5 mV
+     - 749.7 mV
+     - 12.1%
+     - 1024 mV
+     - 348.0 mV
+     - 335.2 mV
+
+Run with ``make -j3 low-side`` on 2026-12-24 at commit 85e5d54. The model puts
+the stored-1 side 62 to 85 mV too high at every corner, more than 15% at tt,
+ss_cold and fs_hot, while its high side is within 6% everywhere. On two
+mismatch samples of the whole run at 50331a6 where column_read searched the
+stored-1 side, the model's clamp block gave 331 against 308 mV at ss_cold
+sample 6 and 520 against 312 mV at fs_hot sample 12. The clamp block's RBL
+falls further by SAE than the column's at fs_hot and less far at ss_cold, so
+the error is not one-sided; its cause is not found yet. Because the high side
+binds at every corner, the stored-1 error does not reach agreement_pct today,
+but it would once the low side binds (at 64 rows and more in the model).
