@@ -370,3 +370,27 @@ allocates 0.8 uA to the sequencer and 0.45 uA to the clock gate, so both are
 exceeded, while the macro stays inside its 2 uA target and 3 uA limit. No
 change was made.
 
+Clamp level from an RBL pulled to ground
+----------------------------------------
+
+The first clamp block of the model pulled RBL to ground within about 100 ps,
+one read delay before SAE, so the latch input on the RBL side settled to the
+isolation pfet's threshold (675 to 959 mV), while in the column RBL falls
+slowly under the cell current and the latch input is still higher at SAE
+(1104 mV at fs_hot sample 12 of the whole run at 50331a6). The model's
+stored-1 side read 490 and 679 mV against 308 and 312 mV of the transistors
+at ss_cold sample 6 and fs_hot sample 12. The block now discharges RBL with a
+bearf_cell storing 1, over the block's own RWL-to-SAE delay, which gave 331
+and 520 mV. The stored-1 side is still 62 to 85 mV high in a full search on
+nominal devices (doc/records.rst), and the cause is not found.
+
+Model blocks refused a slow read
+--------------------------------
+
+The clamp block stopped with an error whenever RBL stayed above VREF at SAE,
+taking that as a cell that did not conduct. A read that is too slow is a
+finding the model must report as a small margin, not a failed measurement: a
+sense chain with two slow stages skipped left RBL at 1.57 V, and the model
+crashed instead of giving a negative margin. The block now fails only when RBL
+stays at the precharge level, and reports every slower read.
+

@@ -160,8 +160,11 @@ latch input plus the offset. The model takes no figure from column_read.
 | Run | Blocks | Quantities |
 |---|---|---|
 | model_column.sp | bearf_column (extracted in the sign-off) with its lines driven by bench inverters | Kick of each edge with the read stack off, RBL capacitance against RBL from a known sink current |
-| model_timing.sp | bearf_ctrl and bearf_decoder on one read, with the column read slice's loads | RWL-to-SAE delay at half VDD |
-| model_sense.sp | One selected and one unselected bearf_cell, the precharge pfet and bearf_sense, then standalone bearf_sense copies loaded with the column's RBL | Cell current and row leakage against RBL (the unselected row with each stored value in turn), pin capacitances, offset of each copy by bisection to 1.2 mV, clamp level |
+| model_timing.sp | bearf_ctrl and the decoder's path to the selected RWL (its predecode gates, NAND3 and driver), with the other rows' gates as loads | RWL-to-SAE delay at half VDD |
+| model_sense.sp | One selected and one unselected bearf_cell, the precharge pfet and bearf_sense, then standalone bearf_sense copies loaded with the column's RBL, the first with a cell storing 1 on it | Cell current and row leakage against RBL (the unselected row with each stored value in turn), pin capacitances, offset of each copy by bisection to 2.3 mV, clamp level with RBL discharged by that cell over the read delay |
+
+column_read runs the three with one amplifier for every sample, in about 4
+CPU-seconds, and prints the model's margin of each side and agreement_pct.
 
 Rows scale the RBL capacitance by the drawn column's share of one row, the
 leakage by the number of unselected rows and the kick by the inverse of the
@@ -178,7 +181,10 @@ make model-agreement
 ```
 
 which write build/model/sweep (table, values and an SVG plot) and
-build/model/agreement. Neither runs in CI.
+build/model/agreement. Neither runs in CI. `make error-rate` counts errors in
+a million seeded reads on the model at every corner, and `make low-side`
+searches the stored-1 side of column_read in full at every corner; their
+results are in doc/records.rst.
 
 ## Layout of the repository
 
