@@ -136,7 +136,7 @@ Results
 -------
 
 Every figure comes from the whole sign-off run of 2026-12-24 at commit
-50331a6 (``bash .ci/run`` on a clean clone). In every bench that holds a
+9a4ce49 (``bash .ci/run`` on a clean clone), where every row was met. In every bench that holds a
 column, the column is the drawn one with its extracted capacitance; the cell
 alone and the periphery are simulated from their netlists.
 
@@ -210,22 +210,23 @@ alone and the periphery are simulated from their netlists.
      - Source
    * - Retention current from VDD and VRET, CLK running
      - 3 uA
-     - 0.25 uA, transistors of the macro only
+     - 1.10 uA, with the sequencer
      - ff_hot
-     - extracted column
+     - extracted column and kit cells
    * - Active power, alternating writes and reads
      - 0.5 mW
-     - 0.39 mW, without the sequencer
+     - 0.41 mW, with the sequencer
      - tt
-     - extracted column
+     - extracted column and kit cells
    * - Read current over the RBL leakage of 15 unselected cells
      - 1000
      - 9.3e7
      - ff_hot
      - schematic cell
 
-The retention current and the active power do not yet include the
-sequencer, whose flow reports 3.5 uW (about 1.8 uA) at ff, 100 C and 1.95 V.
+The retention current and the active power include the sequencer, whose
+kit cells are simulated from their extracted layouts. With CLK running in
+retention, the sequencer's clock gate draws about 0.85 uA of the 1.10 uA.
 
 .. figure:: bearf_butterfly.png
 
@@ -248,7 +249,8 @@ path, the isolation pfet's clamp level and the offset of standalone sense
 amplifiers. On a stored 0 the latch sees VDD plus the kicks less the leakage
 droop, and on a stored 1 the larger of the discharged RBL and the clamp level.
 Every column_read sample runs it and prints agreement_pct against the
-transistors' margin.
+transistors' margin: 11.6% at worst over the 100 samples of the whole run at
+9a4ce49, against a limit of 15%.
 
 .. figure:: bearf_model_margin.png
 

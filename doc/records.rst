@@ -173,3 +173,12 @@ falls further by SAE than the column's at fs_hot and less far at ss_cold, so
 the error is not one-sided; its cause is not found yet. Because the high side
 binds at every corner, the stored-1 error does not reach agreement_pct today,
 but it would once the low side binds (at 64 rows and more in the model).
+
+In the whole sign-off run at 9a4ce49 column_read searched the stored-1 side of
+two samples, where the check at the stored-0 shift failed: ss_cold sample 6
+(transistors 308.2 mV, model 332.1 mV, 7.7% apart) and fs_hot sample 12
+(312.1 against 517.7 mV, 65.9% apart). The transistors' stored-1 side bound
+in both, while the model's margin came from its stored-0 side (319.4 and
+325.6 mV), so agreement_pct read 3.6 and 4.4% although the model had the
+binding side wrong.
+

@@ -75,10 +75,11 @@ simulates its extraction (capacitance only) in every bench that holds a column.
 ## Results
 
 Every figure below comes from one whole sign-off run, `bash .ci/run` on a
-clean clone of this repository at commit 50331a6 with an empty HOME on
-2026-12-24 (six simulations at once on 8 cores, 33 minutes and 188.1
-CPU-minutes, verdicts
-SIGNOFF OPEN for bearf.toml and SIGNOFF PASS for column.toml). In every bench that holds a
+clean clone of this repository at commit 9a4ce49 with an empty HOME on
+2026-12-24 (six simulations at once on 8 cores, 34 minutes and 191.3
+CPU-minutes). Every check of both configurations passed in that run, and
+bearf.toml's verdict was SIGNOFF FAIL only because signoff/pending still held
+the model_agreement row, which nothing failed under; the row is gone since. In every bench that holds a
 column, the column is the drawn one, extracted with its capacitance; the cell
 alone (hold SNM, leak ratio) and the periphery are simulated from their
 netlists, which is why signoff labels those rows "met on the schematic". The
@@ -90,13 +91,13 @@ stretch rows are printed and gate nothing.
 | inverse errors | 0 bits | 0 at every corner | all five | drawn column |
 | access_time | 6 ns | 5.18 ns (2.51 to 5.18); inverse 5.30 ns | ss_cold | drawn column |
 | read_margin, mean - 3 sigma of 20 samples | 100 mV | 284 mV (284 to 328 over the corners) | ss_cold | drawn column |
-| model_agreement | 15 % | not wired into column_read yet | | |
+| model_agreement, each of 20 samples | 15 % | 11.6% worst (0.3 to 11.6) | ff_hot | model against drawn column |
 | column_rw errors (column.toml) | 0 bits | 0 at every corner | all five | drawn column |
 | hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot | schematic cell |
 | hold_snm_1v0 (stretch) | 60 mV | 217 mV | sf_hot | schematic cell |
 | wake_time | 500 ns | 110 ns (107 to 110) | ss_cold | drawn column |
-| retention_current, transistors only | 3 uA | 0.25 uA | ff_hot | drawn column |
-| active_power | 0.5 mW | 0.39 mW | tt | drawn column |
+| retention_current, with the sequencer | 3 uA | 1.10 uA | ff_hot | drawn column, extracted kit cells |
+| active_power, with the sequencer | 0.5 mW | 0.41 mW | tt | drawn column, extracted kit cells |
 | leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | schematic cell |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic |
 | sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | flow |
@@ -105,8 +106,13 @@ The drawn column is clean in KLayout's and Magic's DRC and matches its
 schematic in LVS (537 um2), and the planted layout slip is caught by LVS. The
 whole-macro decks run with a looser reltol and step limit, which read access
 times about 5% long (see the design notes). Access time misses the design's
-own target of 4.0 ns at ss_cold, which stands on the pending list. The retention figure leaves out the
-sequencer, whose flow reports 3.5 uW (about 1.8 uA) at ff, 100 C and 1.95 V.
+own target of 4.0 ns at ss_cold, which stands on the pending list. Of the
+1.10 uA in retention, the sequencer's clock gate draws about 0.85 uA with CLK
+running, over its budget of 0.45 uA (design notes). The planted faults (the
+hold SNM slip, the one-flop synchroniser and the SAE delay slip caught by the
+model check) are all caught. The model's stored-1 side is 62 to 85 mV high
+against a full search on the transistors (doc/records.rst); the stored-0 side
+binds at every corner, so agreement_pct does not show it.
 signoff/pending lists every open item, doc/design_notes.rst the failures met
 on the way, and doc/cpu_time.rst the CPU time of every bench.
 
