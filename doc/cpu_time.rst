@@ -11,7 +11,8 @@ busier.
 
 The whole sign-off of both configurations cost 191.3 CPU-minutes by the cost
 line of .ci/run, against a budget of 200, of which 168 were ngspice's analyses
-in the tables. The pattern benches take 103 minutes for ten runs: each
+in the tables. The next whole run, at ff40a2c with the same benches, cost
+195.7 CPU-minutes. The pattern benches take 103 minutes for ten runs: each
 whole-macro run of 48 cycles costs about 30,000 Newton iterations over 6,000
 time points, 70% of it in device evaluation, and each cycle costs about the
 same whether it writes or reads. In one pair of checkerboard runs at tt with

@@ -136,7 +136,8 @@ Results
 -------
 
 Every figure comes from the whole sign-off run of 2026-12-24 at commit
-9a4ce49 (``bash .ci/run`` on a clean clone), where every row was met. In every bench that holds a
+9a4ce49 (``bash .ci/run`` on a clean clone), where every row was met; the run
+at ff40a2c, signed off with SIGNOFF PASS, gave the same values. In every bench that holds a
 column, the column is the drawn one with its extracted capacitance; the cell
 alone and the periphery are simulated from their netlists.
 

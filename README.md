@@ -74,12 +74,11 @@ simulates its extraction (capacitance only) in every bench that holds a column.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `bash .ci/run` on a
-clean clone of this repository at commit 9a4ce49 with an empty HOME on
-2026-12-24 (six simulations at once on 8 cores, 34 minutes and 191.3
-CPU-minutes). Every check of both configurations passed in that run, and
-bearf.toml's verdict was SIGNOFF FAIL only because signoff/pending still held
-the model_agreement row, which nothing failed under; the row is gone since. In every bench that holds a
+Every figure below comes from the whole sign-off run `bash .ci/run` on a
+clean clone of this repository at commit ff40a2c with an empty HOME on
+2026-12-24 (six simulations at once on 8 cores, 35 minutes and 195.7
+CPU-minutes), whose verdicts were SIGNOFF PASS for both bearf.toml and
+column.toml. The run before it, at 9a4ce49, gave the same value for every row. In every bench that holds a
 column, the column is the drawn one, extracted with its capacitance; the cell
 alone (hold SNM, leak ratio) and the periphery are simulated from their
 netlists, which is why signoff labels those rows "met on the schematic". The
