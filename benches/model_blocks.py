@@ -172,7 +172,8 @@ def cell_lines(vdd):
         "xsel vdd_dc vdd_dc 0 vdd_dc rbl_sel vdd_dc vdd_dc 0 bearf_cell",
         "xrow vdd_dc bl_row blb_row 0 rbl_row vdd_dc vdd_dc 0 bearf_cell",
         "xsa_alone rbl_sa vref_dc 0 out_alone outb_alone vdd_dc 0 bearf_sense",
-        "xpre_alone rbl_pre vdd_dc vdd_dc vdd_dc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xpre_alone rbl_pre vdd_dc vdd_dc vdd_dc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
+        "$ as the RBL precharge of bearf_column, for its pin capacitance",
     ]
     return lines
 
@@ -370,7 +371,8 @@ def timing_deck(header, vdd):
         f"xdec {' '.join(address)} {' '.join(address_bar)} vdd wlen rlen trwl{ROW} vdd 0 model_decoder_row",
         f"xrwl_load 0 vdd vdd trwl{ROW} vdd vdd vdd 0 bearf_cell",
         "xsae_load vdd vref tsae tout toutb vdd 0 bearf_sense",
-        "xpre_load vdd tpre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xpre_load vdd tpre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
+        "$ gate load of the RBL precharge of bearf_column on PRE_N",
         f"cl_gclk gclk 0 {SLICE_LOADS['gclk']}",
         f"cl_tpre tpre_n 0 {SLICE_LOADS['pre_n']}",
         f"cl_wep wep 0 {SLICE_LOADS['wep']}",
@@ -404,7 +406,7 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
     """Cell currents and pin capacitances, then standalone amplifiers: offset by bisection of the
     RBL level, and the latch input of a stored 1 read by a cell on the first amplifier's RBL."""
     netlist_text = Path(netlist).read_text()
-    cells = project_cells(netlist_text, ["bearf_cell", "bearf_sense"])
+    cells = project_cells(netlist_text, ["bearf_cell", "bearf_sense"]) + [ROOT / "cells" / "bearf_outlatch.spice"]
     lines = deck_head("BEARF model blocks, cells and sense amplifier", header, [netlist, *cells],
                       OPTIONS + "\n" + LEAKAGE_GMIN)
     lines += cell_lines(vdd)
@@ -437,7 +439,7 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
             f"* amplifier {copy}",
             f"vlev{copy} lev{copy} 0 dc {vref:g}",
             f"xpre{copy} rbl{copy} pre_n lev{copy} vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
-            "pd=2.58 ps=2.58",
+            "pd=2.58 ps=2.58 $ as the RBL precharge of bearf_column",
             f"crbl{copy} rbl{copy} 0 {column_cap:.4g}",
             f"vvref{copy} vref_src{copy} 0 dc {vref:g}",
             f"rvref{copy} vref_src{copy} vref{copy} 200",
@@ -446,6 +448,14 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
             f"xsbuf{copy} sae_b{copy} sae{copy} vdd 0 model_sae_buffer",
             f"csae{copy} sae{copy} 0 {SLICE_LOADS['sae']}",
             f"xsa{copy} rbl{copy} vref{copy} sae{copy} out{copy} outb{copy} vdd 0 bearf_sense",
+        ]
+
+    # Load each amplifier with its output latch and Q load, after every other device so that the
+    # mismatch draws of the blocks above stay as they are
+    for copy in range(copies):
+        lines += [
+            f"xol{copy} out{copy} outb{copy} q{copy} vdd 0 bearf_outlatch",
+            f"cq{copy} q{copy} 0 10f",
         ]
 
     saves = []
