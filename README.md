@@ -168,8 +168,9 @@ latch input plus the offset. The model takes no figure from column_read.
 | model_timing.sp | bearf_ctrl and the decoder's path to the selected RWL (its predecode gates, NAND3 and driver), with the other rows' gates as loads | RWL-to-SAE delay at half VDD |
 | model_sense.sp | One selected and one unselected bearf_cell, the precharge pfet and bearf_sense, then standalone bearf_sense copies loaded with the column's RBL, the first with a cell storing 1 on it | Cell current and row leakage against RBL (the unselected row with each stored value in turn), pin capacitances, offset of each copy by bisection to 2.3 mV, clamp level with RBL discharged by that cell over the read delay |
 
-column_read runs the three with one amplifier for every sample, in about 4
-CPU-seconds, and prints the model's margin of each side and agreement_pct.
+column_read runs the three with one amplifier for every sample, in 3.1
+CPU-seconds on average (model_cpu_s in the whole run at 9a4ce49), and prints
+the model's margin of each side and agreement_pct.
 
 Rows scale the RBL capacitance by the drawn column's share of one row, the
 leakage by the number of unselected rows and the kick by the inverse of the
