@@ -4,7 +4,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/bearf.toml
-CONFIGS := signoff/bearf.toml signoff/column.toml
+# Every configuration in signoff/, the included limits files aside
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 # Run at most six simulations at once, because a whole-macro ngspice run holds
 # about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
@@ -30,12 +31,16 @@ netlists: build/seq_gates/bearf_seq.json
 build/seq_gates/bearf_seq.json: rtl/bearf_seq.sv scripts/synth_seq.sh
 	bash scripts/synth_seq.sh
 
-# Draw the column layout with klayout.db
-layout: build/gds/bearf_column.gds
+# Draw every block's layout with klayout.db, one script a block in layout/
+LAYOUT_BLOCKS := $(patsubst layout/draw_%.py,%,$(wildcard layout/draw_*.py))
 
-build/gds/bearf_column.gds: scripts/draw_column.py scripts/draw_sense.py
+layout: $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
+
+build/gds/bearf_column.gds: layout/sense_tile.py
+
+build/gds/bearf_%.gds: layout/draw_%.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) scripts/draw_column.py $@
+	$(PYTHON_EXE) $< $@
 
 # Unit tests of the project's own measurements and generators
 test:

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import draw_sense  # noqa: E402
+import sense_tile  # noqa: E402
 
 # GDS layer and datatype pairs of sky130A
 NWELL = (64, 20)
@@ -298,7 +298,7 @@ def main(path):
 
     # Place the sense tile under the stack, mirrored so that its RBL lies under the column's
     print("draw_column: placing the sense tile")
-    sense, pins = draw_sense.sense_tile(layout)
+    sense, pins = sense_tile.sense_tile(layout)
     sense_box = sense.dbbox()
     origin_x = place["rbl"] + pins["RBL"][0]
     origin_y = -SENSE_GAP - sense_box.top

@@ -58,14 +58,14 @@ An access requested while READY is low is ignored.
 
 ## Drawn column
 
-bearf_column is drawn by scripts/draw_column.py with klayout.db under the kit's
+bearf_column is drawn by layout/draw_column.py with klayout.db under the kit's
 logic rules: sixteen abutting 4.73 x 3.58 um cells and, below them, a
-6.00 x 24.68 um tile (scripts/draw_sense.py) with the RBL precharge and
+6.00 x 24.68 um tile (layout/sense_tile.py) with the RBL precharge and
 bearf_sense. The latch pairs and the isolation pair are each drawn as a
 common-centroid group, with dummies on their own diffusion and every terminal
 on a rail. The column is 6.50 x 82.63 um (537 um2 by LVS in the run below). `make layout` writes
 build/gds/bearf_column.gds, which is not committed, and
-scripts/plot_layout.py draws doc/bearf_column_layout.png and
+layout/plot_layout.py draws doc/bearf_column_layout.png and
 doc/bearf_sense_group.png from it.
 
 signoff/column.toml judges the drawn column alone (DRC in the kit's KLayout
@@ -197,7 +197,7 @@ results are in doc/records.rst.
 | Folder | Content |
 |---|---|
 | cells/ | One subcircuit per block; bearf_core.spice, bearf_decoder.spice and bearf_seq_gates.spice are generated |
-| scripts/draw_column.py, scripts/draw_sense.py | The column layout in klayout.db |
+| layout/ | The layout scripts in klayout.db, one for each drawn block, and the plot script |
 | rtl/, tb/ | The sequencer and its Icarus testbenches |
 | benches/ | ngspice decks, the column_read command, the model's block decks and the readout scripts |
 | model/ | The read-margin and error-rate model |
