@@ -38,8 +38,9 @@ MAX_PROBES = 20
 TOLERANCE = 1e-6
 
 # Search status codes echoed by the deck
-FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, PROBES_EXHAUSTED, CHECKED = 1, 2, 3, 5, 6
+FOUND, NO_BRACKET, FLIPPED_AT_NOMINAL, PROBES_EXHAUSTED, CHECKED, SAE_MISSING = 1, 2, 3, 5, 6, 7
 STATUS_TEXT = {
+    SAE_MISSING: "SAE did not fire after the probe's own clock edge",
     NO_BRACKET: "no flip within the searched shift, a quarter of VDD (half of it in a full low-side search)",
     FLIPPED_AT_NOMINAL: "the read fails already at the nominal VREF",
     PROBES_EXHAUSTED: f"no 2 mV bracket within {MAX_PROBES} reads",
@@ -57,6 +58,9 @@ MAIN_FIELDS = ["t_sae_zero", "t_sae_fall_zero", "t_sae_one", "rbl_pre", "rbl_one
 MAIN_PLOTS = {name: "tran2" if name in ("t_sae_one", "rbl_pre", "rbl_one", "vref_one", "latch_one", "q_one",
                                         "seed_low") else "tran1" for name in MAIN_FIELDS}
 PROBE_FIELDS = ["index", "shift", "rbl", "vref", "latch", "value"]
+# Sides as printed: 0 for the stored-0 (high) side, 1 for the stored-1 (low) side
+SIDE_NUMBER = {"high": 0, "low": 1}
+SIDE_NAME = {"high": "stored-0", "low": "stored-1"}
 SCHEMATIC_LATCH = ("xcol.xsa.s", "xcol.xsa.sb")
 EXTRACTED_LATCH = ("xcol.xsa_s", "xcol.xsa_sb")
 
@@ -108,8 +112,9 @@ def stimulus_lines(program):
         f"vvref vref_nom 0 pwl(0 0 {ramp} {{vdd-{VREF_BELOW_VDD}}})",
         "* the search moves VREF by this source, between reads",
         "vshift vref_src vref_nom dc 0",
-        "rvref vref_src vref 200",
-        "xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+        "* one sixteenth of the macro's VREF network, 200 ohm onto 1 pF shared by sixteen amplifiers",
+        f"rvref vref_src vref {model_blocks.VREF_RESISTANCE}",
+        f"cvref vref 0 {model_blocks.VREF_CAPACITANCE}",
     ]
     lines += stimulus.driven_input("clk", "clk", stimulus.clock_points(program))
     points = pin_points(program)
@@ -223,7 +228,15 @@ def search_lines(side, seed, plot, latch, full=False):
         "  stop when time > $&probe_pause",
         "  resume",
         f"  setplot {plot}",
+        # Destroy the last probe's measures, because a failed measure keeps its old value
+        "  unlet t_sae out_decide outb_decide rbl_probe vref_probe latch_probe",
+        "  let t_sae = 0",
         "  meas tran t_sae when v(sae)=$&const.vdd_v/2 rise=1 td=$&const.probe_edge",
+        "  if t_sae < const.probe_edge",
+        "    setplot const",
+        f"    let status = {SAE_MISSING}",
+        "    break",
+        "  end",
         "  let t_decide = t_sae + const.decision",
         "  meas tran out_decide find v(out) at=$&t_decide",
         "  meas tran outb_decide find v(outb) at=$&t_decide",
@@ -582,19 +595,49 @@ def report_lines(figures):
     return lines
 
 
-def model_lines(prediction, margin, cpu_seconds, shift_low=None):
-    """The model's margins for this sample and their agreement with the transistors' margin."""
+def model_lines(prediction, shift_high, shift_low, cpu_seconds):
+    """The model's margins for this sample and their agreement with the transistors, side by side.
+
+    The stored-0 side is searched in every sample. The stored-1 side is searched
+    only where it read wrongly at the stored-0 side's shift; otherwise it is
+    known to hold at least that shift, so the stored-0 side binds.
+    """
+    margin = shift_high if shift_low is None else min(shift_high, shift_low)
+    binding = "high" if shift_low is None or shift_high <= shift_low else "low"
     agreement = bearf_model.agreement_pct(prediction.margin, margin)
+    high = bearf_model.agreement_pct(prediction.margin_high, shift_high)
     lines = [
         f"model_margin_high_mv = {prediction.margin_high * 1e3:.1f}",
         f"model_margin_low_mv = {prediction.margin_low * 1e3:.1f}",
         f"model_margin_mv = {prediction.margin * 1e3:.1f}",
         f"agreement_pct = {agreement:.2f}",
+        f"high_agreement_pct = {high:.2f}",
     ]
     if shift_low is not None:
         low = bearf_model.agreement_pct(prediction.margin_low, shift_low)
         lines.append(f"low_agreement_pct = {low:.2f}")
+    lines += [
+        f"binding_side = {SIDE_NUMBER[binding]}",
+        f"model_binding_side = {SIDE_NUMBER[prediction.binding]}",
+        f"binding_side_agrees = {int(prediction.binding == binding)}",
+        f"the {SIDE_NAME[binding]} side binds in the transistors and the model gives the "
+        f"{SIDE_NAME[prediction.binding]} side",
+    ]
     return lines + [f"model_cpu_s = {cpu_seconds:.1f}"]
+
+
+def log_failure(returncode, log):
+    """The reason to void a run from its exit code and log, or None."""
+    if returncode != 0:
+        return f"exit code {returncode}"
+    error = re.search(r"^\s*Error.*$", log, re.M | re.I)
+    if error:
+        return error.group(0).strip()
+    # ngspice reports a failed measure on a line of its own, and keeps the vector's old value
+    failed = re.search(r"^\s*meas\w*\s.*\bfailed!?\s*$", log, re.M | re.I)
+    if failed:
+        return failed.group(0).strip()
+    return None
 
 
 def main(argv):
@@ -632,8 +675,9 @@ def main(argv):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (run_dir / "column_read.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
-        print(f"column_read: ngspice failed, see {run_dir / 'column_read.log'}", file=sys.stderr)
+    failure = log_failure(result.returncode, result.stdout + result.stderr)
+    if failure:
+        print(f"column_read: ngspice failed ({failure}), see {run_dir / 'column_read.log'}", file=sys.stderr)
         return 1
     # Judge the search and print the figures
     try:
@@ -650,7 +694,7 @@ def main(argv):
     try:
         blocks = model_blocks.measure(header, netlist, run_dir / "model", copies=1)
         prediction = bearf_model.predict(blocks)
-        lines = model_lines(prediction, figures["margin"], blocks.cpu_seconds, figures["shift_low"])
+        lines = model_lines(prediction, figures["shift_high"], figures["shift_low"], blocks.cpu_seconds)
     except (model_blocks.BlockError, ValueError) as error:
         print(f"column_read: model: {error}", file=sys.stderr)
         return 1

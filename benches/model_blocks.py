@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 ROW = 10                    # the selected row of the column blocks
 ROW_ADDRESS_BITS = 4
 VREF_BELOW_VDD = 0.25
+# Each amplifier's share of the macro's VREF network, 200 ohm onto 1 pF for sixteen
+VREF_RESISTANCE = "3.2k"
+VREF_CAPACITANCE = "62.5f"
 OPTIONS = ".option num_threads=1 trtol=3 klu bypass=1"
 # Row leakage is femtoamperes, under the current that the default gmin of 1e-12 S adds
 LEAKAGE_GMIN = ".option gmin=1e-16"
@@ -442,8 +445,8 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
             "pd=2.58 ps=2.58 $ as the RBL precharge of bearf_column",
             f"crbl{copy} rbl{copy} 0 {column_cap:.4g}",
             f"vvref{copy} vref_src{copy} 0 dc {vref:g}",
-            f"rvref{copy} vref_src{copy} vref{copy} 200",
-            f"xcref{copy} vref{copy} 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+            f"rvref{copy} vref_src{copy} vref{copy} {VREF_RESISTANCE}",
+            f"cvref{copy} vref{copy} 0 {VREF_CAPACITANCE}",
             f"xsdrv{copy} sae_src sae_b{copy} vdd 0 bearf_tb_driver",
             f"xsbuf{copy} sae_b{copy} sae{copy} vdd 0 model_sae_buffer",
             f"csae{copy} sae{copy} 0 {SLICE_LOADS['sae']}",

@@ -35,7 +35,7 @@ def main():
     # Print both sides, then judge the smaller
     print(f"model_margin_high_mv = {prediction.margin_high * 1e3:.1f}")
     print(f"model_margin_low_mv = {prediction.margin_low * 1e3:.1f}")
-    print(f"model_delay_ns = {blocks.delay * 1e9:.3f}")
+    print(f"model_delay_ns = {blocks.delay * 1e9:.3f}", flush=True)
     if prediction.margin < limit:
         print(f"model_check: model margin of {prediction.margin * 1e3:.1f} mV on the {prediction.binding} side is "
               f"below the read-margin limit of {limit * 1e3:.0f} mV", file=sys.stderr)

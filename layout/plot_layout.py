@@ -37,16 +37,20 @@ def save(view, box, path, width, height):
     print("plot_layout: wrote %s, %d bytes" % (path, os.path.getsize(path)))
 
 
-def main(gds):
-    os.makedirs("doc", exist_ok=True)
-
-    # Picture the whole column
+def picture_block(gds, png, width):
+    # Picture one drawn block whole
     print("plot_layout: reading %s" % gds)
     view = open_view(gds)
+    top = view.cellview(0).layout().top_cell()
+    whole = top.dbbox().enlarged(0.5, 0.5)
+    save(view, whole, png, width, max(1, int(width * whole.height() / whole.width())))
+    return view
+
+
+def picture_column(gds):
+    view = picture_block(gds, "doc/bearf_column_layout.png", 280)
     layout = view.cellview(0).layout()
     top = layout.top_cell()
-    whole = top.dbbox().enlarged(0.5, 0.5)
-    save(view, whole, "doc/bearf_column_layout.png", 280, int(280 * whole.height() / whole.width()))
 
     # Zoom on the sense amplifier tile
     sense = layout.cell("bearf_sense_tile")
@@ -60,5 +64,15 @@ def main(gds):
     save(view, tile_box, "doc/bearf_sense_group.png", 560, int(560 * tile_box.height() / tile_box.width()))
 
 
+def main(args):
+    os.makedirs("doc", exist_ok=True)
+    if not args:
+        picture_column(GDS)
+    elif len(args) == 3:
+        picture_block(args[0], args[1], int(args[2]))
+    else:
+        sys.exit("usage: plot_layout.py [GDS PNG WIDTH]")
+
+
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else GDS)
+    main(sys.argv[1:])

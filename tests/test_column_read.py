@@ -1,5 +1,4 @@
 """Tests of the column read-margin measurement"""
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,10 +20,10 @@ SEED_HIGH = VDD + KICK - NOMINAL
 
 # Stub slice in ngspice, running the real control block
 
-def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False):
+def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False, silent=None):
     """The column_read control block on an ideal amplifier with known thresholds."""
     program = column_read.high_program()
-    edges = [program.edge_ns(cycle) for cycle in range(1, len(program.operations))]
+    edges = [program.edge_ns(cycle) for cycle in range(1, len(program.operations)) if cycle != silent]
     pulses = " ".join(f"{edge + 1.7:.3f}n 0 {edge + 1.9:.3f}n {vdd} {edge + 4.4:.3f}n {vdd} {edge + 4.6:.3f}n 0"
                       for edge in edges)
     lines = [
@@ -42,13 +41,14 @@ def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_l
     return "\n".join(lines) + "\n"
 
 
-def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False):
+def run_stub(tmp_path, shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False, silent=None):
     deck = tmp_path / "stub.sp"
-    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd, clamp, full_low))
+    deck.write_text(stub_deck(shift_high, shift_low, undecided, vdd, clamp, full_low, silent))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert not re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I), result.stdout + result.stderr
-    return result.stdout
+    if silent is None:
+        assert column_read.log_failure(0, result.stdout + result.stderr) is None, result.stdout + result.stderr
+    return result.stdout + result.stderr
 
 
 def probes_of(text, side):
@@ -320,14 +320,15 @@ def test_model_lines_give_agreement():
     prediction = column_read.bearf_model.Prediction(
         rows=16, vdd=VDD, rbl_high=1.9, rbl_low=0.5, latch_low=0.9, d_high=0.32, d_low=0.65, offset=0.02,
         margin_high=0.30, margin_low=0.67, margin=0.30, margin_3sigma=None, error_rate_log10=None)
-    lines = column_read.model_lines(prediction, 0.33, 2.5)
-    assert "agreement_pct = 9.09" in lines
+    lines = column_read.model_lines(prediction, 0.33, None, 2.5)
+    assert "agreement_pct = 9.09" in lines and "high_agreement_pct = 9.09" in lines
     assert "model_margin_high_mv = 300.0" in lines and "model_margin_low_mv = 670.0" in lines
     assert "model_margin_mv = 300.0" in lines and "model_cpu_s = 2.5" in lines
-    reverse = column_read.model_lines(prediction, 0.27, 2.5)
-    assert "agreement_pct = 11.11" in reverse
+    assert "binding_side_agrees = 1" in lines
+    reverse = column_read.model_lines(prediction, 0.27, None, 2.5)
+    assert "agreement_pct = 11.11" in reverse and "high_agreement_pct = 11.11" in reverse
     with pytest.raises(ValueError):
-        column_read.model_lines(prediction, 0.0, 2.5)
+        column_read.model_lines(prediction, 0.0, None, 2.5)
 
 
 def test_stub_full_low_side_search(tmp_path):
@@ -353,7 +354,57 @@ def test_low_side_agreement_line():
     prediction = column_read.bearf_model.Prediction(
         rows=16, vdd=VDD, rbl_high=1.9, rbl_low=0.5, latch_low=0.9, d_high=0.37, d_low=0.30, offset=0.02,
         margin_high=0.35, margin_low=0.32, margin=0.32, margin_3sigma=None, error_rate_log10=None)
-    lines = column_read.model_lines(prediction, 0.30, 1.0, shift_low=0.30)
-    assert "low_agreement_pct = 6.67" in lines
-    assert not any(line.startswith("low_agreement") for line in column_read.model_lines(prediction, 0.30, 1.0))
+    lines = column_read.model_lines(prediction, 0.40, 0.30, 1.0)
+    assert "low_agreement_pct = 6.67" in lines and "high_agreement_pct = 12.50" in lines
+    assert "agreement_pct = 6.67" in lines
+    assert not any(line.startswith("low_agreement") for line in column_read.model_lines(prediction, 0.30, None, 1.0))
+
+
+def side_prediction(margin_high, margin_low):
+    return column_read.bearf_model.Prediction(
+        rows=16, vdd=VDD, rbl_high=1.9, rbl_low=0.5, latch_low=0.9, d_high=0.37, d_low=0.30, offset=0.02,
+        margin_high=margin_high, margin_low=margin_low, margin=min(margin_high, margin_low), margin_3sigma=None,
+        error_rate_log10=None)
+
+
+def test_binding_side_in_both_orders():
+    print("checking the binding side where the model and the transistors pick the same and the other side")
+    # transistors: stored-1 side binds at 312 mV; the model puts it at 518 mV and binds on stored-0
+    wrong = column_read.model_lines(side_prediction(0.35, 0.518), 0.36, 0.312, 1.0)
+    assert "binding_side = 1" in wrong and "model_binding_side = 0" in wrong
+    assert "binding_side_agrees = 0" in wrong
+    assert "agreement_pct = 12.18" in wrong and "low_agreement_pct = 66.03" in wrong
+    # the same sample with the model right about the side
+    right = column_read.model_lines(side_prediction(0.35, 0.30), 0.36, 0.312, 1.0)
+    assert "binding_side = 1" in right and "model_binding_side = 1" in right
+    assert "binding_side_agrees = 1" in right
+    # the stored-0 side binds where the stored-1 side was only checked, and the model says stored-1
+    checked = column_read.model_lines(side_prediction(0.35, 0.30), 0.36, None, 1.0)
+    assert "binding_side = 0" in checked and "binding_side_agrees = 0" in checked
+
+
+def test_probe_without_sae_fails_the_run(tmp_path):
+    print("checking a stub whose third read has no SAE, so its probe has no measure of its own")
+    text = run_stub(tmp_path, 0.3663, 0.65, silent=3)
+    assert column_read.log_failure(0, text) is not None
+    assert f"search_end_high {column_read.SAE_MISSING}" in text
+    with pytest.raises(column_read.ColumnReadError, match="SAE did not fire"):
+        column_read.parse_results(text, VDD)
+
+
+def test_failed_measure_in_log_fails():
+    print("checking that a failed measure, an error line or an exit code voids the run")
+    clean = "No. of Data Rows : 108\nt_sae = 2.1e-08\nsearch_end_high 1 6\n"
+    assert column_read.log_failure(0, clean) is None
+    measure = clean + "\n meas tran t_sae when v(sae)=0.9 rise=1 td=1.2e-07 failed!\n"
+    assert "failed" in column_read.log_failure(0, measure)
+    error = clean + "Error: measure  t_sae  when(WHEN) : out of interval\n"
+    assert "out of interval" in column_read.log_failure(0, error)
+    assert column_read.log_failure(1, clean) == "exit code 1"
+
+
+def test_failed_measure_fixture_fails():
+    print("checking the log of a failed measure from ngspice itself")
+    log = (ROOT / "tests" / "cases" / "failed_measure.log").read_text()
+    assert column_read.log_failure(0, log) is not None
 
