@@ -38,6 +38,9 @@ layout: $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
 
 build/gds/bearf_column.gds: layout/sense_tile.py
 
+# Every block takes its layers and drawing helpers from the column's script
+$(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS)): layout/draw_column.py
+
 build/gds/bearf_%.gds: layout/draw_%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
@@ -54,8 +57,8 @@ signoff: all
 checkerboard: all
 	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
 
-# March C- on the transistors at tt and at ss_cold, the corner with the smallest read margin
-MARCH_CORNERS := tt ss_cold
+# March C- on the transistors at tt, at ss_cold, the corner with the smallest read margin, and at fs_hot, where solid words move VREF most
+MARCH_CORNERS := tt ss_cold fs_hot
 
 march: $(addprefix march-,$(MARCH_CORNERS))
 

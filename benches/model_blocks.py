@@ -422,7 +422,7 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
     lines += [
         "* SAE buffer of bearf_ctrl, which drives the amplifiers in the macro",
         ".subckt model_sae_buffer IN OUT VDD VSS",
-        "xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 "
+        "xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 "
         "$ as the SAE driver of bearf_ctrl",
         "xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 "
         "$ as the SAE driver of bearf_ctrl",

@@ -96,6 +96,68 @@ def evaluate(plan, waves, vdd):
     return errors, worst_ns
 
 
+def falling_crossing(time, wave, level, start, stop):
+    """First time in [start, stop] at which wave falls through level."""
+    window = (time >= start) & (time <= stop)
+    index = np.nonzero(window)[0]
+    for i in index[:-1]:
+        if wave[i] > level >= wave[i + 1]:
+            return time[i] + (wave[i] - level) * (time[i + 1] - time[i]) / (wave[i] - wave[i + 1])
+    return None
+
+
+def last_fall(time, wave, level, start, stop):
+    """Time in [start, stop] after which wave stays below level until stop, None if it ends above."""
+    window = (time >= start) & (time <= stop)
+    index = np.nonzero(window)[0]
+    above = index[wave[index] >= level]
+    if len(above) == 0:
+        return start
+    i = above[-1]
+    if i == index[-1]:
+        return None
+    return time[i] + (wave[i] - level) * (time[i + 1] - time[i]) / (wave[i] - wave[i + 1])
+
+
+def precharge_gaps(plan, waves, vdd):
+    """Time from the last word line below 10% of VDD to PRE_N below 90% of VDD, each access.
+
+    A negative gap means the precharge turned on while a word line was still up.
+    """
+    accesses = plan.get("accesses")
+    if not accesses:
+        raise ReadoutError("the plan has no access cycle")
+    lines = [f"v(xcore.wl{row})" for row in range(plan["rows"])] + \
+        [f"v(xcore.rwl{row})" for row in range(plan["rows"])]
+    for name in ["v(xcore.pre_n)"] + lines:
+        if name not in waves:
+            raise ReadoutError(f"no waveform for {name}")
+    time = waves["time"]
+    envelope = np.max(np.array([waves[name] for name in lines]), axis=0)
+    precharge = waves["v(xcore.pre_n)"]
+    cycle = plan["cycle_ns"] * 1e-9
+    gaps = []
+    for access in accesses:
+        start = access["edge_ns"] * 1e-9
+        stop = start + cycle
+        if stop > time[-1]:
+            raise ReadoutError(f"the run stops before the end of the access at {access['edge_ns']} ns")
+        line_up = rising_crossing(time, envelope, 0.9 * vdd, start, stop)
+        if line_up is None:
+            raise ReadoutError(f"no word line rose in the {access['kind']} at {access['edge_ns']} ns")
+        precharge_off = rising_crossing(time, precharge, 0.9 * vdd, start, stop)
+        if precharge_off is None:
+            raise ReadoutError(f"PRE_N did not rise in the {access['kind']} at {access['edge_ns']} ns")
+        precharge_on = falling_crossing(time, precharge, 0.9 * vdd, precharge_off, stop)
+        if precharge_on is None:
+            raise ReadoutError(f"PRE_N did not fall in the {access['kind']} at {access['edge_ns']} ns")
+        lines_down = last_fall(time, envelope, 0.1 * vdd, line_up, stop)
+        if lines_down is None:
+            raise ReadoutError(f"a word line is still up at the end of the {access['kind']} at {access['edge_ns']} ns")
+        gaps.append((precharge_on - lines_down) * 1e9)
+    return gaps
+
+
 def band_entry(time, waves, word, vdd, start, stop):
     """First time in [start, stop] from which every Q sits in the 10% band of word until stop."""
     latest = start
@@ -191,9 +253,18 @@ def main(argv):
     except (ReadoutError, KeyError, ValueError, OSError) as error:
         print(f"readout failed: {error}", file=sys.stderr)
         return 1
+    if "accesses" in plan:
+        try:
+            print(f"reading {run_dir / 'lines.txt'} for the precharge gap")
+            gaps = precharge_gaps(plan, load_waves(run_dir / "lines.txt"), vdd)
+        except (ReadoutError, KeyError, ValueError, OSError) as error:
+            print(f"readout failed: {error}", file=sys.stderr)
+            return 1
+        print(f"accesses = {len(gaps)}")
+        print(f"pre_gap_ns = {min(gaps):.3f}")
     print(f"reads = {len(plan['reads'])}")
     print(f"errors = {errors}")
-    print(f"access_ns = {access_ns:.3f}")
+    print(f"access_ns = {access_ns:.3f}", flush=True)
     return 0
 
 

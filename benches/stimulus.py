@@ -36,16 +36,25 @@ def checkerboard_word(address, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
-def pattern_program(inverse=False, first_edge_ns=40.0):
-    """Complement, then the pattern, written to every word, then every word read."""
+def pattern_program(inverse=False, first_edge_ns=40.0, preload=False):
+    """Complement, then the pattern, written to every word, then every word read.
+
+    With preload the complement is left to the bench's initial conditions (preload_words).
+    """
     operations = []
-    for address in range(WORDS):
-        operations.append(Operation("write", address, checkerboard_word(address, not inverse)))
+    if not preload:
+        for address in range(WORDS):
+            operations.append(Operation("write", address, checkerboard_word(address, not inverse)))
     for address in range(WORDS):
         operations.append(Operation("write", address, checkerboard_word(address, inverse)))
     for address in range(WORDS):
         operations.append(Operation("read", address))
     return Program(operations, first_edge_ns)
+
+
+def preload_words(inverse=False):
+    """Word held by every address before the pattern is written: its complement."""
+    return {address: checkerboard_word(address, not inverse) for address in range(WORDS)}
 
 
 def pin_levels(operation):
@@ -153,3 +162,9 @@ def read_checks(program):
                            "address": operation.address,
                            "word": memory[operation.address]})
     return checks
+
+
+def access_cycles(program):
+    """Clock edge and kind of every write and read."""
+    return [{"edge_ns": program.edge_ns(cycle), "kind": operation.kind}
+            for cycle, operation in enumerate(program.operations) if operation.kind != "idle"]

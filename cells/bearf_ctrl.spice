@@ -33,8 +33,8 @@ xa_p1 acc_b GCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 p
 xa_p2 acc_b c7   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
 xa_n1 acc_b GCLK a1  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 stack, 2x
 xa_n2 a1    c7   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 stack, 2x
-xai_p acc acc_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the ACC_D chain and three gates
-xai_n acc acc_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the ACC_D chain and three gates
+xai_p acc acc_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the ACC_D chain and the window gate
+xai_n acc acc_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the ACC_D chain and the window gate
 
 * address settle delay ACC_D, two inverters
 xd1_p d1 acc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ RLEN follows the predecode lines by 0.33 ns at tt and 0.47 ns at ss_cold
@@ -50,11 +50,37 @@ xw_n2 w1    acc_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xwi_p win win_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the SAE chain and three gates
 xwi_n win win_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the SAE chain and three gates
 
-* precharge release PRE_N = ACC or ACC_D, so the precharge returns only after the word lines fall
-xp_p1 pre_b acc   p1  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 stack, 2x
-xp_p2 p1    acc_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NOR2 stack, 2x
-xp_n1 pre_b acc   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xp_n2 pre_b acc_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+* replica row drivers, the decoder's row NAND3 and inverter with two inputs tied high
+xrw_nt wrep_b WLEN wrep_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack, enable on top
+xrw_nm wrep_s1 VDD wrep_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
+xrw_nb wrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
+xrw_p wrep_b WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the row NAND pull-up
+xrwi_n wl_rep wrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the word-line driver, so the fall tracks
+xrwi_p wl_rep wrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the word-line driver
+cw_wl_rep wl_rep VSS 70f $ 32 pass gates, the drawn row's wire and the decoder's estimate, rounded up
+xrr_nt rrep_b RLEN rrep_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack, enable on top
+xrr_nm rrep_s1 VDD rrep_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
+xrr_nb rrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
+xrr_p rrep_b RLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the row NAND pull-up
+xrri_n rwl_rep rrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the word-line driver, so the fall tracks
+xrri_p rwl_rep rrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the word-line driver
+cw_rwl_rep rwl_rep VSS 70f $ 48 read-port gates, the drawn row's wire and the decoder's estimate, rounded up
+
+* replica lines low, inverters with a low trip point
+xwc_n wl_clear wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down against the weak pull-up sets a low trip point
+xwc_p wl_clear wl_rep VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, rises only once the replica is well down
+xrc_n rwl_clear rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down against the weak pull-up sets a low trip point
+xrc_p rwl_clear rwl_rep VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, rises only once the replica is well down
+
+* precharge release PRE_N = ACC or either replica line high, so the precharge returns only after every word line is down
+xp_n1 pre_nand acc_b     p1  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ NAND3 stack, 3x
+xp_n2 p1       wl_clear  p2  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ NAND3 stack, 3x
+xp_n3 p2       rwl_clear VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ NAND3 stack, 3x
+xp_p1 pre_nand acc_b     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast pull-up ends the precharge at the access
+xp_p2 pre_nand wl_clear  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
+xp_p3 pre_nand rwl_clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
+xpi_n pre_b pre_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the PRE_N driver
+xpi_p pre_b pre_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the PRE_N driver
 xpd_p PRE_N pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 48 precharge gates and wire, 90 fF
 xpd_n PRE_N pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 48 precharge gates and wire, 90 fF
 cw_pre PRE_N VSS 13f $ estimated wire, 100 um
@@ -95,10 +121,10 @@ xs6_n s6 s5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xsa_p1 sae_b s6  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
 xsa_p2 sae_b EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
 xsa_p3 sae_b web VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ NAND3 pull-up
-xsa_n1 sae_b s6  sa1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
-xsa_n2 sa1   EN  sa2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
-xsa_n3 sa2   web VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3 stack, drives the SAE driver directly
-xsd_p SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 amplifiers and wire, 140 fF
+xsa_n1 sae_b s6  sa1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 stack, drives the 12 um SAE driver directly
+xsa_n2 sa1   EN  sa2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 stack, drives the 12 um SAE driver directly
+xsa_n3 sa2   web VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 stack, drives the 12 um SAE driver directly
+xsd_p SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 drawn amplifiers and wire, where 6 um took 0.66 ns from half to 90% of VDD at ss_cold
 xsd_n SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifiers and wire, 140 fF
 cw_sae SAE VSS 8f $ estimated wire, 60 um
 
@@ -111,7 +137,7 @@ xrl_n1 rd_b win   r1  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 xrl_n2 r1   EN    r2  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
 xrl_n3 r2   web   r3  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
 xrl_n4 r3   sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
-xrd_p RLEN rd_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 row NAND3 inputs and wire, 40 fF
+xrd_p RLEN rd_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 row NAND3 inputs and wire, 40 fF, a fast rise on the access path
 xrd_n RLEN rd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 row NAND3 inputs and wire, 40 fF
 cw_rlen RLEN VSS 8f $ estimated wire, 60 um
 .ends bearf_ctrl

@@ -260,7 +260,7 @@ transistors' margin: 11.6% at worst over the 100 samples of the whole run at
    on 2026-12-24 at commit 85e5d54, with the extracted column of the whole run
    at 50331a6).
 
-At 16 rows the stored-0 side binds at every corner and supply, with 284 to
+In the model at 16 rows the stored-0 side binds at every corner and supply, with 284 to
 305 mV of margin less 3 sigma, and a million seeded reads on the model give
 no error at any corner (doc/records.rst). The RWL-to-SAE delay is held at its
 16-row value, so at 64 rows the stored-1 side binds (98 mV at fs_hot) and at

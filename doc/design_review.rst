@@ -157,3 +157,104 @@ column names the bench or run that covers it now.
        column's schematic. Every dummy sits on its own diffusion with all
        terminals on a rail.
      - DRC, LVS and column_rw of signoff/column.toml
+
+Review of the third landing
+---------------------------
+
+A fourth review read the third landing and probed it outside CI (writes of
+the whole macro at fs_hot and ss_cold with the lines and cell nodes saved,
+reads at ss_cold on the schematic and on the drawn column). A reading of the
+plan for the drawn periphery followed. The cases below were fixed in the
+design or in its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - A write ended after the precharge returned. PRE_N fell 0.40 to
+       0.55 ns before WL at fs_hot and ss_cold, so BL and BLB rose while the
+       written cell was still open and its low node rose to 0.31 V.
+     - serious
+     - PRE_N is now released from two replica row drivers, one on WLEN and
+       one on RLEN, sized like the decoder's row gate and driver and loaded
+       like a word line. PRE_N returns only once both replica lines are
+       below the low trip point of their detectors.
+     - row precharge_after_word_lines (at least 0.1 ns between the last
+       word line below 10% of VDD and PRE_N below 90% of VDD, every write
+       and read of the checkerboard, five corners); column_rw with 10
+       mismatch samples at fs_hot and ss_cold in records.rst
+   * - VREF is shared by sixteen amplifiers, but column_read and the model's
+       standalone amplifiers each had the whole 200 ohm and 1 pF network, so
+       they saw a sixteenth of the macro's VREF disturbance.
+     - moderate
+     - Both see VREF through 3.2 kohm onto 62.5 fF, the macro's network
+       when every column reads alike.
+     - read_margin at five corners; March C- at fs_hot, where solid words
+       move VREF most, in records.rst
+   * - The retention figure netted current pushed back into VRET against
+       the current drawn from VDD, and a crossing read below zero.
+     - moderate
+     - The figure is the VDD current plus only the part of the VRET current
+       drawn from the rail, over whole cycles once VDDA sits within 10 mV of
+       VRET. The bench gives no figure, so the row fails, where VRET sinks
+       current over the window or VDDA has not settled.
+     - tests of the retention measurement (known answer, pushed-back
+       current, a sinking VRET, an unsettled VDDA); retention_current at
+       ff_hot; the sf 0 C crossing in records.rst, where VRET sinks and the
+       bench gives no figure
+   * - The model's agreement compared the smaller margin of each, so it
+       passed with the binding side wrong.
+     - serious
+     - column_read prints the model's error on the stored-0 side for every
+       sample, on the stored-1 side where it was searched, the binding side
+       in the transistors and in the model, and whether they agree.
+     - row model_agreement_stored_0 (15% on every sample, five corners);
+       the stored-1 figures in records.rst
+   * - The margin search reused measure vectors, and a failed measure kept
+       the value of the probe before it.
+     - serious
+     - Each probe destroys its vectors first, SAE must fire after that
+       probe's own clock edge, and a failed measure in the log fails the
+       run.
+     - column_read tests with a failed measure in the log and with SAE
+       missing after a probe
+   * - The planted fault sae_delay_stage_slip was judged by a verdict on
+       stderr that came out before the figures on stdout in an environment
+       without PYTHONUNBUFFERED, so a clean clone failed the fault.
+     - serious
+     - model_check flushes its figures before it writes the verdict.
+     - the fault caught by .ci/run on a clean clone with an empty
+       environment
+   * - Extraction cost the read path about 1 ns, most of it in the sense
+       tile's local enable and the SAE edge across sixteen drawn
+       amplifiers, leaving 14% under the access-time limit.
+     - serious
+     - A wider SAE driver and its gate, a faster RLEN rise and a foot driver
+       of two fingers in the sense tile. The target of 4.8 ns at ss_cold
+       with every drawn block extracted stays pending where it is missed,
+       with its attempts in the design notes.
+     - access_time at five corners; access_target in the pending list
+   * - Every block drawn from here puts its extracted wiring into each
+       whole-macro run, with 8.9 CPU-minutes left.
+     - moderate
+     - The pattern decks start every cell in the complement of its first
+       write by initial conditions, which removes 16 of their 48 cycles
+       without changing what any write or read sees.
+     - .ci/run's printed cost; the table in cpu_time.rst
+   * - header_switch, as first worded, required VDDA never above VDD, which
+       the header gate's overlap defeats at retention entry.
+     - serious
+     - The row allows 0.1 V above VDD. The drawn header kicks VDDA 32 to
+       39 mV above VDD, more than the estimate from the gate overlap alone.
+     - header_switch in header.toml at five corners
+   * - The plan's steps did not fit the 200 CPU-minutes, and the drawn
+       periphery slows every whole-macro run.
+     - serious
+     - Each drawn block's own configuration costs a few CPU-seconds a
+       corner, and the savings above came before the blocks joined the
+       whole-macro runs.
+     - .ci/run's printed cost; cpu_time.rst

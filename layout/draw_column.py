@@ -314,13 +314,13 @@ def main(path):
     draw.box(MET2, VDD_TRACK - MET2_WIDTH / 2, vdd_y - 0.16, VDD_TRACK + MET2_WIDTH / 2, 0)
     draw.square(VIA, VDD_TRACK, vdd_y, 0.15)
 
-    # Join VSS down the tile's right side, clear of its VDD side strap
+    # Join VSS down the tile's right side to the bottom edge, clear of its VDD side strap
     right = origin_x - sense_box.left
     vss_y = placed("VSS")[1]
     strap = (right + 0.2, right + 0.5)
     draw.box(MET1, TILE_WIDTH - 0.1, -RAIL_HALF, strap[1], RAIL_HALF)
-    draw.box(MET1, strap[0], vss_y - 0.2, strap[1], RAIL_HALF)
-    draw.box(MET1, right - 0.2, vss_y - 0.2, strap[1], vss_y + 0.2)
+    draw.box(MET1, strap[0], vss_y - 0.24, strap[1], RAIL_HALF)
+    draw.box(MET1, right - 0.2, vss_y - 0.24, strap[1], vss_y + 0.2)
 
     # Label the tile's own pins in the top cell
     for name in ("VREF", "SAE", "PRE_N", "OUT", "OUTB"):

@@ -26,6 +26,8 @@ RESET_RELEASE_NS = 15.0
 # The sequencer raises READY at the third falling edge after reset, so the
 # first access goes in the fifth cycle.
 READY_CYCLES = 4
+# VDDA within this of VRET over the whole retention window
+VDDA_SETTLED_MV = 10
 
 
 def supply_lines():
@@ -116,12 +118,29 @@ def waveform_control(saves):
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata q.txt {saves}"]
 
 
+def preload_lines(words):
+    """Initial conditions on every cell of the extracted columns, the complement of the pattern."""
+    lines = ["", "* cells start in the complement of the pattern, so that every write flips its cell"]
+    for address, word in words.items():
+        for bit in range(stimulus.BITS):
+            value = (word >> bit) & 1
+            cell = f"xcore.xcol{bit}.xcell{address}"
+            lines.append(f".ic v({cell}_q)={'{vdd}' if value else '0'} v({cell}_qb)={'0' if value else '{vdd}'}")
+    return lines
+
+
 def pattern_bench(name, title, inverse):
-    program = stimulus.pattern_program(inverse=inverse)
+    program = stimulus.pattern_program(inverse=inverse, preload=True)
     saves = " ".join(["v(clk)"] + [f"v(q{j})" for j in range(stimulus.BITS)])
+    lines = " ".join(["v(xcore.pre_n)"] + [f"v(xcore.wl{row})" for row in range(stimulus.WORDS)]
+                     + [f"v(xcore.rwl{row})" for row in range(stimulus.WORDS)])
     body = supply_lines() + input_lines(program) + static_power_lines(20.0) + macro_lines()
-    plan = {"bench": name, "reads": stimulus.read_checks(program)}
-    return deck(title, body, program.end_ns(), saves, waveform_control(saves)), plan
+    body += preload_lines(stimulus.preload_words(inverse))
+    plan = {"bench": name, "reads": stimulus.read_checks(program),
+            "rows": stimulus.WORDS, "cycle_ns": stimulus.CYCLE_NS,
+            "accesses": stimulus.access_cycles(program)}
+    control = waveform_control(saves) + [f"wrdata lines.txt {lines}"]
+    return deck(title, body, program.end_ns(), f"{saves} {lines}", control), plan
 
 
 def march_bench():
@@ -174,23 +193,43 @@ def sleep_program(before, retained_cycles, after):
 
 
 def retention_control(start, stop):
-    """Average supply current over whole cycles, printed only once the sequencer has reached retention."""
+    """Supply current over whole cycles once the sequencer has reached retention and VDDA sits on VRET.
+
+    Current that the array pushes back into VRET is not netted against the current
+    drawn from VDD: only the part of I(VRET) drawn from the rail counts, sample by sample.
+    """
+    window = f"from={start:.1f}n to={stop:.1f}n"
     return [
-        f"meas tran i_vdd avg i(vvdd) from={start:.1f}n to={stop:.1f}n",
-        f"meas tran i_vret avg i(vvret) from={start:.1f}n to={stop:.1f}n",
+        f"meas tran i_vdd avg i(vvdd) {window}",
+        f"meas tran i_vret avg i(vvret) {window}",
+        "let vret_source = -i(vvret)",
+        "let vret_drawn = vret_source * (vret_source gt 0)",
+        f"meas tran i_vret_drawn avg vret_drawn {window}",
+        f"let in_window = (time ge {start:.1f}e-9) * (time le {stop:.1f}e-9)",
+        "let vdda_error = abs(v(xcore.vdda) - v(vret)) * in_window",
+        "let vdda_error_mv = vecmax(vdda_error) * 1e3",
         f"meas tran vdda_ret find v(xcore.vdda) at={stop:.1f}n",
         f"meas tran ret_en_v find v(ret_en) at={start:.1f}n",
         f"meas tran act_en_v find v(act_en) at={start:.1f}n",
-        "let current = -(i_vdd + i_vret) * 1e6",
         "let current_vdd = -i_vdd * 1e6",
         "let current_vret = -i_vret * 1e6",
-        "if ret_en_v > vdd_v / 2 and act_en_v < vdd_v / 2",
-        "  echo current_vdd_ua = $&current_vdd",
-        "  echo current_vret_ua = $&current_vret",
-        "  echo vdda_v = $&vdda_ret",
-        "  echo current_ua = $&current",
-        "else",
+        "let current = current_vdd + i_vret_drawn * 1e6",
+        "let in_retention = (ret_en_v gt vdd_v / 2) and (act_en_v lt vdd_v / 2)",
+        "echo current_vdd_ua = $&current_vdd",
+        "echo current_vret_ua = $&current_vret",
+        "echo vdda_v = $&vdda_ret",
+        "echo vdda_error_mv = $&vdda_error_mv",
+        "if in_retention = 0",
         "  echo the sequencer did not reach retention, so no current is given",
+        "end",
+        "if current_vret < 0",
+        "  echo VRET sinks current over the window, so no current is given",
+        "end",
+        f"if vdda_error_mv > {VDDA_SETTLED_MV}",
+        f"  echo VDDA is not within {VDDA_SETTLED_MV} mV of VRET over the window, so no current is given",
+        "end",
+        f"if in_retention and current_vret >= 0 and vdda_error_mv <= {VDDA_SETTLED_MV}",
+        "  echo current_ua = $&current",
         "end",
     ]
 
@@ -206,7 +245,7 @@ def retention_bench():
     body = supply_lines() + input_lines(program)
     body += gate_sequencer_lines(RESET_RELEASE_NS, [(0.0, 0), (sleep_ns, 1)]) + macro_lines()
     body += [".csparam vdd_v={vdd}"]
-    saves = "i(vvdd) i(vvret) v(xcore.vdda) v(ret_en) v(act_en)"
+    saves = "i(vvdd) i(vvret) v(xcore.vdda) v(vret) v(ret_en) v(act_en)"
     return deck("BEARF retention current with CLK running", body, program.end_ns(), saves,
                 retention_control(start, stop)), None
 

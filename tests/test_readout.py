@@ -220,3 +220,82 @@ def test_wake_missing_ready_fails(tmp_path):
     (tmp_path / "q.txt").write_text("\n".join(cut) + "\n")
     result = run_script(tmp_path, plan)
     assert result.returncode != 0
+
+
+def make_lines(tmp_path, timings, rows=2, stuck_row=None):
+    """Word lines and PRE_N for one access a cycle at 40, 60, ... ns.
+
+    Each timing is (row, line rise, line fall, PRE_N fall) in ns after the edge;
+    PRE_N rises 0.5 ns after the edge. Ramps take 0.2 ns, so a line is below 10%
+    of VDD 0.18 ns after its fall starts and PRE_N below 90% 0.02 ns after its own.
+    """
+    time = np.arange(0, 40e-9 + 20e-9 * len(timings) + 10e-9, STEP / 5)
+    waves = {"v(xcore.pre_n)": np.zeros_like(time)}
+    for row in range(rows):
+        waves[f"v(xcore.wl{row})"] = np.zeros_like(time)
+        waves[f"v(xcore.rwl{row})"] = np.zeros_like(time)
+    steps = []
+    accesses = []
+    for cycle, (row, rise, fall, precharge_fall) in enumerate(timings):
+        edge = 40.0 + 20.0 * cycle
+        accesses.append({"edge_ns": edge, "kind": "write" if cycle % 2 == 0 else "read"})
+        name = f"v(xcore.wl{row})" if cycle % 2 == 0 else f"v(xcore.rwl{row})"
+        line_steps = [(edge + rise, 1)] + ([] if row == stuck_row else [(edge + fall, 0)])
+        waves[name] = np.maximum(waves[name], step_wave(time, 0, line_steps))
+        steps += [(edge + 0.5, 1), (edge + precharge_fall, 0)]
+    waves["v(xcore.pre_n)"] = step_wave(time, 0, steps)
+    write_waves(tmp_path / "lines.txt", time, waves)
+    return {"rows": rows, "cycle_ns": 20.0, "accesses": accesses}
+
+
+def test_known_precharge_gap(tmp_path):
+    print("checking a 0.3 ns gap between the word line and PRE_N")
+    plan = make_lines(tmp_path, [(1, 2.0, 6.0, 6.46)])
+    gaps = readout.precharge_gaps(plan, readout.load_waves(tmp_path / "lines.txt"), VDD)
+    assert gaps == [pytest.approx(0.30, abs=0.02)]
+
+
+def test_precharge_before_word_line_is_negative(tmp_path):
+    print("checking PRE_N that falls before the word line")
+    plan = make_lines(tmp_path, [(0, 2.0, 6.5, 6.0)])
+    gaps = readout.precharge_gaps(plan, readout.load_waves(tmp_path / "lines.txt"), VDD)
+    assert gaps == [pytest.approx(-0.66, abs=0.02)]
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.8), (0.8, 0.2)])
+def test_smallest_gap_in_both_orders(tmp_path, order):
+    print(f"checking gaps of {order[0]} and {order[1]} ns in that order")
+    timings = [(0, 2.0, 6.0, 6.16 + order[0]), (1, 2.0, 6.0, 6.16 + order[1])]
+    plan = make_lines(tmp_path, timings)
+    gaps = readout.precharge_gaps(plan, readout.load_waves(tmp_path / "lines.txt"), VDD)
+    assert min(gaps) == pytest.approx(0.2, abs=0.02)
+    assert len(gaps) == 2
+
+
+def test_line_left_up_fails(tmp_path):
+    print("checking a word line that never falls")
+    plan = make_lines(tmp_path, [(1, 2.0, 6.0, 6.5)], stuck_row=1)
+    with pytest.raises(readout.ReadoutError):
+        readout.precharge_gaps(plan, readout.load_waves(tmp_path / "lines.txt"), VDD)
+
+
+def test_missing_line_fails(tmp_path):
+    print("checking a plan with more rows than the waveform file")
+    plan = make_lines(tmp_path, [(1, 2.0, 6.0, 6.5)])
+    plan["rows"] = 3
+    with pytest.raises(readout.ReadoutError):
+        readout.precharge_gaps(plan, readout.load_waves(tmp_path / "lines.txt"), VDD)
+
+
+def test_script_prints_gap_and_fails_without_lines(tmp_path):
+    print("checking the printed gap, then a run without lines.txt")
+    plan = make_case(tmp_path, 3.0)
+    plan.update(make_lines(tmp_path, [(1, 2.0, 6.0, 6.46)]))
+    result = run_script(tmp_path, plan)
+    assert result.returncode == 0, result.stderr
+    assert "pre_gap_ns = 0.30" in result.stdout or "pre_gap_ns = 0.29" in result.stdout
+    assert "accesses = 1" in result.stdout
+    (tmp_path / "lines.txt").unlink()
+    result = run_script(tmp_path, plan)
+    assert result.returncode != 0
+    assert "pre_gap_ns" not in result.stdout

@@ -30,10 +30,10 @@ def power_circuit(ready=HIGH, clamp=LOW, act_en=HIGH, ret_en=LOW):
             f"vact_en act_en 0 {act_en}", f"vret_en ret_en 0 {ret_en}"]
 
 
-def retention_circuit(ret_en=HIGH, act_en=LOW):
-    # 0.9 uA through a divider inside xcore, 1 uA from VRET
-    return [".subckt toy_core VDD", "rtop VDD vdda 1Meg", "rbottom vdda 0 1Meg", ".ends",
-            "xcore vdd toy_core", "rvret vret 0 1.2Meg", f"vret_en ret_en 0 {ret_en}", f"vact_en act_en 0 {act_en}"]
+def retention_circuit(ret_en=HIGH, act_en=LOW, link="1k", vret_load="rload vdda 0 1.2Meg"):
+    # 0.9 uA from VDD, and 1 uA from VRET through VDDA inside xcore
+    return [".subckt toy_core VDD VRET", "rvdd VDD 0 2Meg", f"rlink VRET vdda {link}", vret_load, ".ends",
+            "xcore vdd vret toy_core", f"vret_en ret_en 0 {ret_en}", f"vact_en act_en 0 {act_en}"]
 
 
 def test_power_known_answer(tmp_path):
@@ -58,7 +58,37 @@ def test_retention_known_answer(tmp_path):
     assert values["current_vdd_ua"] == pytest.approx(0.9, rel=1e-3)
     assert values["current_vret_ua"] == pytest.approx(1.0, rel=1e-3)
     assert values["current_ua"] == pytest.approx(1.9, rel=1e-3)
-    assert values["vdda_v"] == pytest.approx(0.9, rel=1e-3)
+    assert values["vdda_v"] == pytest.approx(1.199, abs=1e-3)
+    assert values["vdda_error_mv"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_retention_counts_current_pushed_into_vret(tmp_path):
+    print("averaging a VRET current of 3 uA drawn and 1 uA pushed back in turn")
+    swing = "iswing vdda 0 pulse(-1u 3u 0 0.1n 0.1n 19.9n 40n)"
+    values, _ = run(tmp_path, "retention measure", retention_circuit(vret_load=swing),
+                    gen_benches.retention_control(140.0, 300.0))
+    assert values["current_vret_ua"] == pytest.approx(1.0, abs=0.02)
+    # only the 3 uA half counts: 0.9 + 1.5 uA, where netting would give 1.9 uA
+    assert values["current_ua"] == pytest.approx(2.4, abs=0.03)
+
+
+def test_retention_fails_when_vret_sinks(tmp_path):
+    print("expecting no retention figure with 2 uA pushed into VRET")
+    values, text = run(tmp_path, "retention measure", retention_circuit(vret_load="ipush 0 vdda 2u"),
+                       gen_benches.retention_control(140.0, 300.0))
+    assert values["current_vret_ua"] == pytest.approx(-2.0, rel=1e-2)
+    assert "current_ua" not in values
+    assert "VRET sinks current" in text
+
+
+def test_retention_fails_when_vdda_unsettled(tmp_path):
+    print("expecting no retention figure with VDDA 92 mV under VRET")
+    values, text = run(tmp_path, "retention measure", retention_circuit(link="100k"),
+                       gen_benches.retention_control(140.0, 300.0))
+    # 1.2 V over 1.3 Mohm through the 100 kohm link
+    assert values["vdda_error_mv"] == pytest.approx(92.3, rel=1e-2)
+    assert "current_ua" not in values
+    assert "VDDA is not within 10 mV of VRET" in text
 
 
 @pytest.mark.parametrize("levels", [{"ret_en": LOW}, {"act_en": HIGH}])

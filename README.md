@@ -110,8 +110,13 @@ own target of 4.0 ns at ss_cold, which stands on the pending list. Of the
 running, over its budget of 0.45 uA (design notes). The planted faults (the
 hold SNM slip, the one-flop synchroniser and the SAE delay slip caught by the
 model check) are all caught. The model's stored-1 side is 62 to 85 mV high
-against a full search on the transistors (doc/records.rst); the stored-0 side
-binds at every corner, so agreement_pct does not show it.
+against a full search on the transistors (doc/records.rst). The stored-0 side
+binds in most mismatch samples but not in all of them: in the whole run at
+9a4ce49 the stored-1 side bound at ss_cold sample 6 and fs_hot sample 12, and
+the model picked the other side in both. column_read therefore prints the
+model's error on each side and whether it picks the binding side, and the
+stored-0 side's error is a project row (model_agreement_stored_0, 15% on
+every sample).
 signoff/pending lists every open item, doc/design_notes.rst the failures met
 on the way, and doc/cpu_time.rst the CPU time of every bench.
 
