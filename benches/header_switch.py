@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readout import ReadoutError, load_waves  # noqa: E402
+from readout import ReadoutError, block_main  # noqa: E402
 
 # Sequencer timing and the rail bands (V)
 CYCLE_NS = 20.0
@@ -111,19 +111,8 @@ def count_errors(waves, vdd, vret):
 
 
 def main():
-    try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vret = float(os.environ["SIGNOFF_VRET"])
-        print(f"reading {run_dir / 'header_switch.txt'}", flush=True)
-        errors = count_errors(load_waves(run_dir / "header_switch.txt"), vdd, vret)
-    except (ReadoutError, KeyError, ValueError, OSError) as error:
-        sys.stdout.flush()
-        print(f"header_switch readout failed: {error}", file=sys.stderr)
-        return 1
-    print("checks = 4", flush=True)
-    print(f"errors = {errors}", flush=True)
-    return 0
+    return block_main("header_switch", "header_switch.txt",
+                      lambda waves, vdd: count_errors(waves, vdd, float(os.environ["SIGNOFF_VRET"])), "checks", 4)
 
 
 if __name__ == "__main__":

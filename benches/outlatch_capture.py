@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Output latch capture readout"""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readout import ReadoutError, load_waves  # noqa: E402
+from readout import ReadoutError, block_main  # noqa: E402
 
 # Pulse plan of outlatch_capture.sp: one pulse a period, SET for 1 and RESET for 0
 VALUES = [0, 1, 0, 0, 1, 1, 0]
@@ -97,17 +96,7 @@ def count_errors(waves, vdd):
 
 
 def main():
-    try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        print(f"reading {run_dir / 'outlatch.txt'}", flush=True)
-        errors = count_errors(load_waves(run_dir / "outlatch.txt"), vdd)
-    except (ReadoutError, KeyError, ValueError, OSError) as error:
-        print(f"outlatch readout failed: {error}", file=sys.stderr)
-        return 1
-    print(f"checks = {2 * len(VALUES)}")
-    print(f"errors = {errors}", flush=True)
-    return 0
+    return block_main("outlatch", "outlatch.txt", count_errors, "checks", 2 * len(VALUES))
 
 
 if __name__ == "__main__":

@@ -18,6 +18,26 @@ class ReadoutError(Exception):
     pass
 
 
+def block_main(label, filename, judge, count_name, count):
+    """Judge a block bench's waves in its run folder and print its check count and errors.
+
+    judge takes the waves and the corner's VDD and returns the failed checks.
+    """
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        path = run_dir / filename
+        print(f"reading {path}", flush=True)
+        errors = judge(load_waves(path), vdd)
+    except (ReadoutError, KeyError, ValueError, OSError) as error:
+        sys.stdout.flush()
+        print(f"{label} readout failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    print(f"{count_name} = {count}", flush=True)
+    print(f"errors = {errors}", flush=True)
+    return 0
+
+
 def load_waves(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Write driver flip readout"""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readout import ReadoutError, load_waves  # noqa: E402
+from readout import ReadoutError, block_main  # noqa: E402
 
 # Write cycles of benches/write_flip.sp, start (ns) and bit
 CYCLE_NS = 20.0
@@ -76,18 +75,7 @@ def count_errors(waves, vdd):
 
 
 def main():
-    try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        print(f"reading {run_dir / 'write_flip.txt'}", flush=True)
-        errors = count_errors(load_waves(run_dir / "write_flip.txt"), vdd)
-    except (ReadoutError, KeyError, ValueError, OSError) as error:
-        sys.stdout.flush()
-        print(f"write_flip readout failed: {error}", file=sys.stderr)
-        return 1
-    print(f"writes = {len(WRITES)}", flush=True)
-    print(f"errors = {errors}", flush=True)
-    return 0
+    return block_main("write_flip", "write_flip.txt", count_errors, "writes", len(WRITES))
 
 
 if __name__ == "__main__":

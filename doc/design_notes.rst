@@ -394,3 +394,95 @@ sense chain with two slow stages skipped left RBL at 1.57 V, and the model
 crashed instead of giving a negative margin. The block now fails only when RBL
 stays at the precharge level, and reports every slower read.
 
+
+Write ended after the precharge returned
+----------------------------------------
+
+PRE_N was the NOR of ACC and its delayed copy ACC_D, four stages after ACC
+fell, while WL fell six stages after it through WLEN, the row gate and the
+word-line driver. In every write at fs_hot and ss_cold PRE_N crossed half VDD
+0.40 to 0.55 ns before WL, so BL and BLB rose while the written cell was still
+open. PRE_N is now released by two replica rows in the control, one on WLEN
+and one on RLEN, each the decoder's row NAND3 and word-line driver loaded
+like a word line. An inverter with a low trip point on each replica line
+gates PRE_N, so the precharge returns only once both are down. The
+checkerboard's smallest gap from the last word line below 10% of VDD to PRE_N
+below 90% of VDD was 0.441 ns at fs_hot and 0.511 ns at ss_cold in single
+runs on 2026-12-25 (``signoff sim signoff/bearf.toml checkerboard``), against
+the project's row of 0.1 ns.
+
+Access time with every drawn block extracted
+--------------------------------------------
+
+The drawn column left 5.18 ns from CLK to Q at ss_cold, and the plan now asks
+for 4.8 ns with every drawn block extracted. A probe of two reads of the
+macro at ss_cold on 2026-12-25, with the write driver, flip-flop and output
+latch extracted, put GCLK at 0.46 ns after CLK, WIN at 1.14 ns, RWL at 1.78
+to 1.90 ns, SAE at half VDD at 3.06 ns, the tile's saeb at 3.30 ns, the foot
+driver's output sae_d at 3.90 ns, OUT at 4.39 to 4.46 ns and Q at half VDD
+at 4.81 to 4.89 ns. Three attempts were run on 2026-12-25 with
+``signoff sim signoff/bearf.toml checkerboard --corner ss_cold``:
+
+1. SAE driver pfet 6 to 12 um, the NAND3 before it 2 to 3 um, RLEN's pull-up
+   2 to 4 um: 5.14 ns, no error.
+2. Foot driver in the sense tile from one finger of 0.84/0.7 to two fingers,
+   1.68/0.7: 4.82 ns, no error.
+3. Foot driver 1.68/0.5 (two fingers): 4.64 ns with the header also
+   extracted, no error, and 0.511 ns of precharge gap.
+
+The foot driver was made weak to keep the latch's regeneration over many time
+steps. With the driver of attempt 3, column_read on nominal devices at tt
+found the stored-0 threshold at 319.5 mV with trtol 3 and 319.8 mV with trtol
+1, and at fs_hot four mismatch samples kept 789 mV or more of RBL swing at
+SAE.
+
+Flip-flop hold over a stopped clock not shown by simulation
+-----------------------------------------------------------
+
+bearf_dff keeps its state through a stopped clock with keeper gates in both
+latches. dff_capture stops the clock for 2 us high and 2 us low, with D
+changed while the clock is high, and checks the captured value and that the
+master does not follow D while the clock is high. With all four keeper gates
+removed from a copy, the extracted flip-flop still read no error, even with
+10 us phases at ff_hot, because the floating nodes keep their charge far
+longer than any affordable run. The bench therefore catches a master that is
+transparent while the clock is high, but static hold over a long stop rests on
+the keepers by construction and is not shown by a run.
+
+Header kick at retention entry larger than its estimate
+-------------------------------------------------------
+
+The plan estimated that the header gate's overlap would lift a floating VDDA
+4 to 5 mV above VDD when ACT_EN falls. The drawn and extracted header lifts it
+32 to 39 mV above VDD over the five corners of header_switch (run on
+2026-12-25 with ``signoff run signoff/header.toml``). The estimate counted
+only the overlap capacitance, and the channel charge released as the fingers
+turn off is the likely rest; the two were not separated in a run. The row
+allows 0.1 V, so this stands, but a larger header would need the gate's rise
+slowed.
+
+Periphery blocks abutted to the drawn column
+--------------------------------------------
+
+The write driver, flip-flop and output latch were drawn at the column's
+6.50 um pitch and checked abutted to it. The output latch's VSS rail, which
+joins the sense tile's bottom rail, met a notch in the column's VSS side
+strap, so the strap now starts 0.24 um below the rail. A trial of two
+columns side by side broke the n-well spacing rule between neighbouring sense
+tiles (0.5 um where 1.27 um is needed). That trial ran outside CI, and the
+assembled macro needs the tiles' n-wells merged or pulled in, so the item
+stands on the pending list.
+
+VRET sinks current at sf and 0 C
+--------------------------------
+
+At sf, 0 C and 1.98 V the retention bench gives no figure: over the window
+VRET sinks 40 nA net while VDD supplies 0.806 uA (single run on 2026-12-25
+with the drawn header extracted, ``signoff sim signoff/bearf.toml retention
+--corner sf_hot --at temp=0``). The VDD header is off with 0.78 V across
+280 um of pfet, and at 0 C its leakage into VDDA is larger than what the
+array draws from VDDA, so the surplus flows back through the VRET header. A
+VRET regulator that only sources would let VDDA and its decoupling drift a
+little above VRET until the array's leakage matches, which keeps the data
+but was not simulated. At ff_hot, where the row is judged, VRET sources
+0.9 nA and the figure is 1.127 uA.
