@@ -16,7 +16,7 @@ import stimulus  # noqa: E402
 ROW_ONE = 5          # stores 1 for the d_low read and the low side
 ROW_ZERO = 10        # stores 0 for the d_high read and the high side
 PERIPHERY = ["bearf_ctrl", "bearf_dff", "bearf_decoder", "bearf_write", "bearf_outlatch", "bearf_header"]
-LOW_PINS = ["A0", "A1", "A2", "A3", "D0"]
+LOW_PINS = ["A0", "A1", "A2", "A3"]
 
 # Timing of the slice, in ns
 RAMP_NS = 1.0
@@ -73,17 +73,21 @@ def slice_program(operations):
     return stimulus.Program([stimulus.Operation(*operation) for operation in operations], FIRST_EDGE_NS)
 
 
-def side_program(row, value):
-    """A write, the read at the nominal VREF, then one read each cycle for the probes of the search."""
-    return slice_program([("write", row, value)] + [("read", row)] * (1 + MAX_PROBES))
+def side_program(row):
+    """The read at the nominal VREF, then one read each cycle for the probes of the search.
+
+    The row's cell starts with its value by initial conditions (preload_lines), so no write cycle
+    comes first.
+    """
+    return slice_program([("read", row)] * (1 + MAX_PROBES))
 
 
 def high_program():
-    return side_program(ROW_ZERO, 0)
+    return side_program(ROW_ZERO)
 
 
 def low_program():
-    return side_program(ROW_ONE, 1)
+    return side_program(ROW_ONE)
 
 
 def pin_points(program):
@@ -161,7 +165,7 @@ def slice_lines(program):
 
 
 def low_program_lines():
-    """Alter commands that turn the stimulus into the write of 1 to ROW_ONE and its reads."""
+    """Alter commands that turn the stimulus into the reads of ROW_ONE."""
     points = pin_points(low_program())
     lines = []
     for pin in LOW_PINS:
@@ -179,6 +183,24 @@ def latch_nodes(netlist_text):
     raise ColumnReadError("the column netlist has neither the instance xsa nor the nets xsa_s and xsa_sb")
 
 
+def cell_nodes(netlist_text, row):
+    """Probe names of a cell's storage nodes in the schematic or the extracted column."""
+    if re.search(rf"^\s*xcell{row}\s.*\bbearf_cell\s*$", netlist_text, re.M | re.I):
+        return f"xcol.xcell{row}.q", f"xcol.xcell{row}.qb"
+    if re.search(rf"\bxcell{row}_q\b", netlist_text) and re.search(rf"\bxcell{row}_qb\b", netlist_text):
+        return f"xcol.xcell{row}_q", f"xcol.xcell{row}_qb"
+    raise ColumnReadError(f"the column netlist has neither the instance xcell{row} nor the nets xcell{row}_q and xcell{row}_qb")
+
+
+def preload_lines(netlist_text):
+    """Initial conditions that store 0 in ROW_ZERO and 1 in ROW_ONE."""
+    lines = ["* the read rows start with their values, so that each transient begins with its nominal read"]
+    for row, value in ((ROW_ZERO, 0), (ROW_ONE, 1)):
+        q, qb = cell_nodes(netlist_text, row)
+        lines.append(f".ic v({q})={'{vdd}' if value else '0'} v({qb})={'0' if value else '{vdd}'}")
+    return lines
+
+
 def search_lines(side, seed, plot, latch, full=False):
     """One side of the VREF search, as a loop in the const plot.
 
@@ -194,7 +216,7 @@ def search_lines(side, seed, plot, latch, full=False):
     rule = SIDES[side]
     flipped_test = "value > 0.5" if rule["flipped"] == 1 else "value < 0.5"
     level = "shift" if rule["sign"] > 0 else "-shift"
-    first_edge = side_program(0, 0).edge_ns(2)
+    first_edge = side_program(0).edge_ns(1)
     lines = [
         f"* {side} side",
         f"let seed = {seed}",
@@ -347,12 +369,12 @@ def main_lines(measures):
 def control_lines(latch, full_low=False):
     """The stored-0 transient with the high side, then the stored-1 transient with the low side.
 
-    Each transient writes its row and reads it at the nominal VREF, then pauses
+    Each transient reads its preloaded row at the nominal VREF, then pauses
     after every read, so that each probe of the search costs one more cycle of
-    the same transient instead of a new power-up, write and read.
+    the same transient instead of a new power-up and read.
     """
     program = high_program()
-    read_edge = program.edge_ns(1)
+    read_edge = program.edge_ns(0)
     end_ns = program.end_ns()
     pause = read_edge + PAUSE_NS
     nodes = ["sae", "xcol.rbl", "vref", *latch, "out", "outb", "q"]
@@ -425,7 +447,7 @@ def control_lines(latch, full_low=False):
     return lines
 
 
-def build_deck(header, netlist, periphery, latch, full_low=False):
+def build_deck(header, netlist, periphery, latch, preload, full_low=False):
     program = high_program()
     lines = [
         "BEARF column read slice",
@@ -441,6 +463,7 @@ def build_deck(header, netlist, periphery, latch, full_low=False):
         ".csparam vdd_v={vdd}",
     ]
     lines += slice_lines(program)
+    lines += preload
     lines += control_lines(latch, full_low)
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -661,15 +684,17 @@ def main(argv):
         if not path.is_file():
             print(f"column_read: no file {path}", file=sys.stderr)
             return 2
-    # Find the latch nodes of the schematic or the extracted column
+    # Find the latch and cell nodes of the schematic or the extracted column
     try:
-        latch = latch_nodes(Path(netlist).read_text())
+        netlist_text = Path(netlist).read_text()
+        latch = latch_nodes(netlist_text)
+        preload = preload_lines(netlist_text)
     except ColumnReadError as error:
         print(f"column_read: {error}", file=sys.stderr)
         return 2
     # Write and run the deck, timing ngspice alone
     deck = run_dir / "column_read.sp"
-    deck.write_text(build_deck(header, netlist, periphery, latch, full_low))
+    deck.write_text(build_deck(header, netlist, periphery, latch, preload, full_low))
     print(f"running {deck}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, capture_output=True, text=True)

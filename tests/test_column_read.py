@@ -23,7 +23,7 @@ SEED_HIGH = VDD + KICK - NOMINAL
 def stub_deck(shift_high, shift_low, undecided=0.0, vdd=VDD, clamp=CLAMP, full_low=False, silent=None):
     """The column_read control block on an ideal amplifier with known thresholds."""
     program = column_read.high_program()
-    edges = [program.edge_ns(cycle) for cycle in range(1, len(program.operations)) if cycle != silent]
+    edges = [program.edge_ns(cycle) for cycle in range(len(program.operations)) if cycle != silent]
     pulses = " ".join(f"{edge + 1.7:.3f}n 0 {edge + 1.9:.3f}n {vdd} {edge + 4.4:.3f}n {vdd} {edge + 4.6:.3f}n 0"
                       for edge in edges)
     lines = [
@@ -307,6 +307,29 @@ def test_latch_nodes_of_both_netlists():
         column_read.latch_nodes("X1 a b c d nfet\n")
 
 
+def test_cell_nodes_of_both_netlists():
+    print("checking the cell node names of the schematic and the extracted column")
+    schematic = (ROOT / "cells" / "bearf_column.spice").read_text()
+    assert column_read.cell_nodes(schematic, 10) == ("xcol.xcell10.q", "xcol.xcell10.qb")
+    extracted = "X44 xcell10_q WL10 BL VSS nfet\nX92 VDDA xcell10_qb xcell10_q VDD pfet\n"
+    assert column_read.cell_nodes(extracted, 10) == ("xcol.xcell10_q", "xcol.xcell10_qb")
+    # a row that the netlist lacks, and a neighbour's nets, must not pass
+    with pytest.raises(column_read.ColumnReadError):
+        column_read.cell_nodes(extracted, 5)
+    with pytest.raises(column_read.ColumnReadError):
+        column_read.cell_nodes("X1 xcell1_q a b c nfet\n", 10)
+
+
+def test_preload_stores_zero_and_one():
+    print("checking that the preload stores 0 in the stored-0 row and 1 in the stored-1 row")
+    schematic = (ROOT / "cells" / "bearf_column.spice").read_text()
+    lines = column_read.preload_lines(schematic)
+    zero, one = column_read.ROW_ZERO, column_read.ROW_ONE
+    assert f".ic v(xcol.xcell{zero}.q)=0 v(xcol.xcell{zero}.qb)={{vdd}}" in lines
+    assert f".ic v(xcol.xcell{one}.q)={{vdd}} v(xcol.xcell{one}.qb)=0" in lines
+    assert len([line for line in lines if line.startswith(".ic")]) == 2
+
+
 def test_script_without_environment_fails():
     print("checking the command outside signoff")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "column_read.py")],
@@ -385,7 +408,7 @@ def test_binding_side_in_both_orders():
 
 def test_probe_without_sae_fails_the_run(tmp_path):
     print("checking a stub whose third read has no SAE, so its probe has no measure of its own")
-    text = run_stub(tmp_path, 0.3663, 0.65, silent=3)
+    text = run_stub(tmp_path, 0.3663, 0.65, silent=2)
     assert column_read.log_failure(0, text) is not None
     assert f"search_end_high {column_read.SAE_MISSING}" in text
     with pytest.raises(column_read.ColumnReadError, match="SAE did not fire"):
