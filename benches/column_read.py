@@ -15,7 +15,7 @@ import stimulus  # noqa: E402
 
 ROW_ONE = 5          # stores 1 for the d_low read and the low side
 ROW_ZERO = 10        # stores 0 for the d_high read and the high side
-PERIPHERY = ["bearf_ctrl", "bearf_dff", "bearf_decoder", "bearf_write", "bearf_outlatch", "bearf_header"]
+PERIPHERY = ["bearf_ctrl", "bearf_dff", "bearf_decoder", "bearf_write", "bearf_outlatch", "bearf_header", "bearf_wgate"]
 LOW_PINS = ["A0", "A1", "A2", "A3"]
 
 # Timing of the slice, in ns
@@ -144,7 +144,7 @@ def slice_lines(program):
         "xdff_a3 a3 gclk a3q a3b vdd 0 bearf_dff",
         "xdff_en en gclk en_q en_qb vdd 0 bearf_dff",
         "xdff_we we gclk we_q we_qb vdd 0 bearf_dff",
-        "xdff_d0 d0 gclk d0q d0b vdd 0 bearf_dff",
+        "xdff_d0 d0 gclkw d0q d0b vdd 0 bearf_dff",
         f"xdec a0q a1q a2q a3q a0b a1b a2b a3b clamp_n wlen rlen {word_lines} {read_lines} vdd 0 bearf_decoder",
         "xwr d0q d0b wep pre_n bl blb vdd 0 bearf_write",
         f"xcol {word_lines} {read_lines} bl blb pre_n sae vref out outb vdda vdd 0 bearf_column",
@@ -152,7 +152,7 @@ def slice_lines(program):
         "cq q 0 10f",
         "xhdr act_en ret_en vdd vret vdda 0 bearf_header",
         "* gate loads of the other fifteen bit slices and flip-flops",
-        "cl_gclk gclk 0 40f",
+        "cl_gclkw gclkw 0 40f",
         "cl_pre pre_n 0 70f",
         "cl_wep wep 0 45f",
         "cl_sae sae 0 110f",
@@ -160,6 +160,8 @@ def slice_lines(program):
         f"cl_wl0 wl{ROW_ZERO} 0 28f",
         f"cl_rwl1 rwl{ROW_ONE} 0 37f",
         f"cl_rwl0 rwl{ROW_ZERO} 0 37f",
+        "* write clock gate, placed last so that the mismatch draws of the devices above stay as they are",
+        "xwg gclk en we gclkw vdd 0 bearf_wgate",
     ]
     return lines
 

@@ -8,9 +8,8 @@ xg_p1 gclk_b CLK     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.
 xg_p2 gclk_b CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up
 xg_n1 gclk_b CLK     g1  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 stack, 2x
 xg_n2 g1     CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 stack, 2x
-xgd_p GCLK gclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 22 flip-flop clocks and wire, 80 fF
-xgd_n GCLK gclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 22 flip-flop clocks and wire, 80 fF
-cw_gclk GCLK VSS 13f $ estimated wire, 100 um
+xgd_p GCLK gclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six drawn flip-flop clocks, the write clock gate and the access chain, kept strong for the address registers
+xgd_n GCLK gclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six drawn flip-flop clocks, the write clock gate and the access chain
 
 * chopper delay, seven long-channel inverters set the access window
 xc1_p c1 GCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=1 delay stage
@@ -50,21 +49,21 @@ xw_n2 w1    acc_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xwi_p win win_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the SAE chain and three gates
 xwi_n win win_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the SAE chain and three gates
 
-* replica row drivers, the decoder's row NAND3 and inverter with two inputs tied high
-xrw_nt wrep_b WLEN wrep_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack, enable on top
-xrw_nm wrep_s1 VDD wrep_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
-xrw_nb wrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
-xrw_p wrep_b WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the row NAND pull-up
-xrwi_n wl_rep wrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the word-line driver, so the fall tracks
-xrwi_p wl_rep wrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the word-line driver
-cw_wl_rep wl_rep VSS 70f $ 32 pass gates, the drawn row's wire and the decoder's estimate, rounded up
-xrr_nt rrep_b RLEN rrep_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack, enable on top
-xrr_nm rrep_s1 VDD rrep_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
-xrr_nb rrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the row stack
-xrr_p rrep_b RLEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the row NAND pull-up
-xrri_n rwl_rep rrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the word-line driver, so the fall tracks
-xrri_p rwl_rep rrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the word-line driver
-cw_rwl_rep rwl_rep VSS 70f $ 48 read-port gates, the drawn row's wire and the decoder's estimate, rounded up
+* replica row drivers, the decoder's row NAND3 and inverter at half size on half a word line's load, two inputs tied high
+xrw_nt wrep_b WLEN wrep_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack, enable on top
+xrw_nm wrep_s1 VDD wrep_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
+xrw_nb wrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
+xrw_p wrep_b WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the row NAND pull-up
+xrwi_n wl_rep wrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the word-line driver on half its load, so the fall tracks
+xrwi_p wl_rep wrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the word-line driver
+cw_wl_rep wl_rep VSS 35f $ half of a word line: 32 pass gates, the drawn row's wire and the decoder's estimate, rounded up
+xrr_nt rrep_b RLEN rrep_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack, enable on top
+xrr_nm rrep_s1 VDD rrep_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
+xrr_nb rrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
+xrr_p rrep_b RLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the row NAND pull-up
+xrri_n rwl_rep rrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the word-line driver on half its load, so the fall tracks
+xrri_p rwl_rep rrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the word-line driver
+cw_rwl_rep rwl_rep VSS 35f $ half of a read word line: 48 read-port gates, the drawn row's wire and the decoder's estimate, rounded up
 
 * replica lines low, inverters with a low trip point
 xwc_n wl_clear wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down against the weak pull-up sets a low trip point
@@ -83,7 +82,6 @@ xpi_n pre_b pre_nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xpi_p pre_b pre_nand VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the PRE_N driver
 xpd_p PRE_N pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 48 precharge gates and wire, 90 fF
 xpd_n PRE_N pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 48 precharge gates and wire, 90 fF
-cw_pre PRE_N VSS 13f $ estimated wire, 100 um
 
 * write enables WLEN and WEP = WIN and EN and WE
 xe_p1 wr_b win VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND3 pull-up
@@ -97,7 +95,6 @@ xwl_n WLEN wr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xwe_p WEP wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 write stacks and wire, 70 fF
 xwe_n WEP wr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 write stacks and wire, 70 fF
 cw_wlen WLEN VSS 8f $ estimated wire, 60 um
-cw_wep WEP VSS 8f $ estimated wire, 60 um
 
 * read select, EN and not WE
 xr_p web WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two gate loads
@@ -126,7 +123,6 @@ xsa_n2 sa1   EN  sa2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xsa_n3 sa2   web VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 stack, drives the 12 um SAE driver directly
 xsd_p SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 drawn amplifiers and wire, where 6 um took 0.66 ns from half to 90% of VDD at ss_cold
 xsd_n SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 amplifiers and wire, 140 fF
-cw_sae SAE VSS 8f $ estimated wire, 60 um
 
 * read word-line enable RLEN = WIN and EN and not WE, cut once SAE has fired
 xrl_p1 rd_b win   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND4 pull-up

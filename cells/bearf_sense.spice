@@ -8,7 +8,7 @@ xiso_v sb SAE VREF VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 * local enables, the latch fires only once the isolation pair is off
 xsi_p saeb SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 2.6:1 over the nfet puts the trip high, near where the isolation pair turns off
 xsi_n saeb SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ weak for the high trip point, sized for the drawn saeb wiring
-xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ long, two fingers ramp the drawn foot over about 0.25 ns, still many time steps of regeneration
+xsd_p sae_d saeb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ long, two fingers ramp the drawn foot over about 0.3 ns, still many time steps of regeneration
 xsd_n sae_d saeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the foot, 5 fF
 
 * cross-coupled pair

@@ -486,3 +486,42 @@ VRET regulator that only sources would let VDDA and its decoupling drift a
 little above VRET until the array's leakage matches, which keeps the data
 but was not simulated. At ff_hot, where the row is judged, VRET sources
 0.9 nA and the figure is 1.127 uA.
+
+Active power over its limit once the flip-flops were drawn
+----------------------------------------------------------
+
+With the periphery drawn, the whole sign-off at commit 1717f71 gave
+0.503 mW of active power at tt against the 0.5 mW limit, where the same
+design on the periphery's schematics gave 0.420 mW. Power runs with one
+drawn block at a time put 69 uW of the rise in the flip-flops, 9 uW in the
+write drivers and 6 uW in the output latches. The drawn flip-flop carries
+about 10 fF of wiring on its two local clock nodes, which switch every cycle
+in all 22 flip-flops. The sixteen data flip-flops now take their clock from a
+write clock gate, bearf_wgate, which passes GCLK only in a write: a latch that
+is open while GCLK is low holds EN and WE from the pins, and an AND gives
+GCLKW. The estimated wire loads on GCLK, PRE_N, WEP and SAE, which the drawn
+flip-flops, write drivers and sense tiles now carry in their own extraction,
+were removed, and the replica rows that release PRE_N were halved in size
+together with their loads. The first gate had a keeper of 0.42/0.5 on the
+latch node, which held the node at 0.39 V against a 0.42 um pass gate, so
+GCLKW ran every cycle and the macro drew 0.530 mW. With a pass gate of
+0.84 um and a keeper of l=2 the latch reaches both rails, and the macro drew
+0.458 mW at tt (single run on 2026-12-25, ``signoff sim signoff/bearf.toml
+power --corner tt``).
+
+Faster foot driver widened the offset spread
+--------------------------------------------
+
+The foot driver of 1.68/0.5 (the third access-time attempt) gave 4.64 ns at
+ss_cold, but in the whole sign-off at commit 1717f71 the read margin at
+ss_cold fell from 284 to 269 mV (mean less 3 sigma of 20 samples) and the
+model missed sample 18 at ss_cold by 15.5%, over the 15% row. That sample
+read 277 mV in the transistors against 320 mV in the model, and sat 20 to
+40 mV under the other samples at every corner. The model takes the offset of
+a standalone amplifier with its own mismatch draw, so it cannot follow one
+sample's offset, and a faster foot leaves more of the latch's mismatch in the
+decision. Run side by side on 2026-12-25 at ss_cold with 20 samples, with the
+estimated wire loads removed and half-size replica rows, the 1.68/0.7 foot
+gave a worst agreement of 11.9% and a margin of 274 mV, and the 1.68/0.5 foot
+15.2% and 269 mV. The foot driver is 1.68/0.7, and the checkerboard then gave
+4.77 ns at ss_cold.

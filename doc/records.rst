@@ -10,9 +10,10 @@ March C- on the transistors
 
 ``make march`` runs March C- with solid data backgrounds (0000 and FFFF), up
 w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, up r0, on the whole macro
-with the drawn column extracted, through ``signoff sim`` at tt and at ss_cold,
-the corner with the smallest read margin. That is 160 cycles at 50 MHz and 80
-checked reads of all 16 bits.
+with the drawn column extracted, through ``signoff sim`` at tt, at ss_cold,
+the corner with the smallest read margin, and at fs_hot, where solid words
+move the shared VREF most. That is 160 cycles at 50 MHz and 80 checked reads
+of all 16 bits.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +36,21 @@ checked reads of all 16 bits.
      - 5.33 ns
      - 95,066
      - 33.1 min
+   * - fs_hot
+     - 80
+     - 0
+     - 3.72 ns
+     - 92,848
+     - 28.0 min
 
-Run with ``make -j2 march`` on 2026-12-24 at commit 3ccf97b, two at once on the
-8-core machine; CPU time is ngspice's total analysis time from ``rusage all``.
+The tt and ss_cold rows were run with ``make -j2 march`` on 2026-12-24 at
+commit 3ccf97b, two at once on the 8-core machine, before the periphery was
+drawn. The fs_hot row was run on 2026-12-25 with ``signoff sim
+signoff/bearf.toml march --corner fs_hot --out build/march/fs_hot`` (what
+``make march-fs_hot`` runs) on the circuits of commit 6d8d3c7, with the write
+drivers, flip-flops, output latches and header extracted and the VREF network
+shared as in the macro. CPU time is ngspice's total analysis time from
+``rusage all``.
 
 A million reads on the model
 ----------------------------
@@ -182,3 +195,52 @@ in both, while the model's margin came from its stored-0 side (319.4 and
 325.6 mV), so agreement_pct read 3.6 and 4.4% although the model had the
 binding side wrong.
 
+
+Write then read with mismatch
+-----------------------------
+
+column_rw writes every row of the drawn column with alternating bits, reads
+them, then writes and reads the inverse (32 reads). With mismatch it shows
+whether a write disturbs the written cell or a read disturbs any cell. Run on
+2026-12-25 on the circuits of commit 6d8d3c7 with ``signoff sim
+signoff/column.toml column_rw --corner CORNER --samples 10`` at fs_hot and
+ss_cold, the corners of the write-end finding: no read was wrong in any of
+the 10 samples at either corner. column_rw drives its lines from the bench,
+so the control's own write end is covered by the row
+precharge_after_word_lines on the whole macro.
+
+Retention current at the crossings
+----------------------------------
+
+The retention bench was run on 2026-12-25 with the drawn header extracted and
+the figure that counts only the current drawn from VRET (``signoff sim
+signoff/bearf.toml retention --corner CORNER [--at temp=0]``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From VDD
+     - Net from VRET
+     - VDDA from VRET
+     - Figure
+   * - ff_hot
+     - 1.126 uA
+     - 0.0009 uA
+     - 0.005 mV
+     - 1.127 uA
+   * - sf_hot
+     - 0.827 uA
+     - -0.0022 uA
+     - 0.18 mV
+     - none, VRET sinks
+   * - sf, 0 C
+     - 0.806 uA
+     - -0.040 uA
+     - 1.98 mV
+     - none, VRET sinks
+
+The sf 0 C crossing read -0.011 uA on 2026-12-24 with the netted figure. VRET
+now sinks current at sf at both temperatures, because the off VDD header
+leaks more into VDDA than the array draws there. The crossing stays on the
+pending list, and the row, judged at ff_hot, is met.

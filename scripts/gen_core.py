@@ -41,8 +41,13 @@ def core_lines():
         lines.append(f"xdff_a{i} A{i} gclk a{i}_q a{i}_qb VDD VSS bearf_dff")
     lines.append("xdff_en EN gclk en_q en_qb VDD VSS bearf_dff")
     lines.append("xdff_we WE gclk we_q we_qb VDD VSS bearf_dff")
+    lines += [
+        "",
+        "* write clock gate, the data registers are clocked only by a write",
+        "xwg gclk EN WE gclkw VDD VSS bearf_wgate",
+    ]
     for j in range(BITS):
-        lines.append(f"xdff_d{j} D{j} gclk d{j}_q d{j}_qb VDD VSS bearf_dff")
+        lines.append(f"xdff_d{j} D{j} gclkw d{j}_q d{j}_qb VDD VSS bearf_dff")
 
     lines += [
         "",

@@ -25,7 +25,8 @@ carry no junction areas.
  bearf_ctrl (clock gate on CLAMP_N) <------ CLAMP -- bearf_seq (SystemVerilog, d_cosim)
    |  GCLK             PRE_N WLEN RLEN SAE WEP       | ACT_EN RET_EN READY
    v                      |                          v
- bearf_dff x22 (A, EN, WE, D)                        bearf_header (VDD, VRET -> VDDA)
+ bearf_dff x6 (A, EN, WE)                            bearf_header (VDD, VRET -> VDDA)
+ bearf_wgate -- GCLKW, writes only --> bearf_dff x16 (D)
    |                      v
    +------------> bearf_decoder (CLAMP_N) --WL0..15, RWL0..15--+
                       |                                            |
@@ -56,21 +57,30 @@ sequencer turns the retention header on at the second falling edge after
 READY falls, and a clock stopped before then leaves the array rail floating.
 An access requested while READY is low is ignored.
 
-## Drawn column
+## Drawn blocks
 
-bearf_column is drawn by layout/draw_column.py with klayout.db under the kit's
-logic rules: sixteen abutting 4.73 x 3.58 um cells and, below them, a
-6.00 x 24.68 um tile (layout/sense_tile.py) with the RBL precharge and
-bearf_sense. The latch pairs and the isolation pair are each drawn as a
-common-centroid group, with dummies on their own diffusion and every terminal
-on a rail. The column is 6.50 x 82.63 um (537 um2 by LVS in the run below). `make layout` writes
-build/gds/bearf_column.gds, which is not committed, and
-layout/plot_layout.py draws doc/bearf_column_layout.png and
-doc/bearf_sense_group.png from it.
+Five blocks are drawn with klayout.db under the kit's logic rules, one script
+each in layout/, and `make layout` writes their GDS to build/gds/, which is not
+committed. layout/plot_layout.py draws the pictures in doc/ from it.
 
-signoff/column.toml judges the drawn column alone (DRC in the kit's KLayout
-deck and Magic's full rules, LVS, and the column_rw row), and signoff/bearf.toml
-simulates its extraction (capacitance only) in every bench that holds a column.
+| Block | Script | Size | Placement |
+|---|---|---|---|
+| bearf_column | layout/draw_column.py, layout/sense_tile.py | 6.50 x 82.63 um | sixteen columns side by side |
+| bearf_write | layout/draw_write.py | 6.50 x 6.54 um | above each column, at the end of BL and BLB |
+| bearf_dff | layout/draw_dff.py | 6.50 x 11.92 um | above the write driver, 22 in all |
+| bearf_outlatch | layout/draw_outlatch.py | 6.50 x 6.08 um | under each column's sense tile |
+| bearf_header | layout/draw_header.py | 109.22 x 10.20 um | a strip beside the array, VDDA into each column |
+
+The column holds sixteen abutting 4.73 x 3.58 um cells and, below them, a
+6.00 x 24.68 um tile with the RBL precharge and bearf_sense. The latch pairs
+and the isolation pair are each drawn as a common-centroid group, with dummies
+on their own diffusion and every terminal on a rail. Each drawn block has its
+own configuration in signoff/ (column, write, dff, outlatch and header .toml)
+that judges DRC in the kit's KLayout deck and Magic's full rules, LVS, a
+planted layout slip that LVS must catch, and the block's one row on the block
+alone. signoff/bearf.toml simulates every drawn block from its extraction
+(capacitance only) in every whole-macro bench. The decoder, the control and
+the sequencer are not drawn yet and are simulated from their netlists.
 
 ## Results
 
@@ -125,7 +135,7 @@ on the way, and doc/cpu_time.rst the CPU time of every bench.
 The project needs the tools of this machine image: ngspice 45 with its XSPICE
 code models and the Icarus shim for d_cosim, Icarus Verilog, Yosys for the
 sequencer's gate netlist, the OpenROAD flow scripts for the sequencer flow,
-Magic, Netgen and KLayout for the drawn column, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under
+Magic, Netgen and KLayout for the drawn blocks, a Python with the klayout module in `$PYTHON_EXE`, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the pending list in `signoff/pending`.
@@ -137,7 +147,7 @@ corner:
 python3 -m pip install pytest numpy && make checkerboard
 ```
 
-Run the tests and the whole sign-off of both configurations, as CI does:
+Run the tests and the whole sign-off of every configuration, as CI does:
 
 ```
 make check
@@ -148,7 +158,7 @@ simulations from the cores and the memory (3.6 GB for each whole-macro run),
 and prints the sign-off's cost in CPU-minutes and its wall time.
 
 Two targets run outside CI. `make march` runs March C- on the whole macro's
-transistors at tt and ss_cold (about 35 CPU-minutes each), and
+transistors at tt, ss_cold and fs_hot (about 30 CPU-minutes each), and
 `python3 scripts/plot_datasheet.py build/signoff/bearf/spec` draws the
 datasheet's plots from a whole run, for which you need matplotlib
 (`python3 -m pip install matplotlib`). Their results are in doc/records.rst
