@@ -80,7 +80,9 @@ precharge, raises one RWL, and fires the sense amplifier about 1.2 ns later
 at the typical corner; Q changes within the same cycle and holds until the
 next read. The precharge of BL, BLB and RBL returns only after replica row
 drivers in the control show that every WL and RWL is down, so a write ends
-before its bit lines are pulled up.
+before its bit lines are pulled up. The sixteen data registers are clocked
+only in a write: a clock gate latches EN and WE while CLK is low, so both
+must be settled before the rising edge, as every input must.
 
 .. list-table::
    :header-rows: 1
@@ -94,18 +96,25 @@ before its bit lines are pulled up.
      - sf_hot
    * - CLK to valid Q, checkerboard
      - 6 ns
-     - 3.41 ns
-     - 5.18 ns
-     - 2.51 ns
-     - 4.22 ns
-     - 3.00 ns
+     - 2.89 ns
+     - 4.40 ns
+     - 2.16 ns
+     - 3.63 ns
+     - 2.59 ns
    * - CLK to valid Q, inverse
      - 6 ns
-     - 3.41 ns
-     - 5.30 ns
-     - 2.51 ns
-     - 4.22 ns
-     - 3.01 ns
+     - 2.89 ns
+     - 4.40 ns
+     - 2.16 ns
+     - 3.63 ns
+     - 2.59 ns
+   * - Precharge gap after the word lines, checkerboard
+     - 0.1 ns
+     - 0.327 ns
+     - 0.595 ns
+     - 0.211 ns
+     - 0.403 ns
+     - 0.357 ns
 
 Access time is taken at the latest Q bit to reach 10% of its rail. The
 whole-macro decks run with a relaxed tolerance that reads access times about
@@ -117,7 +126,7 @@ the checkerboard bench.
 .. figure:: bearf_read_cycle.png
 
    The last write and the first two reads of the checkerboard bench at tt:
-   Q0 and Q1 follow the words 5555 and AAAA read at 680 and 700 ns.
+   Q0 and Q1 follow the words 5555 and AAAA read at 360 and 380 ns.
 
 Retention and wake-up
 ---------------------
@@ -140,11 +149,15 @@ requested while READY is low is ignored, and Q keeps its last value.
 Results
 -------
 
-Every figure comes from the whole sign-off run of 2026-12-24 at commit
-9a4ce49 (``bash .ci/run`` on a clean clone), where every row was met; the run
-at ff40a2c, signed off with SIGNOFF PASS, gave the same values. In every bench that holds a
-column, the column is the drawn one with its extracted capacitance; the cell
-alone and the periphery are simulated from their netlists.
+Every figure comes from the whole sign-off run of 2026-12-25 at commit
+25bf981 (``bash .ci/run`` on a clean clone with an empty environment), signed
+off with SIGNOFF PASS for every configuration. In every whole-macro bench the
+column, the write drivers, the flip-flops, the output latches and the header
+are the drawn ones with their extracted capacitance; the cell alone, the
+control, the decoder and the write clock gate are simulated from their
+netlists. The cell has not changed since the run of 2026-12-24 at 9a4ce49,
+whose hold SNM values at every corner are given; the run at 25bf981 gave the
+same worst values.
 
 .. list-table::
    :header-rows: 1
@@ -164,14 +177,22 @@ alone and the periphery are simulated from their netlists.
      - 0
      - 0
      - 0
-     - extracted column
+     - drawn blocks
    * - Read margin, mean - 3 sigma of 20 samples
      - 100 mV
-     - 303 mV
-     - 284 mV
-     - 328 mV
-     - 299 mV
-     - 318 mV
+     - 289 mV
+     - 275 mV
+     - 302 mV
+     - 281 mV
+     - 297 mV
+     - extracted column
+   * - Model against transistors, worst of 20 samples
+     - 15%
+     - 6.1%
+     - 12.3%
+     - 10.0%
+     - 6.8%
+     - 7.7%
      - extracted column
    * - Hold SNM at 1.2 V, mean - 3 sigma of 30 samples
      - 100 mV
@@ -192,11 +213,11 @@ alone and the periphery are simulated from their netlists.
    * - Wake-up to first correct read
      - 500 ns
      - 108 ns
-     - 110 ns
+     - 109 ns
      - 107 ns
      - 109 ns
      - 108 ns
-     - extracted column
+     - drawn blocks
    * - Drawn column alone, every row written and read both ways, bit errors
      - 0
      - 0
@@ -205,6 +226,14 @@ alone and the periphery are simulated from their netlists.
      - 0
      - 0
      - extracted column
+   * - Write driver, flip-flop, output latch and header alone, failed checks
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - each drawn block
 
 .. list-table::
    :header-rows: 1
@@ -214,16 +243,16 @@ alone and the periphery are simulated from their netlists.
      - Figure
      - Corner
      - Source
-   * - Retention current from VDD and VRET, CLK running
+   * - Retention current from VDD and VRET drawn from the rail, CLK running
      - 3 uA
-     - 1.10 uA, with the sequencer
+     - 1.14 uA, with the sequencer
      - ff_hot
-     - extracted column and kit cells
+     - drawn blocks and kit cells
    * - Active power, alternating writes and reads
      - 0.5 mW
-     - 0.41 mW, with the sequencer
+     - 0.458 mW, with the sequencer
      - tt
-     - extracted column and kit cells
+     - drawn blocks and kit cells
    * - Read current over the RBL leakage of 15 unselected cells
      - 1000
      - 9.3e7
@@ -232,7 +261,7 @@ alone and the periphery are simulated from their netlists.
 
 The retention current and the active power include the sequencer, whose
 kit cells are simulated from their extracted layouts. With CLK running in
-retention, the sequencer's clock gate draws about 0.85 uA of the 1.10 uA.
+retention, the sequencer's clock gate draws about 0.85 uA of the 1.14 uA.
 
 .. figure:: bearf_butterfly.png
 
@@ -255,8 +284,9 @@ path, the isolation pfet's clamp level and the offset of standalone sense
 amplifiers. On a stored 0 the latch sees VDD plus the kicks less the leakage
 droop, and on a stored 1 the larger of the discharged RBL and the clamp level.
 Every column_read sample runs it and prints agreement_pct against the
-transistors' margin: 11.6% at worst over the 100 samples of the whole run at
-9a4ce49, against a limit of 15%.
+transistors' margin: 12.3% at worst over the 100 samples of the whole run at
+25bf981, against a limit of 15%, with the stored-0 side's error on its own
+(model_agreement_stored_0) at the same worst value.
 
 .. figure:: bearf_model_margin.png
 
@@ -346,6 +376,6 @@ Not drawn or characterised yet
 - column_read's one-bit slice simulates the drawn column extracted, but its
   flip-flops, write driver, output latch and header from their schematics.
 - The model's stored-1 side is not yet within 15% of the transistors.
-- At sf and 0 C, a crossing outside the corners, VRET sinks about 40 nA in
+- At sf and 0 C, a crossing outside the corners, VRET sinks about 35 nA in
   retention, so a regulator that only sources would see VDDA drift slightly
   above VRET.

@@ -9,7 +9,7 @@ Sense amplifier resolved toward the read bit line
 
 With SAE driving both the isolation pfets and the latch foot, the foot turned
 on near 0.5 V of SAE while the isolation pair stayed on until SAE reached about
-VDD - |Vtp|. During that overlap the latch pulled on RBL (about 30 fF) and on
+VDD less the pfet threshold. During that overlap the latch pulled on RBL (about 30 fF) and on
 VREF (1 pF behind 200 ohm) at once, so the soft RBL side always fell first.
 In the first column_read trial at tt a stored 0, read with RBL 336 mV above
 VREF, came out as 1. The foot now takes a local copy of SAE through an inverter
@@ -409,7 +409,9 @@ gates PRE_N, so the precharge returns only once both are down. The
 checkerboard's smallest gap from the last word line below 10% of VDD to PRE_N
 below 90% of VDD was 0.441 ns at fs_hot and 0.511 ns at ss_cold in single
 runs on 2026-12-25 (``signoff sim signoff/bearf.toml checkerboard``), against
-the project's row of 0.1 ns.
+the project's row of 0.1 ns. With the half-size replica rows and the estimated
+PRE_N wire removed, the whole run at 25bf981 gave 0.211 ns at ff_hot, the
+smallest, and 0.595 ns at ss_cold.
 
 Access time with every drawn block extracted
 --------------------------------------------
@@ -434,7 +436,13 @@ The foot driver was made weak to keep the latch's regeneration over many time
 steps. With the driver of attempt 3, column_read on nominal devices at tt
 found the stored-0 threshold at 319.5 mV with trtol 3 and 319.8 mV with trtol
 1, and at fs_hot four mismatch samples kept 789 mV or more of RBL swing at
-SAE.
+SAE. Attempt 3 widened the offset spread past what the model's agreement row
+allows (the next notes), so the foot driver went back to 1.68/0.7. With the
+estimated wire loads that the drawn blocks now carry removed and half-size
+replica rows, that gave 4.77 ns. The write clock gate then left GCLK only six
+flip-flops and the gate to drive, and the checkerboard gave 4.40 ns at ss_cold
+with no error and 0.595 ns of precharge gap (0.211 ns at ff_hot), in single
+runs on 2026-12-25.
 
 Flip-flop hold over a stopped clock not shown by simulation
 -----------------------------------------------------------
@@ -477,15 +485,15 @@ VRET sinks current at sf and 0 C
 --------------------------------
 
 At sf, 0 C and 1.98 V the retention bench gives no figure: over the window
-VRET sinks 40 nA net while VDD supplies 0.806 uA (single run on 2026-12-25
-with the drawn header extracted, ``signoff sim signoff/bearf.toml retention
---corner sf_hot --at temp=0``). The VDD header is off with 0.78 V across
+VRET sinks 35 nA net while VDD supplies 0.800 uA (single run on 2026-12-25
+at commit 25bf981 with the drawn header extracted, ``signoff sim
+signoff/bearf.toml retention --corner sf_hot --at temp=0``). The VDD header is off with 0.78 V across
 280 um of pfet, and at 0 C its leakage into VDDA is larger than what the
 array draws from VDDA, so the surplus flows back through the VRET header. A
 VRET regulator that only sources would let VDDA and its decoupling drift a
 little above VRET until the array's leakage matches, which keeps the data
 but was not simulated. At ff_hot, where the row is judged, VRET sources
-0.9 nA and the figure is 1.127 uA.
+0.9 nA and the figure is 1.137 uA.
 
 Active power over its limit once the flip-flops were drawn
 ----------------------------------------------------------

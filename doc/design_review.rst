@@ -180,9 +180,9 @@ design or in its benches.
        written cell was still open and its low node rose to 0.31 V.
      - serious
      - PRE_N is now released from two replica row drivers, one on WLEN and
-       one on RLEN, sized like the decoder's row gate and driver and loaded
-       like a word line. PRE_N returns only once both replica lines are
-       below the low trip point of their detectors.
+       one on RLEN, each the decoder's row gate and driver at half size on
+       half a word line's load. PRE_N returns only once both replica lines
+       are below the low trip point of their detectors.
      - row precharge_after_word_lines (at least 0.1 ns between the last
        word line below 10% of VDD and PRE_N below 90% of VDD, every write
        and read of the checkerboard, five corners); column_rw with 10
@@ -233,11 +233,11 @@ design or in its benches.
        tile's local enable and the SAE edge across sixteen drawn
        amplifiers, leaving 14% under the access-time limit.
      - serious
-     - A wider SAE driver and its gate, a faster RLEN rise and a foot driver
-       of two fingers in the sense tile. The target of 4.8 ns at ss_cold
-       with every drawn block extracted stays pending where it is missed,
-       with its attempts in the design notes.
-     - access_time at five corners; access_target in the pending list
+     - A wider SAE driver and its gate, a faster RLEN rise, a foot driver of
+       two fingers in the sense tile, and GCLK relieved of the sixteen data
+       registers, which the write clock gate now clocks. The attempts are in
+       the design notes.
+     - access_time at five corners against the 4.8 ns target at ss_cold
    * - Every block drawn from here puts its extracted wiring into each
        whole-macro run, with 8.9 CPU-minutes left.
      - moderate

@@ -39,18 +39,19 @@ of all 16 bits.
    * - fs_hot
      - 80
      - 0
-     - 3.72 ns
-     - 92,848
-     - 28.0 min
+     - 3.63 ns
+     - 99,076
+     - 34.1 min
 
 The tt and ss_cold rows were run with ``make -j2 march`` on 2026-12-24 at
 commit 3ccf97b, two at once on the 8-core machine, before the periphery was
 drawn. The fs_hot row was run on 2026-12-25 with ``signoff sim
 signoff/bearf.toml march --corner fs_hot --out build/march/fs_hot`` (what
-``make march-fs_hot`` runs) on the circuits of commit 6d8d3c7, with the write
-drivers, flip-flops, output latches and header extracted and the VREF network
-shared as in the macro. CPU time is ngspice's total analysis time from
-``rusage all``.
+``make march-fs_hot`` runs) at commit 25bf981, with the write drivers,
+flip-flops, output latches and header extracted and the VREF network shared as
+in the macro, beside four short runs; an earlier run on the circuits of
+6d8d3c7 had also read no error. CPU time is ngspice's total analysis time
+from ``rusage all``.
 
 A million reads on the model
 ----------------------------
@@ -202,19 +203,20 @@ Write then read with mismatch
 column_rw writes every row of the drawn column with alternating bits, reads
 them, then writes and reads the inverse (32 reads). With mismatch it shows
 whether a write disturbs the written cell or a read disturbs any cell. Run on
-2026-12-25 on the circuits of commit 6d8d3c7 with ``signoff sim
-signoff/column.toml column_rw --corner CORNER --samples 10`` at fs_hot and
-ss_cold, the corners of the write-end finding: no read was wrong in any of
-the 10 samples at either corner. column_rw drives its lines from the bench,
+2026-12-25 at commit 25bf981 with ``signoff sim signoff/column.toml column_rw
+--corner CORNER --samples 10`` at fs_hot and ss_cold, the corners of the
+write-end finding: no read was wrong in any of the 10 samples at either
+corner, as on the circuits of 6d8d3c7 earlier that day. column_rw drives its lines from the bench,
 so the control's own write end is covered by the row
 precharge_after_word_lines on the whole macro.
 
 Retention current at the crossings
 ----------------------------------
 
-The retention bench was run on 2026-12-25 with the drawn header extracted and
-the figure that counts only the current drawn from VRET (``signoff sim
-signoff/bearf.toml retention --corner CORNER [--at temp=0]``).
+The retention bench was run on 2026-12-25 at commit 25bf981 with the drawn
+header extracted and the figure that counts only the current drawn from VRET
+(``signoff sim signoff/bearf.toml retention --corner CORNER [--at temp=0]``;
+the ff_hot row is the whole sign-off's).
 
 .. list-table::
    :header-rows: 1
@@ -225,22 +227,80 @@ signoff/bearf.toml retention --corner CORNER [--at temp=0]``).
      - VDDA from VRET
      - Figure
    * - ff_hot
-     - 1.126 uA
+     - 1.136 uA
      - 0.0009 uA
      - 0.005 mV
-     - 1.127 uA
+     - 1.137 uA
    * - sf_hot
-     - 0.827 uA
+     - 0.829 uA
      - -0.0022 uA
-     - 0.18 mV
+     - 0.19 mV
      - none, VRET sinks
    * - sf, 0 C
-     - 0.806 uA
-     - -0.040 uA
-     - 1.98 mV
+     - 0.800 uA
+     - -0.035 uA
+     - 1.86 mV
      - none, VRET sinks
 
 The sf 0 C crossing read -0.011 uA on 2026-12-24 with the netted figure. VRET
 now sinks current at sf at both temperatures, because the off VDD header
 leaks more into VDDA than the array draws there. The crossing stays on the
 pending list, and the row, judged at ff_hot, is met.
+
+Read margin with the shared VREF network
+----------------------------------------
+
+column_read and the model's standalone amplifiers now see VREF through
+3.2 kohm onto 62.5 fF, the macro's network when every column reads alike. The
+table compares read_margin (mean less 3 sigma of 20 samples) in the whole run
+at 9a4ce49 with the whole run at 25bf981. The move holds the shared VREF
+together with the other changes of that interval (the drawn periphery, the
+SAE driver, the foot driver of two fingers and the preloaded read rows), which
+were not run apart at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 9a4ce49
+     - 25bf981
+     - Move
+     - Least RBL swing at SAE
+     - Model, worst sample
+   * - tt
+     - 303 mV
+     - 289.4 mV
+     - -14 mV
+     - 1369 mV
+     - 6.1%
+   * - ss_cold
+     - 284 mV
+     - 274.6 mV
+     - -9 mV
+     - 1114 mV
+     - 12.3%
+   * - ff_hot
+     - 328 mV
+     - 301.5 mV
+     - -27 mV
+     - 1519 mV
+     - 10.0%
+   * - fs_hot
+     - 299 mV
+     - 281.4 mV
+     - -18 mV
+     - 779 mV
+     - 6.8%
+   * - sf_hot
+     - 318 mV
+     - 297.3 mV
+     - -21 mV
+     - 1763 mV
+     - 7.7%
+
+In the run at 25bf981 the stored-0 side bound in all 100 samples, the model
+picked that side in every one, and the stored-1 side read correctly at the
+stored-0 side's shift every time, so it was searched in none and no stored-1
+agreement figure was printed. The stored-1 figures of the run at 9a4ce49 are
+above; the full search of that side (``make low-side``) was not rerun on the
+drawn periphery.
