@@ -257,8 +257,9 @@ the 6 ns limit. Three attempts were recorded on 2026-12-24:
 The drawn latch node needs about 1 ns after RWL to follow RBL down to the
 isolation device's clamp level, so the time from RWL to SAE cannot shrink
 without a faster path from RBL to the latch. A gated precharge of the latch
-nodes, or an nfet isolation device, would be the next step. The target stays on
-the pending list with the figure of attempt 3.
+nodes, or an nfet isolation device, would be the next step. The target then
+stood on the pending list with the figure of attempt 3, until the plan set
+4.8 ns with every drawn block extracted (the note on access time below).
 
 Crossing runs
 -------------

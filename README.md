@@ -89,7 +89,10 @@ Every figure below comes from the whole sign-off run `env -i PATH="$PATH"
 HOME="$(mktemp -d)" bash .ci/run` on a clean clone of this repository at
 commit 25bf981 on 2026-12-25 (six simulations at once on 8 cores, 25 minutes
 and 138.9 CPU-minutes), whose verdicts were SIGNOFF PASS for bearf.toml,
-column.toml, write.toml, dff.toml, outlatch.toml and header.toml. In every
+column.toml, write.toml, dff.toml, outlatch.toml and header.toml. The
+clean-clone run at 66a3b7c, which changed only documents, gave the same
+figures and verdicts at a cost of 191.1 CPU-minutes on a slower host
+(doc/cpu_time.rst). In every
 whole-macro bench the column, write drivers, flip-flops, output latches and
 header are the drawn ones, extracted with their capacitance; the cell alone
 (hold SNM, leak ratio), the control, the decoder and the write clock gate are
