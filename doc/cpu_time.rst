@@ -13,15 +13,15 @@ The whole sign-off of every configuration cost 138.9 CPU-minutes by the cost
 line of .ci/run, against a budget of 200, of which 118 were ngspice's analyses
 in the bearf.toml table. The landed design before this work cost 191.1
 CPU-minutes in its clean-clone run at 9a4ce49, and the first clean-clone run
-with the drawn periphery, at 1717f71, 152.5. The run at 66a3b7c, which
-changed only documents, gave the same figures and verdicts with the same
-Newton iterations (114,070 over the five checkerboard runs in both), but every
-bench took 17 to 70% more CPU time and the cost line read 191.1 CPU-minutes
-in 34 minutes, so the host ran slower; the budget's margin depends on the
-machine's speed as much as on the benches. In between the first two, the write drivers,
-flip-flops, output latches and header joined every whole-macro run as
-extracted layouts, and four configurations of a few CPU-seconds each joined
-the sign-off (the last table).
+with the drawn periphery, at 1717f71, 152.5. Between 9a4ce49 and 1717f71 the
+write drivers, flip-flops, output latches and header joined every whole-macro
+run as extracted layouts, and four configurations of a few CPU-seconds each
+joined the sign-off (the last table). The run at 66a3b7c, which changed only
+documents, gave the same figures and verdicts with the same Newton
+iterations as the run at 25bf981 (114,070 over the five checkerboard runs in
+both), but every bench took 17 to 70% more CPU time and the cost line read
+191.1 CPU-minutes in 34 minutes, so the host ran slower. The budget's margin
+depends on the machine's speed as much as on the benches.
 
 Two levers were measured on matched pairs of runs:
 
