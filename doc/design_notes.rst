@@ -501,9 +501,13 @@ Active power over its limit once the flip-flops were drawn
 
 With the periphery drawn, the whole sign-off at commit 1717f71 gave
 0.503 mW of active power at tt against the 0.5 mW limit, where the same
-design on the periphery's schematics gave 0.420 mW. Power runs with one
-drawn block at a time put 69 uW of the rise in the flip-flops, 9 uW in the
-write drivers and 6 uW in the output latches. The drawn flip-flop carries
+design on the periphery's schematics gave 0.420 mW. Power runs at tt with one
+drawn block at a time (single runs on 2026-12-25, ``signoff sim`` with the
+other blocks' layout keys left out of a copy of bearf.toml) put 69 uW of the
+rise in the flip-flops, 9 uW in the write drivers and 6 uW in the output
+latches. bearf_wgate has no bench of its own: the writes of the pattern
+benches show that it clocks the data registers, and the power bench that it
+holds their clock in a read. The drawn flip-flop carries
 about 10 fF of wiring on its two local clock nodes, which switch every cycle
 in all 22 flip-flops. The sixteen data flip-flops now take their clock from a
 write clock gate, bearf_wgate, which passes GCLK only in a write: a latch that
