@@ -38,8 +38,8 @@ layout: $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
 
 build/gds/bearf_column.gds: layout/sense_tile.py
 
-# Every block takes its layers and drawing helpers from the column's script
-$(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS)): layout/draw_column.py
+# Every block takes its layers and drawing primitives from one module, the column's tracks from its script
+$(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS)): layout/kit.py layout/draw_column.py
 
 build/gds/bearf_%.gds: layout/draw_%.py
 	mkdir -p build/gds

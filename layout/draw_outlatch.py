@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw_column import (  # noqa: E402
+from kit import (  # noqa: E402
     CONTACT, DIFF, LI, LICON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, VIA, BOUNDARY, Drawing)
 
 # Outline at the column's pitch

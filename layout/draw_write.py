@@ -5,8 +5,9 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw_column import (  # noqa: E402
-    BOUNDARY, CONTACT, DIFF, LI, LICON, MET1, MET2, MET2_WIDTH, NSDM, NWELL, POLY, PSDM, TAP, Drawing, nm,
+from draw_column import MET2_WIDTH  # noqa: E402
+from kit import (  # noqa: E402
+    BOUNDARY, CONTACT, DIFF, LI, LICON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, Drawing, nm,
 )
 
 # Outline at the column's pitch

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+
 # Device sizes of the sense amplifier's netlist and of the column's precharge
 # pfet: kind, w over all fingers, l (um), fingers
 DEVICES = {
@@ -43,22 +46,11 @@ FLOORPLAN_FINGERS = {
 
 # GDS layers of sky130A (layer, datatype)
 LAYERS = {
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "npc": (95, 20),
-    "boundary": (235, 4),
+    "nwell": kit.NWELL, "diff": kit.DIFF, "tap": kit.TAP, "poly": kit.POLY, "licon": kit.LICON,
+    "li": kit.LI, "mcon": kit.MCON, "met1": kit.MET1, "via": kit.VIA, "met2": kit.MET2,
+    "nsdm": kit.NSDM, "psdm": kit.PSDM, "npc": kit.NPC, "boundary": kit.BOUNDARY,
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+LABELS = {"li": kit.LABEL[kit.LI], "met1": kit.LABEL[kit.MET1], "met2": kit.LABEL[kit.MET2]}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)}
 
 # Rule values used below (um)
