@@ -124,7 +124,7 @@ def stimulus_lines(program):
     points = pin_points(program)
     for pin in ["EN", "WE", "A0", "A1", "A2", "A3", "D0"]:
         lines += stimulus.driven_input(pin.lower(), pin.lower(), points[pin])
-    lines += stimulus.driven_input("clamp", "clamp_n_b", [(0.0, 1), (CLAMP_RELEASE_NS, 0)])
+    lines += stimulus.driven_input("clamp", "clamp", [(0.0, 1), (CLAMP_RELEASE_NS, 0)])
     lines += stimulus.driven_input("act_en", "act_en", [(0.0, 1)])
     lines += stimulus.driven_input("ret_en", "ret_en", [(0.0, 0)])
     return lines
@@ -136,8 +136,7 @@ def slice_lines(program):
     read_lines = " ".join(f"rwl{k}" for k in range(stimulus.WORDS))
     lines = stimulus_lines(program)
     lines += [
-        "xclamp clamp_n_b clamp_n vdd_tb 0 bearf_tb_driver",
-        "xctrl clk clamp_n en_q we_q gclk pre_n wlen rlen sae wep vdd 0 bearf_ctrl",
+        "xctrl clk clamp en_q we_q clamp_n gclk pre_n wlen rlen sae wep vdd 0 bearf_ctrl",
         "xdff_a0 a0 gclk a0q a0b vdd 0 bearf_dff",
         "xdff_a1 a1 gclk a1q a1b vdd 0 bearf_dff",
         "xdff_a2 a2 gclk a2q a2b vdd 0 bearf_dff",

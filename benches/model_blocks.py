@@ -369,8 +369,8 @@ def timing_deck(header, vdd):
     address = ["vdd" if bit else "0" for bit in address_bits(ROW)]
     address_bar = ["0" if bit else "vdd" for bit in address_bits(ROW)]
     lines += [
-        "* a read of row ROW: EN high, WE low and CLAMP_N high, held at the rails",
-        "xctrl clk vdd vdd 0 gclk tpre_n wlen rlen tsae wep vdd 0 bearf_ctrl",
+        "* a read of row ROW: EN high, WE low and CLAMP low, held at the rails",
+        "xctrl clk 0 vdd 0 tclamp_n gclk tpre_n wlen rlen tsae wep vdd 0 bearf_ctrl",
         f"xdec {' '.join(address)} {' '.join(address_bar)} vdd wlen rlen trwl{ROW} vdd 0 model_decoder_row",
         f"xrwl_load 0 vdd vdd trwl{ROW} vdd vdd vdd 0 bearf_cell",
         "xsae_load vdd vref tsae tout toutb vdd 0 bearf_sense",

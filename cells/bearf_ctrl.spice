@@ -1,5 +1,9 @@
 * bearf_ctrl clock gate and access timing
-.subckt bearf_ctrl CLK CLAMP_N EN WE GCLK PRE_N WLEN RLEN SAE WEP VDD VSS
+.subckt bearf_ctrl CLK CLAMP EN WE CLAMP_N GCLK PRE_N WLEN RLEN SAE WEP VDD VSS
+
+* clamp inverter, the sequencer's CLAMP drives only this gate
+xcl_p CLAMP_N CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ clock gate and eight predecoder gates, 20 fF, l=0.18 because it is off in retention
+xcl_n CLAMP_N CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clock gate and eight predecoder gates, 20 fF
 
 * clock gate, CLAMP_N changes only while CLK is low
 * Every pfet here has l=0.18, because an off pfet at l=0.15 leaks about 30 nA/um at ff_hot
