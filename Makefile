@@ -1,7 +1,12 @@
 # BEARF build and sign-off
 
-PYTHON ?= python3
-PYTHON_EXE ?= python3
+# The project's Python packages live in their own virtual environment, first on
+# PATH for every recipe, so that the benches' python3 finds them too
+VENV := $(CURDIR)/build/venv
+PYTHON ?= $(VENV)/bin/python
+# The machine image names its Python with the klayout module in PYTHON_EXE
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/bearf.toml
 # Every configuration in signoff/, the included limits files aside
@@ -11,9 +16,17 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard sign
 # about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
 SIGNOFF_JOBS ?= 6
 
-.PHONY: all rtl netlists layout test signoff checkerboard march check model-sweep model-agreement error-rate low-side clean
+.PHONY: all venv rtl netlists layout test signoff checkerboard march check model-sweep model-agreement error-rate low-side clean
 
-all: rtl netlists layout
+all: venv rtl netlists layout
+
+# Create the virtual environment with the packages that the project imports
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Compile the sequencer for d_cosim
 rtl: build/rtl/bearf_seq.vvp
@@ -22,7 +35,7 @@ build/rtl/bearf_seq.vvp: rtl/bearf_seq.sv scripts/build_seq_cosim.sh
 	bash scripts/build_seq_cosim.sh
 
 # Regenerate the netlists and decks that scripts type out
-netlists: build/seq_gates/bearf_seq.json
+netlists: venv build/seq_gates/bearf_seq.json
 	$(PYTHON) scripts/gen_core.py cells/bearf_core.spice
 	$(PYTHON) scripts/gen_seq_netlist.py build/seq_gates/bearf_seq.json cells/bearf_seq_gates.spice
 	$(PYTHON) scripts/gen_benches.py
@@ -46,7 +59,7 @@ build/gds/bearf_%.gds: layout/draw_%.py
 	$(PYTHON_EXE) $< $@
 
 # Unit tests of the project's own measurements and generators
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off run of every configuration at every corner
@@ -68,12 +81,12 @@ march-%: all
 # Read margin and error rate of the model against rows and supply, outside CI. It
 # takes the extracted column and ngspice's start-up file from the last sign-off run.
 MODEL_SPICEINIT := $(CURDIR)/build/signoff/bearf/spice
-model-sweep:
+model-sweep: venv
 	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/model_sweep.py
 
 # The model against column_read's transistors for every sample of the last sign-off run, outside CI
 COLUMN_READ_RUNS ?= build/signoff/bearf/spec/column_read
-model-agreement:
+model-agreement: venv
 	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/model_agreement.py $(COLUMN_READ_RUNS) --samples 20
 
 # column_read with the stored-1 side searched in full at every corner, outside CI
@@ -85,7 +98,7 @@ low-side-%: all
 	$(SIGNOFF) sim $(CONFIG) column_read_low --corner $* --out build/low_side/$*
 
 # A million seeded reads on the model at every corner, outside CI
-error-rate:
+error-rate: venv
 	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/error_rate.py
 
 check: test signoff

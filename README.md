@@ -151,10 +151,11 @@ Magic, Netgen and KLayout for the drawn blocks, a Python with the klayout module
 on the pending list in `signoff/pending`.
 
 Set up and run the main job, a checkerboard write and read at the typical
-corner:
+corner. The first make creates a virtual environment in build/venv with the
+packages of requirements.txt, and every recipe runs with it first on PATH:
 
 ```
-python3 -m pip install pytest numpy && make checkerboard
+make checkerboard
 ```
 
 Run the tests and the whole sign-off of every configuration, as CI does:
@@ -169,10 +170,10 @@ and prints the sign-off's cost in CPU-minutes and its wall time.
 
 Two targets run outside CI. `make march` runs March C- on the whole macro's
 transistors at tt, ss_cold and fs_hot (about 30 CPU-minutes each), and
-`python3 scripts/plot_datasheet.py build/signoff/bearf/spec` draws the
-datasheet's plots from a whole run, for which you need matplotlib
-(`python3 -m pip install matplotlib`). Their results are in doc/records.rst
-and doc/datasheet.rst.
+`build/venv/bin/python scripts/plot_datasheet.py build/signoff/bearf/spec`
+draws the datasheet's plots from a whole run, for which you need matplotlib in
+the environment (`build/venv/bin/python -m pip install matplotlib`). Their
+results are in doc/records.rst and doc/datasheet.rst.
 
 ## Read-margin model
 
