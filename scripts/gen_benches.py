@@ -28,6 +28,12 @@ RESET_RELEASE_NS = 15.0
 READY_CYCLES = 4
 # VDDA within this of VRET over the whole retention window
 VDDA_SETTLED_MV = 10
+# Transconductance of the VRET pass device in the retention bench, so 3 uA costs 3 nV
+VRET_PASS_SIEMENS = 1000
+# Decoupling of the bench's VRET supply. VDDA's charge at retention entry (about 3.4 pF
+# from 1.8 V) lifts it by 0.2 mV, where 100 pF took 20 mV that only the array's leakage
+# drains, over microseconds.
+VRET_DECOUPLING = "10n"
 
 
 def supply_lines():
@@ -41,6 +47,27 @@ def supply_lines():
         "vvref vref_src 0 pwl(0 0 5n {vdd-0.25})",
         "rvref vref_src vref 200",
     ]
+
+
+def sourcing_vret_lines(lines):
+    """Feed VRET as a regulator's pass device does: it sources current with no drop and never sinks.
+
+    The rail's decoupling sits on the regulator's side of a 0 V probe, so the probe reads
+    what the macro draws from its VRET pin, whether the pass device or the decoupling gives it.
+    """
+    rail = [
+        "* VRET regulator: a pass device that sources only, with the bench supply's decoupling",
+        f"bvret vret_src vret_rail i = {VRET_PASS_SIEMENS:g} * max(v(vret_src) - v(vret_rail), 0)",
+        f"cvret vret_rail 0 {VRET_DECOUPLING}",
+        "vvret_pin vret_rail vret dc 0",
+    ]
+    out = []
+    for line in lines:
+        if line.startswith("rvret "):
+            out += rail
+        elif not line.startswith("cvret "):
+            out.append(line)
+    return out
 
 
 def input_lines(program):
@@ -195,40 +222,50 @@ def sleep_program(before, retained_cycles, after):
 def retention_control(start, stop):
     """Supply current over whole cycles once the sequencer has reached retention and VDDA sits on VRET.
 
-    Current that the array pushes back into VRET is not netted against the current
-    drawn from VDD: only the part of I(VRET) drawn from the rail counts, sample by sample.
+    The VRET part is what the macro draws at its pin, counted sample by sample only while
+    it draws, so current that the array pushes back into VRET is never netted against VDD.
     """
     window = f"from={start:.1f}n to={stop:.1f}n"
     return [
         f"meas tran i_vdd avg i(vvdd) {window}",
-        f"meas tran i_vret avg i(vvret) {window}",
-        "let vret_source = -i(vvret)",
-        "let vret_drawn = vret_source * (vret_source gt 0)",
+        f"meas tran i_vret_pin avg i(vvret_pin) {window}",
+        f"meas tran i_vret_source avg i(vvret) {window}",
+        "let vret_pin = i(vvret_pin)",
+        "let vret_drawn = vret_pin * (vret_pin gt 0)",
         f"meas tran i_vret_drawn avg vret_drawn {window}",
         f"let in_window = (time ge {start:.1f}e-9) * (time le {stop:.1f}e-9)",
-        "let vdda_error = abs(v(xcore.vdda) - v(vret)) * in_window",
+        "let vdda_error = abs(v(xcore.vdda) - v(vret_src)) * in_window",
         "let vdda_error_mv = vecmax(vdda_error) * 1e3",
         f"meas tran vdda_ret find v(xcore.vdda) at={stop:.1f}n",
+        f"meas tran vret_set find v(vret_src) at={stop:.1f}n",
+        f"meas tran vret_start find v(vret) at={start:.1f}n",
+        f"meas tran vret_stop find v(vret) at={stop:.1f}n",
         f"meas tran ret_en_v find v(ret_en) at={start:.1f}n",
         f"meas tran act_en_v find v(act_en) at={start:.1f}n",
         "let current_vdd = -i_vdd * 1e6",
-        "let current_vret = -i_vret * 1e6",
+        "let current_vret = i_vret_pin * 1e6",
+        "let source_vret = -i_vret_source * 1e6",
         "let current = current_vdd + i_vret_drawn * 1e6",
+        "let vdda_above_vret_mv = (vdda_ret - vret_set) * 1e3",
+        "let vret_rise_mv = (vret_stop - vret_start) * 1e3",
         "let in_retention = (ret_en_v gt vdd_v / 2) and (act_en_v lt vdd_v / 2)",
         "echo current_vdd_ua = $&current_vdd",
         "echo current_vret_ua = $&current_vret",
+        "echo source_vret_ua = $&source_vret",
         "echo vdda_v = $&vdda_ret",
+        "echo vdda_above_vret_mv = $&vdda_above_vret_mv",
+        "echo vret_rise_mv = $&vret_rise_mv",
         "echo vdda_error_mv = $&vdda_error_mv",
         "if in_retention = 0",
         "  echo the sequencer did not reach retention, so no current is given",
         "end",
-        "if current_vret < 0",
-        "  echo VRET sinks current over the window, so no current is given",
+        "if source_vret < 0",
+        "  echo the VRET pass device sinks current over the window, so no current is given",
         "end",
         f"if vdda_error_mv > {VDDA_SETTLED_MV}",
         f"  echo VDDA is not within {VDDA_SETTLED_MV} mV of VRET over the window, so no current is given",
         "end",
-        f"if in_retention and current_vret >= 0 and vdda_error_mv <= {VDDA_SETTLED_MV}",
+        f"if in_retention and source_vret >= 0 and vdda_error_mv <= {VDDA_SETTLED_MV}",
         "  echo current_ua = $&current",
         "end",
     ]
@@ -242,10 +279,10 @@ def retention_bench():
     sleep_ns = program.edge_ns(sleep_cycle) + 1.0
     start = program.edge_ns(sleep_cycle + 10)
     stop = program.edge_ns(sleep_cycle + 18)
-    body = supply_lines() + input_lines(program)
+    body = sourcing_vret_lines(supply_lines()) + input_lines(program)
     body += gate_sequencer_lines(RESET_RELEASE_NS, [(0.0, 0), (sleep_ns, 1)]) + macro_lines()
     body += [".csparam vdd_v={vdd}"]
-    saves = "i(vvdd) i(vvret) v(xcore.vdda) v(vret) v(ret_en) v(act_en)"
+    saves = "i(vvdd) i(vvret) i(vvret_pin) v(xcore.vdda) v(vret) v(vret_src) v(ret_en) v(act_en)"
     return deck("BEARF retention current with CLK running", body, program.end_ns(), saves,
                 retention_control(start, stop)), None
 

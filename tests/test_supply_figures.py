@@ -13,9 +13,15 @@ import gen_benches  # noqa: E402
 HIGH, LOW = "{vdd}", "0"
 
 
-def run(tmp_path, title, circuit, control):
+# VRET as the retention bench feeds it, and as a resistor that can also sink
+SOURCING_RAIL = gen_benches.sourcing_vret_lines(["rvret vret_src vret 10", "cvret vret 0 100p"])
+RESISTIVE_RAIL = ["rvret vret_src vret 10", "cvret vret_src 0 100p", "vvret_pin vret_src vret dc 0"]
+
+
+def run(tmp_path, title, circuit, control, rail=None):
+    rail = ["vvret vret 0 {vret}"] if rail is None else ["vvret vret_src 0 {vret}", *rail]
     deck = [title, ".param vdd=1.8 vret=1.2", ".csparam vdd_v={vdd}", ".csparam vret_v={vret}",
-            "vvdd vdd 0 {vdd}", "vvret vret 0 {vret}", *circuit,
+            "vvdd vdd 0 {vdd}", *rail, *circuit,
             ".tran 1n 400n", ".control", "set num_threads=1", "run", *control, "quit", ".endc", ".end"]
     path = tmp_path / "deck.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -54,9 +60,11 @@ def test_power_needs_active_sequencer(tmp_path, levels):
 
 def test_retention_known_answer(tmp_path):
     print("averaging a known 0.9 uA on VDD and 1 uA on VRET")
-    values, _ = run(tmp_path, "retention measure", retention_circuit(), gen_benches.retention_control(140.0, 300.0))
+    values, _ = run(tmp_path, "retention measure", retention_circuit(), gen_benches.retention_control(140.0, 300.0),
+                    SOURCING_RAIL)
     assert values["current_vdd_ua"] == pytest.approx(0.9, rel=1e-3)
     assert values["current_vret_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert values["source_vret_ua"] == pytest.approx(1.0, rel=1e-3)
     assert values["current_ua"] == pytest.approx(1.9, rel=1e-3)
     assert values["vdda_v"] == pytest.approx(1.199, abs=1e-3)
     assert values["vdda_error_mv"] == pytest.approx(1.0, rel=1e-2)
@@ -66,25 +74,45 @@ def test_retention_counts_current_pushed_into_vret(tmp_path):
     print("averaging a VRET current of 3 uA drawn and 1 uA pushed back in turn")
     swing = "iswing vdda 0 pulse(-1u 3u 0 0.1n 0.1n 19.9n 40n)"
     values, _ = run(tmp_path, "retention measure", retention_circuit(vret_load=swing),
-                    gen_benches.retention_control(140.0, 300.0))
+                    gen_benches.retention_control(140.0, 300.0), SOURCING_RAIL)
     assert values["current_vret_ua"] == pytest.approx(1.0, abs=0.02)
     # only the 3 uA half counts: 0.9 + 1.5 uA, where netting would give 1.9 uA
     assert values["current_ua"] == pytest.approx(2.4, abs=0.03)
 
 
-def test_retention_fails_when_vret_sinks(tmp_path):
-    print("expecting no retention figure with 2 uA pushed into VRET")
-    values, text = run(tmp_path, "retention measure", retention_circuit(vret_load="ipush 0 vdda 2u"),
-                       gen_benches.retention_control(140.0, 300.0))
+def test_retention_current_pushed_into_vret_lifts_the_rail(tmp_path):
+    print("pushing 2 uA into VRET: the pass device gives nothing and the rail takes it")
+    values, _ = run(tmp_path, "retention measure", retention_circuit(vret_load="ipush 0 vdda 2u"),
+                    gen_benches.retention_control(140.0, 300.0), SOURCING_RAIL)
     assert values["current_vret_ua"] == pytest.approx(-2.0, rel=1e-2)
+    assert values["source_vret_ua"] == pytest.approx(0.0, abs=1e-6)
+    # 2 uA into 10 nF over 160 ns
+    assert values["vret_rise_mv"] == pytest.approx(0.032, rel=0.05)
+    assert values["current_ua"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_retention_fails_when_the_rail_is_pushed_off(tmp_path):
+    print("expecting no retention figure when 1 mA pushed into VRET lifts VDDA past 10 mV")
+    values, text = run(tmp_path, "retention measure", retention_circuit(vret_load="ipush 0 vdda 1m"),
+                       gen_benches.retention_control(140.0, 300.0), SOURCING_RAIL)
+    assert values["vdda_error_mv"] > 10
     assert "current_ua" not in values
-    assert "VRET sinks current" in text
+    assert "VDDA is not within 10 mV of VRET" in text
+
+
+def test_retention_fails_when_the_rail_sinks(tmp_path):
+    print("expecting no retention figure from a resistive VRET that takes 2 uA back")
+    values, text = run(tmp_path, "retention measure", retention_circuit(vret_load="ipush 0 vdda 2u"),
+                       gen_benches.retention_control(140.0, 300.0), RESISTIVE_RAIL)
+    assert values["source_vret_ua"] == pytest.approx(-2.0, rel=1e-2)
+    assert "current_ua" not in values
+    assert "the VRET pass device sinks current" in text
 
 
 def test_retention_fails_when_vdda_unsettled(tmp_path):
     print("expecting no retention figure with VDDA 92 mV under VRET")
     values, text = run(tmp_path, "retention measure", retention_circuit(link="100k"),
-                       gen_benches.retention_control(140.0, 300.0))
+                       gen_benches.retention_control(140.0, 300.0), SOURCING_RAIL)
     # 1.2 V over 1.3 Mohm through the 100 kohm link
     assert values["vdda_error_mv"] == pytest.approx(92.3, rel=1e-2)
     assert "current_ua" not in values
@@ -95,6 +123,6 @@ def test_retention_fails_when_vdda_unsettled(tmp_path):
 def test_retention_needs_retained_state(tmp_path, levels):
     print(f"expecting no retention figure with {levels}")
     values, text = run(tmp_path, "retention measure", retention_circuit(**levels),
-                       gen_benches.retention_control(140.0, 300.0))
+                       gen_benches.retention_control(140.0, 300.0), SOURCING_RAIL)
     assert "current_ua" not in values
     assert "the sequencer did not reach retention" in text
