@@ -18,10 +18,6 @@ ROW_NAND_P = (1.0, 0.15, "on in retention, so minimum length")
 ROW_INV_N = (1.5, 0.15, "word-line fall within the access window")
 ROW_INV_P = (6.0, 0.2, "word-line rise under 200 ps with margin, l=0.2 for retention leakage")
 
-WORD_LINE_WIRE_UM = 60
-PREDECODE_WIRE_UM = 50
-WIRE_FF_PER_UM = 0.13
-
 
 def device(name, drain, gate, source, body, model, size):
     width, length, reason = size
@@ -50,10 +46,6 @@ def inverter(name, out, inp, n_size, p_size):
     ]
 
 
-def wire(net, length_um):
-    return f"cw_{net.lower()} {net} VSS {length_um * WIRE_FF_PER_UM:.1f}f $ estimated wire, {length_um} um"
-
-
 def netlist():
     ports = (["A0", "A1", "A2", "A3", "A0B", "A1B", "A2B", "A3B", "CLAMP_N", "WLEN", "RLEN"]
              + [f"WL{k}" for k in range(16)] + [f"RWL{k}" for k in range(16)] + ["VDD", "VSS"])
@@ -76,7 +68,6 @@ def netlist():
             lines += nand3(f"{group}{i}_nand", f"{group}{i}_b", high_literal, low_literal, "CLAMP_N",
                            PRE_NAND_N, PRE_NAND_P)
             lines += inverter(f"{group}{i}_inv", f"{group}{i}", f"{group}{i}_b", PRE_INV_N, PRE_INV_P)
-            lines.append(wire(f"{group}{i}", PREDECODE_WIRE_UM))
 
     # row drivers, row k = 4 j + i
     for k in range(16):
@@ -86,7 +77,6 @@ def netlist():
             name = f"{line.lower()}{k}"
             lines += nand3(f"{name}_nand", f"{name}_b", enable, f"pb{j}", f"pa{i}", ROW_NAND_N, ROW_NAND_P)
             lines += inverter(f"{name}_inv", f"{line}{k}", f"{name}_b", ROW_INV_N, ROW_INV_P)
-            lines.append(wire(f"{line}{k}", WORD_LINE_WIRE_UM))
 
     lines += ["", ".ends bearf_decoder", ""]
     return "\n".join(lines)
