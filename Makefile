@@ -50,6 +50,8 @@ LAYOUT_BLOCKS := $(patsubst layout/draw_%.py,%,$(wildcard layout/draw_*.py))
 layout: $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
 
 build/gds/bearf_column.gds: layout/sense_tile.py
+build/gds/bearf_decoder.gds: scripts/gen_decoder.py
+build/gds/bearf_wgate.gds: layout/draw_dff.py
 
 # Every block takes its layers and drawing primitives from one module, the column's tracks from its script
 $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS)): layout/kit.py layout/draw_column.py

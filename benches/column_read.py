@@ -679,15 +679,20 @@ def main(argv):
     except (KeyError, ValueError) as error:
         print(f"column_read: missing or bad environment: {error}", file=sys.stderr)
         return 2
-    # Check every included file
-    periphery = [ROOT / "cells" / f"{block}.spice" for block in PERIPHERY]
-    for path in [Path(header), Path(netlist), *periphery]:
+    # Check every included file, taking a block's schematic only where the netlist holds no extraction of it
+    for path in (Path(header), Path(netlist)):
+        if not path.is_file():
+            print(f"column_read: no file {path}", file=sys.stderr)
+            return 2
+    netlist_text = Path(netlist).read_text()
+    periphery = model_blocks.project_cells(netlist_text, PERIPHERY)
+    print("column_read: blocks simulated from their schematics: " + (" ".join(path.stem for path in periphery) or "none"))
+    for path in periphery:
         if not path.is_file():
             print(f"column_read: no file {path}", file=sys.stderr)
             return 2
     # Find the latch and cell nodes of the schematic or the extracted column
     try:
-        netlist_text = Path(netlist).read_text()
         latch = latch_nodes(netlist_text)
         preload = preload_lines(netlist_text)
     except ColumnReadError as error:

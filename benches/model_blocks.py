@@ -44,10 +44,6 @@ SINK_PER_VOLT = 23e-6       # sink current per volt of VDD, about 1.7 V of RBL o
 # Control and decoder transient, in ns
 CLOCK_EDGE_NS = 0.1
 TIMING_END_NS = 6.0
-# Gate load of a decoder device cut from the timing block, in fF per um2 and per um of width.
-# 3.9 eps0 over the 4.0 to 4.4 nm oxide of nfet_01v8 and pfet_01v8, and the kit's cgso and cgdo.
-OXIDE_CAP = 8.3
-OVERLAP_PER_WIDTH = {"nfet": 0.24, "pfet": 0.05}
 
 # Sense amplifier, volts and ns
 SENSE_COPIES = 4
@@ -270,96 +266,11 @@ def column_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def device_size(line, key):
-    found = re.search(rf"\b{key}=({NUMBER})", line)
-    if not found:
-        raise BlockError(f"no {key}= on the decoder line: {line.strip()}")
-    return float(found.group(1))
-
-
-def gate_capacitance(line):
-    """Gate load of one decoder device that the timing block leaves out, in farads, from its W and L."""
-    width, length = device_size(line, "w"), device_size(line, "l")
-    overlap = OVERLAP_PER_WIDTH["pfet" if "pfet" in line else "nfet"]
-    return (width * length * OXIDE_CAP + 2 * width * overlap) * 1e-15
-
-
-def row_nand(decoder_text, row, name, predecode, count):
-    """The RWL NAND3 of one left-out row as kit devices with m=count, its predecode inputs tied as in a read."""
-    lines = []
-    for line in decoder_text.splitlines():
-        if not line.lower().startswith(f"xrwl{row}_nand_"):
-            continue
-        body, _, reason = line.partition("$")
-        fields = body.split()
-        fields[0] = fields[0].lower().replace(f"xrwl{row}_", f"x{name}_")
-        for index in range(1, 5):
-            node = fields[index]
-            if node.startswith(f"rwl{row}_"):
-                fields[index] = node.replace(f"rwl{row}_", f"{name}_")
-            elif node in predecode:
-                fields[index] = predecode[node]
-        lines.append(" ".join(fields) + f" m={count} $ {reason.strip()}")
-    if len(lines) != 6:
-        raise BlockError(f"row {row} of the decoder has {len(lines)} RWL NAND devices, 6 expected")
-    return lines
-
-
-def decoder_cut(decoder_text, row):
-    """The selected row's RWL driver and its two predecode gates, as a subcircuit.
-
-    The address is static through a read, so the other predecode gates are left out, and
-    the left-out rows' gates on WLEN and on the two predecode lines become capacitors from
-    their W and L. RLEN switches, and a left-out row's NAND loads it through its floating
-    stack, so those rows stay as kit devices, one instance with m= for each state of
-    their predecode inputs.
-    """
-    pa, pb = row & 3, row >> 2
-    kept_names = (f"xpa{pa}_", f"xpb{pb}_", f"xrwl{row}_")
-    kept_wires = (f"cw_pa{pa}", f"cw_pb{pb}", f"cw_rwl{row}")
-    loads = {"WLEN": 0.0, f"pa{pa}": 0.0, f"pb{pb}": 0.0}
-    counts = dict.fromkeys(loads, 0)
-    kept = []
-    for line in decoder_text.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith(("x", "c")):
-            continue
-        name = fields[0].lower()
-        if name.startswith(kept_names) or name in kept_wires:
-            kept.append(line)
-        elif name.startswith("xwl") and fields[2] in loads:
-            loads[fields[2]] += gate_capacitance(line)
-            counts[fields[2]] += 1
-    if len(kept) != 2 * 9 + 9:
-        raise BlockError(f"the decoder cut holds {len(kept)} lines, 27 expected")
-    if counts != {"WLEN": 32, f"pa{pa}": 8, f"pb{pb}": 8}:
-        raise BlockError(f"the decoder cut replaced the gates {counts}, not 16 and 4 word-line NANDs")
-
-    # Left-out RWL NANDs, grouped by which of their predecode lines is high
-    groups = {}
-    for other in range(16):
-        if other != row:
-            groups.setdefault((other >> 2 == pb, other & 3 == pa), []).append(other)
-    ports = f"A0 A1 A2 A3 A0B A1B A2B A3B CLAMP_N WLEN RLEN RWL{row} VDD VSS"
-    lines = [f".subckt model_decoder_row {ports}", *kept]
-    for (pb_high, pa_high), rows in sorted(groups.items()):
-        predecode = {f"pb{rows[0] >> 2}": f"pb{pb}" if pb_high else "VSS",
-                     f"pa{rows[0] & 3}": f"pa{pa}" if pa_high else "VSS"}
-        lines.append(f"* RWL NANDs of rows {' '.join(map(str, rows))}")
-        lines += row_nand(decoder_text, rows[0], f"rwl_rows{rows[0]}", predecode, len(rows))
-    for net, capacitance in loads.items():
-        lines.append(f"cg_{net.lower()} {net} VSS {capacitance * 1e15:.2f}f "
-                     f"$ word-line NAND gates of the left-out rows, W L Cox and overlap")
-    lines.append(".ends model_decoder_row")
-    return lines
-
-
-def timing_deck(header, vdd):
-    """RWL to SAE of the control and the selected row's decoder path on one read, with a static address
-    and the slice's loads."""
-    cells = [ROOT / "cells" / f"{name}.spice" for name in ("bearf_cell", "bearf_sense", "bearf_ctrl")]
-    lines = deck_head("BEARF model blocks, read timing", header, cells)
-    lines += decoder_cut((ROOT / "cells" / "bearf_decoder.spice").read_text(), ROW)
+def timing_deck(header, netlist, vdd):
+    """RWL to SAE of the control and the whole decoder on one read, with a static address and the slice's
+    loads; the control and the decoder are their extractions where the netlist holds them."""
+    cells = project_cells(Path(netlist).read_text(), ["bearf_cell", "bearf_sense", "bearf_ctrl", "bearf_decoder"])
+    lines = deck_head("BEARF model blocks, read timing", header, [netlist, *cells])
     half = vdd / 2
     lines += [
         f"vvdd vdd 0 dc {vdd:g}",
@@ -368,10 +279,12 @@ def timing_deck(header, vdd):
     lines += driven("clk", "clk", [(0.0, 0), (CLOCK_EDGE_NS, 1)], vdd)
     address = ["vdd" if bit else "0" for bit in address_bits(ROW)]
     address_bar = ["0" if bit else "vdd" for bit in address_bits(ROW)]
+    word_lines = " ".join(f"twl{k}" for k in range(16))
+    read_lines = " ".join(f"trwl{k}" for k in range(16))
     lines += [
         "* a read of row ROW: EN high, WE low and CLAMP low, held at the rails",
         "xctrl clk 0 vdd 0 tclamp_n gclk tpre_n wlen rlen tsae wep vdd 0 bearf_ctrl",
-        f"xdec {' '.join(address)} {' '.join(address_bar)} vdd wlen rlen trwl{ROW} vdd 0 model_decoder_row",
+        f"xdec {' '.join(address)} {' '.join(address_bar)} vdd wlen rlen {word_lines} {read_lines} vdd 0 bearf_decoder",
         f"xrwl_load 0 vdd vdd trwl{ROW} vdd vdd vdd 0 bearf_cell",
         "xsae_load vdd vref tsae tout toutb vdd 0 bearf_sense",
         "xpre_load vdd tpre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
@@ -409,7 +322,7 @@ def sense_deck(header, netlist, vdd, column_cap, delay, data_file, copies=SENSE_
     """Cell currents and pin capacitances, then standalone amplifiers: offset by bisection of the
     RBL level, and the latch input of a stored 1 read by a cell on the first amplifier's RBL."""
     netlist_text = Path(netlist).read_text()
-    cells = project_cells(netlist_text, ["bearf_cell", "bearf_sense"]) + [ROOT / "cells" / "bearf_outlatch.spice"]
+    cells = project_cells(netlist_text, ["bearf_cell", "bearf_sense", "bearf_outlatch"])
     lines = deck_head("BEARF model blocks, cells and sense amplifier", header, [netlist, *cells],
                       OPTIONS + "\n" + LEAKAGE_GMIN)
     lines += cell_lines(vdd)
@@ -785,7 +698,7 @@ def measure(header, netlist, work_dir, copies=SENSE_COPIES):
 
     # Run the timing deck
     deck = work_dir / "model_timing.sp"
-    deck.write_text(timing_deck(header, vdd))
+    deck.write_text(timing_deck(header, netlist, vdd))
     text, cpu["timing"] = run_ngspice(deck)
     read["delay"] = parse_timing(text)
 

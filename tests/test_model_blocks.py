@@ -186,34 +186,6 @@ def test_clamp_read_off_its_delay_or_without_a_fall_fails():
     assert slow["clamp_rbl"] == pytest.approx(1.6)
 
 
-# Decoder cut of the timing block
-
-def test_decoder_cut_keeps_the_read_path():
-    print("checking that the cut keeps row 10's RWL driver, two predecode gates and 15 rows of RLEN load")
-    text = (ROOT / "cells" / "bearf_decoder.spice").read_text()
-    lines = model_blocks.decoder_cut(text, 10)
-    names = [line.split()[0].lower() for line in lines if line.lower().startswith("x")]
-    assert sum(name.startswith("xrwl10_") for name in names) == 8
-    assert sum(name.startswith(("xpa2_", "xpb2_")) for name in names) == 16
-    assert not any(name.startswith(("xpa0_", "xpb3_", "xwl")) for name in names)
-    rows = [int(line.split("m=")[1].split()[0]) for line in lines if "_nand_nt" in line and "m=" in line]
-    assert sorted(rows) == [3, 3, 9]
-    loads = {line.split()[1]: float(line.split()[3][:-1]) for line in lines if line.startswith("cg_")}
-    # 16 NAND3 enables of W=2 and W=1 at L=0.15: 16 * (0.45 * 8.3 + 2 * (2 * 0.24 + 1 * 0.05)) fF
-    assert loads["WLEN"] == pytest.approx(16 * (0.45 * 8.3 + 2 * 0.53), rel=1e-3)
-
-
-def test_decoder_cut_of_a_changed_decoder_fails():
-    print("checking that a decoder without one of row 10's devices fails the cut")
-    text = (ROOT / "cells" / "bearf_decoder.spice").read_text()
-    broken = "\n".join(line for line in text.splitlines() if not line.startswith("xrwl10_inv_p"))
-    with pytest.raises(model_blocks.BlockError, match="27 expected"):
-        model_blocks.decoder_cut(broken, 10)
-    broken = "\n".join(line for line in text.splitlines() if not line.startswith("xwl3_nand_nt"))
-    with pytest.raises(model_blocks.BlockError, match="replaced"):
-        model_blocks.decoder_cut(broken, 10)
-
-
 def test_header_vdd():
     print("checking that the header's VDD is read once and that a header without it fails")
     assert model_blocks.header_vdd(".param vdd=1.62\n.param vret=1.2\n") == pytest.approx(1.62)
@@ -229,3 +201,18 @@ def test_script_without_files_fails(tmp_path):
                              str(tmp_path / "none.spice"), str(STUB_CELLS), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# Schematics taken only for blocks that the netlist does not hold
+
+def test_project_cells_leaves_out_extracted_blocks():
+    print("checking that a block extracted in the netlist is not taken from its schematic")
+    netlist = "* extracted\n.SUBCKT bearf_dff D CLK Q QB VDD VSS\n.ends\n.subckt bearf_column_x A\n.ends\n"
+    paths = model_blocks.project_cells(netlist, ["bearf_dff", "bearf_column", "bearf_ctrl"])
+    assert [path.name for path in paths] == ["bearf_column.spice", "bearf_ctrl.spice"]
+
+
+def test_project_cells_of_an_empty_netlist_takes_every_schematic():
+    print("checking that an empty netlist takes every schematic, in the order asked")
+    paths = model_blocks.project_cells("", ["bearf_write", "bearf_header"])
+    assert [path.name for path in paths] == ["bearf_write.spice", "bearf_header.spice"]
