@@ -213,39 +213,47 @@ precharge_after_word_lines on the whole macro.
 Retention current at the crossings
 ----------------------------------
 
-The retention bench was run on 2026-12-25 at commit 25bf981 with the drawn
-header extracted and the figure that counts only the current drawn from VRET
-(``signoff sim signoff/bearf.toml retention --corner CORNER [--at temp=0]``;
-the ff_hot row is the whole sign-off's).
+The retention bench feeds VRET through a pass device that can only source
+current and has no drop while it sources (a behavioural element of 1 kS), as
+a regulator does, behind the 10 nF decoupling of the bench's supply. The
+figure is I(VDD) plus the current that the macro draws at its VRET pin,
+counted only while it draws, averaged over eight whole cycles once VDDA is
+within 10 mV of the VRET setting. Current that the array pushes back into
+VRET lifts the rail instead of flowing back through the source. The runs
+below were made on 2026-12-25 at commit cdaf71b, with the
+drawn header extracted (``signoff sim signoff/bearf.toml retention --corner
+CORNER [--at temp=0]``; the ff_hot row is the whole sign-off's).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - From VDD
-     - Net from VRET
-     - VDDA from VRET
+     - At the VRET pin
+     - From the pass device
+     - VDDA above the VRET setting
      - Figure
    * - ff_hot
-     - 1.136 uA
-     - 0.0009 uA
-     - 0.005 mV
-     - 1.137 uA
-   * - sf_hot
-     - 0.829 uA
-     - -0.0022 uA
-     - 0.19 mV
-     - none, VRET sinks
+     - 1.131 uA
+     - 0.0010 uA
+     - 0 uA
+     - 1.9 mV
+     - 1.132 uA
    * - sf, 0 C
-     - 0.800 uA
-     - -0.035 uA
-     - 1.86 mV
-     - none, VRET sinks
+     - 0.799 uA
+     - -0.032 uA
+     - 0 uA
+     - 2.0 mV
+     - 0.799 uA
 
-The sf 0 C crossing read -0.011 uA on 2026-12-24 with the netted figure. VRET
-now sinks current at sf at both temperatures, because the off VDD header
-leaks more into VDDA than the array draws there. The crossing stays on the
-pending list, and the row, judged at ff_hot, is met.
+At both corners VDDA comes out of active mode about 2 mV above the setting,
+the charge of VDDA shared with the rail's decoupling, and the pass device
+gives nothing over the window. At sf and 0 C the off VDD header leaks 32 nA
+more into VDDA than the array draws, which lifts the rail by 3.2 mV a
+millisecond. Left alone, VDDA would rise until the array's leakage met the
+header's, with no current from VRET. The figure is then I(VDD) alone. With
+the resistive source used before, the same crossing sank 35 nA and gave no
+figure.
 
 Read margin with the shared VREF network
 ----------------------------------------
