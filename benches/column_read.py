@@ -441,7 +441,8 @@ def control_lines(latch, full_low=False):
     lines += ["  " + line for line in search_lines("low", "tran2.seed_low", "tran2", latch, full_low)]
     lines += [
         "end",
-        # Leave the paused transient behind
+        # Count the Newton iterations of both transients, then leave the paused one behind
+        "rusage totiter",
         "quit",
         ".endc",
     ]
@@ -507,6 +508,16 @@ def parse_results(text, vdd, full_low=False):
                 raise ColumnReadError(f"the {side} side reports {count:.0f} probes, {len(rows)} printed")
         probes[f"{side}_status"] = status
     return margin_from(measured, probes, vdd, full_low)
+
+
+def newton_iterations(text):
+    """Newton iterations of the whole ngspice session, from its one rusage line."""
+    counts = re.findall(r"^Total iterations\s*=\s*(\S+)\s*$", text, re.M)
+    if len(counts) != 1:
+        raise ColumnReadError(f"{len(counts)} 'Total iterations' lines in the ngspice output, 1 expected")
+    if not counts[0].isdigit():
+        raise ColumnReadError(f"garbled iteration count '{counts[0]}'")
+    return int(counts[0])
 
 
 def check_status(side, status, full=False):
@@ -713,12 +724,14 @@ def main(argv):
     # Judge the search and print the figures
     try:
         figures = parse_results(result.stdout, vdd, full_low)
+        iterations = newton_iterations(result.stdout)
     except ColumnReadError as error:
         print(f"column_read: {error}", file=sys.stderr)
         return 1
     for line in report_lines(figures):
         print(line)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"newton_iterations = {iterations}")
     print(f"cpu_s = {cpu:.1f}", flush=True)
 
     # Predict the same sample from its own block simulations

@@ -43,11 +43,15 @@ def parse_rusage(text):
 
 
 def parse_command(text):
-    """The CPU seconds that a command bench prints as cpu_s."""
+    """The CPU seconds that a command bench prints as cpu_s, and its Newton iterations where it prints them."""
     values = values_of(text, "cpu_s")
     if len(values) != 1:
         raise TableError(f"{len(values)} cpu_s lines, 1 expected")
-    return {"analysis_s": values[0], "iterations": None, "points": None, "load_s": None}
+    iterations = values_of(text, "newton_iterations")
+    if len(iterations) > 1:
+        raise TableError(f"{len(iterations)} newton_iterations lines, at most 1 expected")
+    return {"analysis_s": values[0], "iterations": iterations[0] if iterations else None, "points": None,
+            "load_s": None}
 
 
 def run_totals(folder):
@@ -111,9 +115,45 @@ def rst_table(runs, unmeasured, title):
     return "\n".join(lines) + "\n"
 
 
+def iteration_total(signoff_dir):
+    """Newton iterations over every configuration's runs, and the runs that count none."""
+    signoff_dir = Path(signoff_dir)
+    spec_dirs = sorted(path for path in signoff_dir.glob("*/spec") if path.is_dir())
+    if not spec_dirs:
+        raise TableError(f"no spec folder under {signoff_dir}")
+    total, counted, uncounted = 0, 0, {}
+    for spec_dir in spec_dirs:
+        runs, unmeasured = collect(spec_dir)
+        for (bench, _), entries in runs.items():
+            for entry in entries:
+                if entry["iterations"] is None:
+                    uncounted[bench] = uncounted.get(bench, 0) + 1
+                else:
+                    total += int(entry["iterations"])
+                    counted += 1
+        for bench, count in unmeasured.items():
+            uncounted[bench] = uncounted.get(bench, 0) + count
+    return total, counted, uncounted
+
+
+def iteration_line(signoff_dir):
+    total, counted, uncounted = iteration_total(signoff_dir)
+    line = f"Newton iterations: {total} in {counted} ngspice runs"
+    if uncounted:
+        line += "; runs that report none: " + ", ".join(f"{bench} ({count})" for bench, count in sorted(uncounted.items()))
+    return line
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--iterations":
+        try:
+            print(iteration_line(argv[2]))
+        except TableError as error:
+            print(f"cpu_table: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
-        print("usage: cpu_table.py SPEC_FOLDER TITLE", file=sys.stderr)
+        print("usage: cpu_table.py SPEC_FOLDER TITLE | cpu_table.py --iterations SIGNOFF_FOLDER", file=sys.stderr)
         return 2
     try:
         print(f"reading run logs under {argv[1]}", file=sys.stderr)

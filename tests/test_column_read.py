@@ -431,3 +431,25 @@ def test_failed_measure_fixture_fails():
     log = (ROOT / "tests" / "cases" / "failed_measure.log").read_text()
     assert column_read.log_failure(0, log) is not None
 
+
+
+# Newton iterations of the slice's session
+
+def test_newton_iterations_known_count():
+    print("reading a known iteration count among other lines")
+    text = "Transient iterations = 6000\nTotal iterations = 6600\nmain_result 1 2\n"
+    assert column_read.newton_iterations(text) == 6600
+
+
+@pytest.mark.parametrize("text", ["no count here\n", "Total iterations = many\n",
+                                  "Total iterations = 10\nTotal iterations = 20\n"])
+def test_newton_iterations_missing_garbled_or_doubled_fails(text):
+    print(f"expecting no iteration count from {text!r}")
+    with pytest.raises(column_read.ColumnReadError):
+        column_read.newton_iterations(text)
+
+
+def test_stub_session_prints_one_iteration_count(tmp_path):
+    print("checking that the control block prints one count for both transients")
+    text = run_stub(tmp_path, 0.3663, 0.65)
+    assert column_read.newton_iterations(text) > 0

@@ -79,3 +79,36 @@ def test_empty_folder_fails(tmp_path):
         cpu_table.collect(tmp_path)
     with pytest.raises(cpu_table.TableError):
         cpu_table.collect(tmp_path / "missing")
+
+
+# Newton iterations over a whole sign-off
+
+def test_iteration_total_over_configurations(tmp_path):
+    print("adding the iterations of deck runs and of a command bench over two configurations")
+    write_run(tmp_path / "bearf" / "spec" / "checkerboard" / "tt", 22782, 4402, 400.0, 280.0)
+    write_run(tmp_path / "column" / "spec" / "column_rw" / "tt", 3000, 900, 10.0, 5.0)
+    folder = tmp_path / "bearf" / "spec" / "column_read" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("margin_mv = 300.0\nnewton_iterations = 6600\ncpu_s = 20.0\n")
+    write_command(tmp_path / "bearf" / "spec" / "model_check" / "tt", 3.0)
+    total, counted, uncounted = cpu_table.iteration_total(tmp_path)
+    assert (total, counted) == (22782 + 3000 + 6600, 3)
+    assert uncounted == {"model_check": 1}
+    line = cpu_table.iteration_line(tmp_path)
+    assert line.startswith("Newton iterations: 32382 in 3 ngspice runs")
+    assert "model_check (1)" in line
+
+
+def test_iteration_total_of_a_garbled_count_fails(tmp_path):
+    print("expecting a garbled iteration count to fail")
+    folder = tmp_path / "bearf" / "spec" / "column_read" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("newton_iterations = many\ncpu_s = 20.0\n")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.iteration_total(tmp_path)
+
+
+def test_iteration_total_without_runs_fails(tmp_path):
+    print("expecting a sign-off folder with no spec folder to fail")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.iteration_total(tmp_path)
