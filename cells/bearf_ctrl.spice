@@ -53,21 +53,46 @@ xw_n2 w1    acc_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xwi_p win win_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ drives the SAE chain and three gates
 xwi_n win win_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the SAE chain and three gates
 
-* replica row drivers, the decoder's row NAND3 and inverter at half size on half a word line's load, two inputs tied high
+* replica row drivers, the decoder's row NAND3 and inverter at half size on half a row's load, two inputs tied high
 xrw_nt wrep_b WLEN wrep_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack, enable on top
 xrw_nm wrep_s1 VDD wrep_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
 xrw_nb wrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
 xrw_p wrep_b WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the row NAND pull-up
 xrwi_n wl_rep wrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the word-line driver on half its load, so the fall tracks
 xrwi_p wl_rep wrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the word-line driver
-cw_wl_rep wl_rep VSS 35f $ half of a word line: 32 pass gates, the drawn row's wire and the decoder's estimate, rounded up
 xrr_nt rrep_b RLEN rrep_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack, enable on top
 xrr_nm rrep_s1 VDD rrep_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
 xrr_nb rrep_s2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the row stack
 xrr_p rrep_b RLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the row NAND pull-up
 xrri_n rwl_rep rrep_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half the word-line driver on half its load, so the fall tracks
 xrri_p rwl_rep rrep_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the word-line driver
-cw_rwl_rep rwl_rep VSS 35f $ half of a read word line: 48 read-port gates, the drawn row's wire and the decoder's estimate, rounded up
+
+* replica word-line load, half of a row's WL, drawn as gates on VSS
+* A row's WL carries the 32 pass gates of bearf_cell (0.6/0.15) and 1.46 fF of
+* wire in each of the 16 columns, 23.3 fF in all, from the column's extraction
+* by Magic. The half-size replica carries half: four gates of four pass gates'
+* width, and two 1.8/0.5 gates that store 6.0 fF each on a falling line at tt,
+* 12.1 fF for the 11.65 fF of wire. The drawn replica lines add about 10 fF
+* each of their own wiring, which delays the release of PRE_N, the safe side.
+xlw_g0 VSS wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ four pass gates of the row
+xlw_g1 VSS wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ four pass gates of the row
+xlw_g2 VSS wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ four pass gates of the row
+xlw_g3 VSS wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ four pass gates of the row
+xlw_w0 VSS wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 6.0 fF for the row's wire
+xlw_w1 VSS wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 6.0 fF for the row's wire
+
+* replica read word-line load, half of a row's RWL, drawn as gates on VSS
+* A row's RWL carries the 48 read-port gates of bearf_cell (0.42/0.15, the pfet
+* among them) and 2.07 fF of wire in each of the 16 columns, 33.1 fF in all,
+* from the column's extraction. The replica carries half: four gates of six
+* read-port widths, and two 2.52/0.5 gates that store 8.5 fF each on a falling
+* line at tt, 17.0 fF for the 16.5 fF of wire.
+xlr_g0 VSS rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ six read-port gates of the row
+xlr_g1 VSS rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ six read-port gates of the row
+xlr_g2 VSS rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ six read-port gates of the row
+xlr_g3 VSS rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ six read-port gates of the row
+xlr_w0 VSS rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 8.5 fF for the row's wire
+xlr_w1 VSS rwl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 8.5 fF for the row's wire
 
 * replica lines low, inverters with a low trip point
 xwc_n wl_clear wl_rep VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down against the weak pull-up sets a low trip point
@@ -98,7 +123,6 @@ xwl_p WLEN wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.
 xwl_n WLEN wr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 row NAND3 inputs and wire, 40 fF
 xwe_p WEP wr_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 write stacks and wire, 70 fF
 xwe_n WEP wr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 write stacks and wire, 70 fF
-cw_wlen WLEN VSS 8f $ estimated wire, 60 um
 
 * read select, EN and not WE
 xr_p web WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two gate loads
@@ -139,5 +163,4 @@ xrl_n3 r2   web   r3  VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 xrl_n4 r3   sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND4 stack, 4x
 xrd_p RLEN rd_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 row NAND3 inputs and wire, 40 fF, a fast rise on the access path
 xrd_n RLEN rd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 row NAND3 inputs and wire, 40 fF
-cw_rlen RLEN VSS 8f $ estimated wire, 60 um
 .ends bearf_ctrl
