@@ -14,42 +14,42 @@ from kit import (  # noqa: E402
     BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, Drawing, nm,
 )
 
-# Fingers of each device; every finger of a device has the same width
-NAND_FINGERS = 2
-INV_N_FINGERS = 2
-ROW_INV_P_FINGERS = 6
-PRE_INV_P_FINGERS = 3
-
 # Vertical plan of a slice from its VSS edge, odd slices mirrored
+# A contact row beside a gate along x keeps only 0.04 um of diffusion across the row, so that the
+# 1.48 um nfet stack and the 0.73 um inverter pfet both fit between the rails. Series gates stand
+# 0.25 um apart with no cut between them, because Magic asks that much diffusion beyond any gate.
 RAIL_LI_HALF = 0.165
 NDIFF_BOTTOM = 0.415
 PDIFF_TOP = 3.165
-WELL_EDGE = 1.8
-NAND_OUT_LEVEL = 0.56
-STACK_ONE_LEVEL = 0.93
-STACK_TWO_LEVEL = 1.30
-WLEN_LEVEL = 0.9
-TOP_LEVEL = 1.69
-BOTTOM_LEVEL = 2.03
-MIDDLE_LEVEL = 2.37
-MIDDLE_CONTACT = 2.345
-INV_IN_LEVEL = 1.79
-RWL_NAND_LEVEL = 3.3
-LI_FLOOR = 0.37
+WELL_EDGE = 2.245
+ROW_EDGE = 0.265
+SERIES_SPACE = 0.25
+LOW_PAD = 1.205
+HIGH_PAD = 1.745
+LOW_JOG = 0.865
+HIGH_JOG = 2.25
+JOIN_LEVEL = 2.165
 
 # Horizontal rules (um)
 DIFF_END = 0.145
 GATE_TO_CUT = 0.055
 ENDCAP = 0.13
-OUT_STRAP = 0.35
-BLOCK_GAP = 0.45
-INV_GAP = 0.7
+POLY_SPACE = 0.21
+POLY_TO_DIFF = 0.075
+LINK = 0.15
+DIFF_SPACE = 0.27
+WELL_ENCLOSURE = 0.18
+WELL_TO_NDIFF = 0.34
+DROP = 0.3
+DRIVER_START = 0.2
+DRIVER_GAP = 0.25
 EDGE_MARGIN = 0.3
 TAP_START = 0.25
 NOTCH = 0.45
 
 # Metal geometry
 MCON_LINE = 0.23
+MCON_PITCH = 0.36
 LINE = 0.14
 BUS_LINE = 0.2
 BUS_PITCH = 0.46
@@ -63,9 +63,8 @@ STAGGER = 0.5
 DRIVER_X = 6.9
 
 
-def finger(size, count):
-    width, length, _ = size
-    return width / count, length
+def snap(value):
+    return round(value * 200) / 200
 
 
 def bus_x(name):
@@ -92,25 +91,16 @@ class Slice:
     def mcon(self, x, y):
         self.square(MCON, x, y, CONTACT)
 
-    # Stack a via on a met1 pad and a met2 pad, both long along x
-    def via(self, x, y):
+    # Stack a via between a met1 pad and a met2 pad, each long along x or along y
+    def via(self, x, y, met1_along_x=True, met2_along_x=True):
         self.square(VIA, x, y, 0.15)
-        self.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        for layer, along_x in ((MET1, met1_along_x), (MET2, met2_along_x)):
+            half_x, half_y = (0.16, 0.13) if along_x else (0.13, 0.16)
+            self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
     # Stack a via on a vertical met2 line, its met1 pad long along x
     def bus_via(self, x, y):
-        self.square(VIA, x, y, 0.15)
-        self.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-    # Contact a gate: a poly pad tall along the gate, an li pad wide across it, and an mcon at level
-    def gate_contact(self, x, y, level=None):
-        level = y if level is None else level
-        self.square(LICON, x, y, CONTACT)
-        self.box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-        self.box(LI, x - 0.165, min(y, level) - 0.085, x + 0.165, max(y, level) + 0.085)
-        self.mcon(x, level)
+        self.via(x, y, met2_along_x=False)
 
     def hline(self, layer, x0, x1, y, width):
         self.box(layer, x0, y - width / 2, x1, y + width / 2)
@@ -119,207 +109,201 @@ class Slice:
         self.box(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-def cut_rows(y0, y1):
-    # Stack as many contact cuts as fit across a diffusion
-    count = max(1, int((y1 - y0 - 0.12 + CONTACT) / (2 * CONTACT) + 1e-6))
-    span = (2 * count - 1) * CONTACT
-    low = y0 + (y1 - y0 - span) / 2
-    return [low + 2 * k * CONTACT for k in range(count)], low, low + span
+def cut_centres(low, high):
+    # Space cuts at their minimum pitch across a span, at least 0.06 um inside both ends
+    count = max(1, int((high - low - 0.12 + CONTACT) / (2 * CONTACT) + 1e-6))
+    first = snap((low + high) / 2 - (count - 1) * CONTACT)
+    return [first + 2 * CONTACT * k for k in range(count)]
 
 
-def contacted_strip(frame, contacts, y0, y1):
-    # Draw a diffusion strip with a column of cuts at each contact and return the cut span
-    frame.box(DIFF, contacts[0] - DIFF_END, y0, contacts[-1] + DIFF_END, y1)
-    cuts, low, high = cut_rows(y0, y1)
-    for x in contacts:
-        for cut in cuts:
-            frame.box(LICON, x - CONTACT / 2, cut, x + CONTACT / 2, cut + CONTACT)
-    return low, high
+def mcon_row(frame, cuts, y):
+    # Strap a row of cuts to met1 with mcons at their own pitch
+    count = int((cuts[-1] - cuts[0]) / MCON_PITCH + 1e-6) + 1
+    step = (cuts[-1] - cuts[0]) / max(1, count - 1)
+    for k in range(count):
+        frame.mcon(snap(cuts[0] + step * k), y)
+    frame.hline(MET1, cuts[0] - 0.145, cuts[-1] + 0.145, y, MCON_LINE)
 
 
-def nand3(frame, x0, n_size, p_size):
-    """NAND3 with two fingers a device. The nfet strip reads OUT T s1 M s2 B VSS B s2 M s1 T OUT
-    from left to right, and the pfet strip alternates VDD and OUT under the same six gates."""
-    n_width, length = finger(n_size, NAND_FINGERS)
-    p_width, _ = finger(p_size, NAND_FINGERS)
-    pitch = length + 2 * GATE_TO_CUT + CONTACT
-    contacts = [x0 + pitch * k for k in range(7)]
-    gates = [x + pitch / 2 for x in contacts[:-1]]
-    n_top = NDIFF_BOTTOM + n_width
-    p_bottom = PDIFF_TOP - p_width
-    p_middle = (p_bottom + PDIFF_TOP) / 2
-    x_out = contacts[-1] + OUT_STRAP
+def flat_stack(frame, x0, x1, bottom, lengths):
+    """Diffusion from x0 to x1 under gates that run along x, so that each device's width lies
+    along x. A contact row lies below the first gate and above the last one."""
+    gates = []
+    y = bottom + ROW_EDGE
+    for length in lengths:
+        gates.append((y, y + length))
+        y += length + SERIES_SPACE
+    top = gates[-1][1] + ROW_EDGE
+    frame.box(DIFF, x0, bottom, x1, top)
 
-    # Draw both strips and the six gates
-    n_low, n_high = contacted_strip(frame, contacts, NDIFF_BOTTOM, n_top)
-    p_low, p_high = contacted_strip(frame, contacts, p_bottom, PDIFF_TOP)
-    for x in gates:
-        frame.box(POLY, x - length / 2, NDIFF_BOTTOM - ENDCAP, x + length / 2, PDIFF_TOP + ENDCAP)
+    # Contact both rows and strap each in li
+    cuts = cut_centres(x0, x1)
+    low = bottom + ROW_EDGE - GATE_TO_CUT - CONTACT / 2
+    high = top - ROW_EDGE + GATE_TO_CUT + CONTACT / 2
+    for y in (low, high):
+        for x in cuts:
+            frame.square(LICON, x, y, CONTACT)
+        frame.hline(LI, cuts[0] - 0.165, cuts[-1] + 0.165, y, CONTACT)
+    return {"cuts": cuts, "low": low, "high": high, "gates": gates}
 
-    # Run each nfet contact's li over the mcon levels, VSS down to the rail
-    li_low = min(n_low - 0.08, NAND_OUT_LEVEL - 0.115)
-    li_high = max(n_high + 0.08, STACK_TWO_LEVEL + 0.085)
+
+def poly_pad(frame, x, y, li_along_x=False):
+    # Contact a gate with a licon and its poly and li pads
+    frame.square(LICON, x, y, CONTACT)
+    frame.box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    across, along = (0.165, 0.085) if li_along_x else (0.085, 0.165)
+    frame.box(LI, x - across, y - along, x + across, y + along)
+
+
+def driver(frame, x0, nand_n, nand_p, inv_n, inv_p):
+    """NAND3 and inverter, one device for each device of the schematic. The NAND's pfets stand in a
+    strip with their gates along y. Each gate runs on down and turns along x over the nfet stack
+    under the inverter's pfet, the strip's first gate into the stack's bottom (VSS) device and its
+    last into the top one. Both inverter gates run along x to a poly link at the right."""
+    strip_gate = nand_p[1]
+    pitch = strip_gate + 2 * GATE_TO_CUT + CONTACT
+    contacts = [x0 + DIFF_END + pitch * k for k in range(4)]
+    columns = [x + pitch / 2 for x in contacts[:3]]
+    strip_right = contacts[-1] + DIFF_END
+    strip_bottom = PDIFF_TOP - nand_p[0]
+    stack_left = strip_right + WELL_ENCLOSURE + WELL_TO_NDIFF
+    stack_right = stack_left + nand_n[0]
+    p_left = strip_right + DIFF_SPACE
+    p_right = p_left + inv_p[0]
+    n_left = stack_right + 2 * ENDCAP + POLY_SPACE
+    n_right = n_left + inv_n[0]
+    link = max(p_right, n_right) + POLY_TO_DIFF
+    input_x = link + LINK / 2
+
+    # Draw the pfet strip, VDD on the first and third contacts and the drains joined in met1
+    frame.box(DIFF, x0, strip_bottom, strip_right, PDIFF_TOP)
+    rows = cut_centres(strip_bottom, PDIFF_TOP)
     for index, x in enumerate(contacts):
-        frame.box(LI, x - CONTACT / 2, 0 if index == 3 else li_low, x + CONTACT / 2, li_high)
+        for y in rows:
+            frame.square(LICON, x, y, CONTACT)
+        bottom = JOIN_LEVEL - CONTACT / 2 if index == 3 else rows[0] - 0.165
+        top = TILE_HEIGHT if index % 2 == 0 else rows[-1] + 0.165
+        frame.box(LI, x - 0.085, bottom, x + 0.085, top)
+    for x in contacts[1::2]:
+        frame.mcon(x, rows[-1])
+    frame.hline(MET1, contacts[1] - 0.145, contacts[3] + 0.145, rows[-1], MCON_LINE)
 
-    # Run the pfet VDD contacts up to the rail and keep the OUT contacts local
-    for index, x in enumerate(contacts):
-        top = TILE_HEIGHT if index % 2 == 0 else p_high + 0.08
-        frame.box(LI, x - CONTACT / 2, p_low - 0.08, x + CONTACT / 2, top)
+    # Draw the nfet stack, its source row tied down to the VSS rail
+    stack = flat_stack(frame, stack_left, stack_right, NDIFF_BOTTOM, [nand_n[1]] * 3)
+    frame.box(LI, stack["cuts"][0] - 0.165, 0, stack["cuts"][-1] + 0.165, stack["low"] + 0.085)
 
-    # Join the split stack nodes and the output in met1
-    for level, members in ((NAND_OUT_LEVEL, (0, 6)), (STACK_ONE_LEVEL, (1, 5)), (STACK_TWO_LEVEL, (2, 4))):
-        for index in members:
-            frame.mcon(contacts[index], level)
-        right = x_out + 0.085 if level == NAND_OUT_LEVEL else contacts[members[1]] + 0.145
-        frame.hline(MET1, contacts[members[0]] - 0.145, right, level, MCON_LINE)
-    for index in (1, 3, 5):
-        frame.mcon(contacts[index], p_middle)
-    frame.hline(MET1, contacts[1] - 0.145, x_out + 0.085, p_middle, MCON_LINE)
-    frame.vline(MET1, x_out, NAND_OUT_LEVEL - 0.115, p_middle + 0.115, 0.17)
+    # Run each strip gate down and along x over the stack
+    for x, (low, high) in zip(columns, stack["gates"]):
+        frame.box(POLY, x - strip_gate / 2, low, x + strip_gate / 2, PDIFF_TOP + ENDCAP)
+        frame.box(POLY, x - strip_gate / 2, low, stack_right + ENDCAP, high)
 
-    # Contact the gates between the strips, each with a via to its met2 track
-    # Neighbouring gates take the top and middle levels in turn; the two bottom
-    # gates meet in a poly bar over the VSS contact and are contacted once. The
-    # middle contacts sit a little below their track, because Magic keeps a poly
-    # contact 0.235 um from p diffusion.
-    for index in (0, 5):
-        frame.gate_contact(gates[index], TOP_LEVEL)
-        frame.via(gates[index], TOP_LEVEL)
-    for index in (1, 4):
-        frame.gate_contact(gates[index], MIDDLE_CONTACT, MIDDLE_LEVEL)
-        frame.via(gates[index], MIDDLE_LEVEL)
-    frame.box(POLY, gates[2] - length / 2, BOTTOM_LEVEL - 0.165, gates[3] + length / 2, BOTTOM_LEVEL + 0.165)
-    frame.gate_contact(contacts[3], BOTTOM_LEVEL)
-    frame.via(contacts[3], BOTTOM_LEVEL)
-    frame.box(NPC, gates[0] - 0.2, TOP_LEVEL - 0.19, gates[5] + 0.2, MIDDLE_CONTACT + 0.19)
+    # Contact the gates below the strip, the middle one low so that its pad clears its neighbours
+    pads = {"bottom": (columns[0], HIGH_PAD), "middle": (columns[1], LOW_PAD), "top": (columns[2], HIGH_PAD)}
+    for x, y in pads.values():
+        poly_pad(frame, x, y)
+        frame.mcon(x, y)
+        frame.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    frame.box(NPC, columns[0] - 0.185, LOW_PAD - 0.185, columns[2] + 0.185, HIGH_PAD + 0.185)
 
-    return {"contacts": contacts, "gates": gates, "out": x_out, "p_middle": p_middle,
-            "right": contacts[-1] + DIFF_END}
+    # Draw the inverter's pfet and nfet, their sources tied to the rails
+    pfet = flat_stack(frame, p_left, p_right, PDIFF_TOP - 2 * ROW_EDGE - inv_p[1], [inv_p[1]])
+    nfet = flat_stack(frame, n_left, n_right, NDIFF_BOTTOM, [inv_n[1]])
+    frame.box(LI, pfet["cuts"][0] - 0.165, pfet["high"] - 0.085, pfet["cuts"][-1] + 0.165, TILE_HEIGHT)
+    frame.box(LI, nfet["cuts"][0] - 0.165, 0, nfet["cuts"][-1] + 0.165, nfet["low"] + 0.085)
 
+    # Join both inverter gates in a link at the right and contact it at the stack's output level
+    p_gate, n_gate = pfet["gates"][0], nfet["gates"][0]
+    frame.box(POLY, p_left - ENDCAP, p_gate[0], link + LINK, p_gate[1])
+    frame.box(POLY, n_left - ENDCAP, n_gate[0], link + LINK, n_gate[1])
+    frame.box(POLY, link, n_gate[0], link + LINK, p_gate[1])
+    poly_pad(frame, input_x, stack["high"], li_along_x=True)
+    frame.square(NPC, input_x, stack["high"], 0.37)
 
-def inverter(frame, x0, n_size, p_size, p_fingers):
-    """Inverter with its pfet fingers under one poly bar and two nfet fingers under the first two gates.
-    Even contacts are the output, odd ones the supply."""
-    n_width, n_length = finger(n_size, INV_N_FINGERS)
-    p_width, p_length = finger(p_size, p_fingers)
-    pitch = p_length + 2 * GATE_TO_CUT + CONTACT
-    contacts = [x0 + pitch * k for k in range(p_fingers + 1)]
-    gates = [x + pitch / 2 for x in contacts[:-1]]
-    n_top = NDIFF_BOTTOM + n_width
-    p_bottom = PDIFF_TOP - p_width
-    p_middle = (p_bottom + PDIFF_TOP) / 2
-    input_x = contacts[3]
+    # Carry the NAND output in li from the strip's last drain down to the stack and on to the inverter
+    drop = contacts[3] + DROP
+    frame.hline(LI, contacts[3] - 0.085, drop + 0.085, JOIN_LEVEL, CONTACT)
+    frame.vline(LI, drop, stack["high"] - 0.085, JOIN_LEVEL + 0.085, CONTACT)
+    frame.hline(LI, drop - 0.085, input_x + 0.165, stack["high"], CONTACT)
 
-    # Draw both strips
-    n_low, n_high = contacted_strip(frame, contacts[:INV_N_FINGERS + 1], NDIFF_BOTTOM, n_top)
-    p_low, p_high = contacted_strip(frame, contacts, p_bottom, PDIFF_TOP)
+    # Strap both inverter drains in met1 and join them over the nfet's right end
+    mcon_row(frame, pfet["cuts"], pfet["low"])
+    mcon_row(frame, nfet["cuts"], nfet["high"])
+    joint = min(p_right, n_right)
+    frame.box(MET1, joint - DROP, nfet["high"] - 0.115, joint, pfet["low"] + 0.115)
 
-    # Draw the gates, the nfet part at its own length, all joined by a bar between the strips
-    for index, x in enumerate(gates):
-        frame.box(POLY, x - p_length / 2, INV_IN_LEVEL, x + p_length / 2, PDIFF_TOP + ENDCAP)
-        if index < INV_N_FINGERS:
-            frame.box(POLY, x - n_length / 2, NDIFF_BOTTOM - ENDCAP, x + n_length / 2, INV_IN_LEVEL)
-    bar_right = max(gates[-1] + p_length / 2, input_x + 0.135)
-    frame.box(POLY, gates[0] - p_length / 2, INV_IN_LEVEL - 0.165, bar_right, INV_IN_LEVEL + 0.165)
-    frame.gate_contact(input_x, INV_IN_LEVEL)
-    frame.box(NPC, input_x - 0.19, INV_IN_LEVEL - 0.19, input_x + 0.19, INV_IN_LEVEL + 0.19)
-
-    # Run the nfet outputs up to the pfet outputs in li, and the supplies to their rails
-    for index, x in enumerate(contacts[:INV_N_FINGERS + 1]):
-        if index % 2 == 0:
-            frame.box(LI, x - CONTACT / 2, LI_FLOOR, x + CONTACT / 2, p_high + 0.08)
-        else:
-            frame.box(LI, x - CONTACT / 2, 0, x + CONTACT / 2, n_high + 0.08)
-    for index, x in enumerate(contacts):
-        if index % 2:
-            frame.box(LI, x - CONTACT / 2, p_low - 0.08, x + CONTACT / 2, TILE_HEIGHT)
-        elif index > INV_N_FINGERS:
-            frame.box(LI, x - CONTACT / 2, p_low - 0.08, x + CONTACT / 2, p_high + 0.08)
-
-    # Join the pfet outputs in met1
-    outputs = contacts[::2]
-    for x in outputs:
-        frame.mcon(x, p_middle)
-    frame.hline(MET1, outputs[0] - 0.145, outputs[-1] + 0.145, p_middle, MCON_LINE)
-
-    return {"contacts": contacts, "input": input_x, "right": contacts[-1] + DIFF_END,
-            "outputs": contacts[:INV_N_FINGERS + 1:2]}
+    return {"bottom": pads["bottom"], "middle": pads["middle"], "top": pads["top"], "joint": joint,
+            "drain": nfet["high"], "right": link + LINK,
+            "well": (x0 - WELL_ENCLOSURE, strip_right + WELL_ENCLOSURE, strip_bottom - WELL_ENCLOSURE)}
 
 
-def drive_line(frame, inv, line, right):
-    # Tap the nfet outputs onto a word-line track and run it to the edge
-    level = sum(line) / 2
-    for x in inv["outputs"]:
-        frame.mcon(x, level)
-    frame.box(MET1, inv["outputs"][0] - 0.145, line[0], right, line[1])
+def lift(frame, pad, level, met1_along_x=False, met2_along_x=False):
+    # Run a gate pad's met1 along y to a track level and stack a via there
+    x, y = pad
+    frame.box(MET1, x - 0.13, min(y, level), x + 0.13, max(y, level))
+    frame.via(x, level, met1_along_x, met2_along_x)
+
+
+def drive_line(frame, stage, line, right):
+    # Run an inverter output on met1 down to a word-line track and along it to the edge
+    left = stage["joint"] - DROP
+    frame.box(MET1, left, line[0], stage["joint"], stage["drain"])
+    frame.box(MET1, left, line[0], right, line[1])
 
 
 def row_cell(layout):
-    """RWL NAND, WL NAND, WL inverter and RWL inverter of one row, inputs on met2 at the left edge:
-    RLEN on the top level, WLEN below the gates, PA on the bottom level and PB on the middle level."""
+    """RWL driver then WL driver of one row, inputs on met2 at the left edge: pa on the high jog
+    level, pb on the low pad level, RLEN on the high pad level and WLEN on the low jog level."""
     cell = layout.create_cell("bearf_decoder_row")
     frame = Slice(Drawing(layout, cell))
-    sizes = (gen_decoder.ROW_NAND_N, gen_decoder.ROW_NAND_P)
+    sizes = (gen_decoder.ROW_NAND_N, gen_decoder.ROW_NAND_P, gen_decoder.ROW_INV_N, gen_decoder.ROW_INV_P)
+    read = driver(frame, DRIVER_START, *sizes)
+    write = driver(frame, read["right"] + DRIVER_GAP, *sizes)
+    width = write["right"] + 0.15 + NOTCH
 
-    read_nand = nand3(frame, 0.5, *sizes)
-    write_nand = nand3(frame, read_nand["out"] + BLOCK_GAP, *sizes)
-    write_inv = inverter(frame, write_nand["out"] + BLOCK_GAP, gen_decoder.ROW_INV_N, gen_decoder.ROW_INV_P,
-                         ROW_INV_P_FINGERS)
-    read_inv = inverter(frame, write_inv["right"] + INV_GAP - DIFF_END, gen_decoder.ROW_INV_N,
-                        gen_decoder.ROW_INV_P, ROW_INV_P_FINGERS)
-    width = read_inv["right"] + 0.4 + NOTCH
+    # Bring the four input tracks in from the left edge
+    frame.hline(MET2, 0, write["bottom"][0] + 0.13, HIGH_JOG, LINE)
+    frame.hline(MET2, 0, write["middle"][0] + 0.16, LOW_PAD, LINE)
+    frame.hline(MET2, 0, read["top"][0] + 0.16, HIGH_PAD, LINE)
+    frame.hline(MET2, 0, write["top"][0] + 0.13, LOW_JOG, LINE)
 
-    # Bring the address and RLEN tracks through both NANDs
-    frame.hline(MET2, 0, read_nand["gates"][5] + 0.16, TOP_LEVEL, LINE)
-    frame.hline(MET2, 0, write_nand["contacts"][3] + 0.16, BOTTOM_LEVEL, LINE)
-    frame.hline(MET2, 0, write_nand["gates"][4] + 0.16, MIDDLE_LEVEL, LINE)
-
-    # Pass WLEN under the RWL NAND's gates and up to the top level of the WL NAND
-    jog = read_nand["out"] + 0.2
-    frame.hline(MET2, 0, jog + LINE / 2, WLEN_LEVEL, LINE)
-    frame.vline(MET2, jog, WLEN_LEVEL - LINE / 2, TOP_LEVEL + LINE / 2, LINE)
-    frame.hline(MET2, jog - LINE / 2, write_nand["gates"][5] + 0.16, TOP_LEVEL, LINE)
-
-    # Feed the WL inverter from its NAND in met1
-    frame.hline(MET1, write_nand["out"] - 0.085, write_inv["input"] + 0.145, INV_IN_LEVEL, MCON_LINE)
-
-    # Carry the RWL NAND's output over the WL pair on met2 and drop it onto the RWL inverter
-    frame.via(read_nand["out"], read_nand["p_middle"])
-    frame.vline(MET2, read_nand["out"], read_nand["p_middle"], RWL_NAND_LEVEL + LINE / 2, LINE)
-    frame.hline(MET2, read_nand["out"] - LINE / 2, read_inv["input"] + LINE / 2, RWL_NAND_LEVEL, LINE)
-    frame.vline(MET2, read_inv["input"], INV_IN_LEVEL, RWL_NAND_LEVEL + LINE / 2, LINE)
-    frame.via(read_inv["input"], INV_IN_LEVEL)
+    # Drop RLEN and pb onto their pads, and lift pa and WLEN from theirs to their tracks
+    frame.via(*read["top"], met1_along_x=False)
+    for stage in (read, write):
+        frame.via(*stage["middle"], met1_along_x=False)
+        lift(frame, stage["bottom"], HIGH_JOG)
+    lift(frame, write["top"], LOW_JOG, met1_along_x=True)
 
     # Run both word lines to the right edge on the cell's tracks
-    drive_line(frame, write_inv, WL_LINE, width)
-    drive_line(frame, read_inv, RWL_LINE, width)
-    return cell, width
+    drive_line(frame, read, RWL_LINE, width)
+    drive_line(frame, write, WL_LINE, width)
+    return cell, width, [read["well"], write["well"]]
 
 
 def predecoder_cell(layout):
-    """One predecode NAND3 and inverter, inputs on met2 at the left edge (the high literal on the top
-    level, CLAMP_N on the bottom level, the low literal on the middle level), output on met1 at the
-    right edge on the WL track."""
+    """One predecode NAND3 and inverter, inputs on met2 at the left edge (the high literal on the
+    high pad level, the low literal on the low pad level, CLAMP_N on the high jog level), output on
+    met1 at the right edge on the WL track."""
     cell = layout.create_cell("bearf_decoder_predecoder")
     frame = Slice(Drawing(layout, cell))
-    nand = nand3(frame, 0.5, gen_decoder.PRE_NAND_N, gen_decoder.PRE_NAND_P)
-    inv = inverter(frame, nand["out"] + BLOCK_GAP, gen_decoder.PRE_INV_N, gen_decoder.PRE_INV_P,
-                   PRE_INV_P_FINGERS)
-    width = inv["right"] + 0.45
+    stage = driver(frame, DRIVER_START, gen_decoder.PRE_NAND_N, gen_decoder.PRE_NAND_P, gen_decoder.PRE_INV_N,
+                   gen_decoder.PRE_INV_P)
+    width = stage["right"] + 0.45
 
-    # Bring the inputs in and feed the inverter
-    frame.hline(MET2, 0, nand["gates"][5] + 0.16, TOP_LEVEL, LINE)
-    frame.hline(MET2, 0, nand["contacts"][3] + 0.16, BOTTOM_LEVEL, LINE)
-    frame.hline(MET2, 0, nand["gates"][4] + 0.16, MIDDLE_LEVEL, LINE)
-    frame.hline(MET1, nand["out"] - 0.085, inv["input"] + 0.145, INV_IN_LEVEL, MCON_LINE)
-    drive_line(frame, inv, WL_LINE, width)
-    return cell, width
+    # Bring the inputs in and onto their pads
+    frame.hline(MET2, 0, stage["top"][0] + 0.16, HIGH_PAD, LINE)
+    frame.hline(MET2, 0, stage["middle"][0] + 0.16, LOW_PAD, LINE)
+    frame.hline(MET2, 0, stage["bottom"][0] + 0.13, HIGH_JOG, LINE)
+    frame.via(*stage["top"], met1_along_x=False)
+    frame.via(*stage["middle"], met1_along_x=False)
+    lift(frame, stage["bottom"], HIGH_JOG)
+    drive_line(frame, stage, WL_LINE, width)
+    return cell, width, [stage["well"]]
 
 
-def band(draw, row, x1, notch=None):
-    """Rails, taps, well and implants of one slice from x = 0 to x1. From notch on, the well and the
-    implants step to the bit cell's well edge so that the first column abuts."""
+def band(draw, row, x1, notch=None, steps=()):
+    """Rails, taps, well and implants of one slice from x = 0 to x1. The well and the implants step
+    down under each NAND pfet strip (steps holds x0, x1 and the lower edge), and from notch on they
+    step to the bit cell's well edge so that the first column abuts."""
     frame = Slice(draw, base=row * TILE_HEIGHT, flip=row % 2 == 1)
     edge = x1 if notch is None else notch
 
@@ -337,9 +321,18 @@ def band(draw, row, x1, notch=None):
             frame.mcon(x, middle)
 
     # Draw the well and the implants between the rails
+    low = min([step[2] for step in steps], default=WELL_EDGE)
     frame.box(NWELL, 0, WELL_EDGE, edge, TILE_HEIGHT + 0.33)
-    frame.box(NSDM, 0, IMPLANT_TAP_HALF, edge, WELL_EDGE)
     frame.box(PSDM, 0, WELL_EDGE, edge, TILE_HEIGHT - IMPLANT_TAP_HALF)
+    frame.box(NSDM, 0, IMPLANT_TAP_HALF, edge, low)
+    start = 0
+    for left, right, bottom in sorted(steps):
+        frame.box(NSDM, start, low, left, WELL_EDGE)
+        frame.box(NSDM, left, low, right, bottom)
+        frame.box(NWELL, left, bottom, right, WELL_EDGE)
+        frame.box(PSDM, left, bottom, right, WELL_EDGE)
+        start = right
+    frame.box(NSDM, start, low, edge, WELL_EDGE)
     if notch is not None:
         frame.box(NWELL, notch, CELL_WELL_EDGE, x1, TILE_HEIGHT + 0.33)
         frame.box(NSDM, notch, IMPLANT_TAP_HALF, x1, CELL_WELL_EDGE)
@@ -361,8 +354,8 @@ def main(path):
     draw = Drawing(layout, top)
 
     print("draw_decoder: drawing the row and predecoder slices")
-    row, row_width = row_cell(layout)
-    pre, pre_width = predecoder_cell(layout)
+    row, row_width, row_steps = row_cell(layout)
+    pre, pre_width, pre_steps = predecoder_cell(layout)
     width = DRIVER_X + row_width
     stagger_x = DRIVER_X - 0.8
     address_x = DRIVER_X + pre_width + 0.35
@@ -371,6 +364,7 @@ def main(path):
     print("draw_decoder: row slice %.2f um wide, predecoder slice %.2f um wide" % (row_width, pre_width))
 
     # Place sixteen rows, odd rows mirrored as the column's tiles are
+    steps = [(DRIVER_X + left, DRIVER_X + right, bottom) for left, right, bottom in row_steps]
     for number in range(ROWS):
         base = number * TILE_HEIGHT
         if number % 2 == 0:
@@ -378,38 +372,40 @@ def main(path):
         else:
             trans = db.Trans(db.Trans.M0, db.Vector(nm(DRIVER_X), nm(base + TILE_HEIGHT)))
         top.insert(db.CellInstArray(row.cell_index(), trans))
-        frame = band(draw, number, width, notch=width - NOTCH)
+        frame = band(draw, number, width, notch=width - NOTCH, steps=steps)
 
         # Tap RLEN, WLEN and the row's two predecode lines
-        for name, level, via_x in (("RLEN", TOP_LEVEL, stagger_x), ("WLEN", WLEN_LEVEL, stagger_x),
-                                   ("pa%d" % (number % 4), BOTTOM_LEVEL, stagger_x + STAGGER),
-                                   ("pb%d" % (number // 4), MIDDLE_LEVEL, stagger_x)):
+        for name, level, via_x in (("RLEN", HIGH_PAD, stagger_x), ("WLEN", LOW_JOG, stagger_x),
+                                   ("pa%d" % (number % 4), HIGH_JOG, stagger_x),
+                                   ("pb%d" % (number // 4), LOW_PAD, stagger_x + STAGGER)):
             tap(frame, bus_x(name), via_x, level)
             frame.hline(MET2, via_x, DRIVER_X + 0.1, level, LINE)
 
     # Place the eight predecoders below the rows, mirrored left to right so that their outputs face the bus
     print("draw_decoder: placing the predecoders")
     starts = {}
+    mirror_x = DRIVER_X + pre_width
+    steps = [(mirror_x - right, mirror_x - left, bottom) for left, right, bottom in pre_steps]
     for index, name in enumerate(PREDECODERS):
         number = -1 - index
         base = number * TILE_HEIGHT
         if number % 2 == 0:
-            trans = db.Trans(db.Trans.M90, db.Vector(nm(DRIVER_X + pre_width), nm(base)))
+            trans = db.Trans(db.Trans.M90, db.Vector(nm(mirror_x), nm(base)))
         else:
-            trans = db.Trans(db.Trans.R180, db.Vector(nm(DRIVER_X + pre_width), nm(base + TILE_HEIGHT)))
+            trans = db.Trans(db.Trans.R180, db.Vector(nm(mirror_x), nm(base + TILE_HEIGHT)))
         top.insert(db.CellInstArray(pre.cell_index(), trans))
-        frame = band(draw, number, pre_right)
+        frame = band(draw, number, pre_right, steps=steps)
 
         # Tap the two address literals and CLAMP_N from the address bus
         value = int(name[2])
         high, low = ("A1", "A0") if name.startswith("pa") else ("A3", "A2")
         high = high if value & 2 else high + "B"
         low = low if value & 1 else low + "B"
-        for literal, level, via_x in ((high, TOP_LEVEL, address_x), ("CLAMP_N", BOTTOM_LEVEL, address_x + STAGGER),
-                                      (low, MIDDLE_LEVEL, address_x)):
+        for literal, level, via_x in ((high, HIGH_PAD, address_x), ("CLAMP_N", HIGH_JOG, address_x + STAGGER),
+                                      (low, LOW_PAD, address_x)):
             line_x = address_bus_x + BUS_PITCH * ADDRESS_BUS.index(literal)
             tap(frame, line_x, via_x, level)
-            frame.hline(MET2, DRIVER_X + pre_width - 0.1, via_x, level, LINE)
+            frame.hline(MET2, mirror_x - 0.1, via_x, level, LINE)
 
         # Take the output under the bus to its predecode line
         level = sum(WL_LINE) / 2
