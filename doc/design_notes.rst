@@ -485,16 +485,22 @@ stands on the pending list.
 VRET sinks current at sf and 0 C
 --------------------------------
 
-At sf, 0 C and 1.98 V the retention bench gives no figure: over the window
-VRET sinks 35 nA net while VDD supplies 0.800 uA (single run on 2026-12-25
+At sf, 0 C and 1.98 V the retention bench gave no figure: over the window
+VRET sank 35 nA net while VDD supplied 0.800 uA (single run on 2026-12-25
 at commit 25bf981 with the drawn header extracted, ``signoff sim
 signoff/bearf.toml retention --corner sf_hot --at temp=0``). The VDD header is off with 0.78 V across
 280 um of pfet, and at 0 C its leakage into VDDA is larger than what the
-array draws from VDDA, so the surplus flows back through the VRET header. A
-VRET regulator that only sources would let VDDA and its decoupling drift a
-little above VRET until the array's leakage matches, which keeps the data
-but was not simulated. At ff_hot, where the row is judged, VRET sources
-0.9 nA and the figure is 1.137 uA.
+array draws from VDDA, so the surplus flowed back through the bench's
+resistive VRET source, which a regulator's pass device cannot do.
+
+The bench now feeds VRET through a pass device that only sources. The first
+try kept the 100 pF decoupling of the other benches, and VDDA then stayed
+20 mV above the setting at both ff_hot and sf at 0 C, because the charge of
+VDDA at retention entry (from 1.8 V) had nowhere to go but the array's
+leakage, which needs microseconds. Behind 10 nF, the decoupling of a bench
+supply, the same charge lifts the rail by 2 mV, VDDA settles within the
+10 mV check, and the crossing gives 0.799 uA with the pin taking back 32 nA
+(records).
 
 Active power over its limit once the flip-flops were drawn
 ----------------------------------------------------------
@@ -538,3 +544,45 @@ estimated wire loads removed and half-size replica rows, the 1.68/0.7 foot
 gave a worst agreement of 11.9% and a margin of 274 mV, and the 1.68/0.5 foot
 15.2% and 269 mV. The foot driver is 1.68/0.7, and the checkerboard then gave
 4.77 ns at ss_cold.
+
+Decoder design rules at the cell's row pitch
+--------------------------------------------
+
+The first drawing of the decoder failed three rules. KLayout's nsdm.2 asks
+0.38 um of width where the implant steps up to the cell's well edge, and the
+strip was 0.3 um, so it is 0.45 um now. Magic's licon.7 keeps a tap contact
+0.12 um inside the tap along the rail, where the first cuts sat 0.115 um in,
+so the taps start at x = 0.25 um with their cuts from 0.5 um. Magic keeps a
+poly contact 0.235 um from p diffusion where KLayout asks only 0.19 um, so
+the middle inputs' gate contacts sit 0.025 um below their met2 track, with
+the li pad reaching up to the cut.
+
+Write clock gate settle check too tight
+---------------------------------------
+
+The first full run of wgate_clock failed four checks at ss_cold, because the
+bench required GCLKW above 90% of VDD from 1 ns after GCLK rose and the
+driver, loaded with sixteen extracted flip-flop clocks, takes 1.10 to
+1.13 ns there. The row bounds the level in each write cycle, not the edge, so
+the check now starts at the 90% crossing and requires it within half the
+high phase. A dip after the crossing, or a pulse twice as slow, is still
+counted.
+
+Extracted fingers doubled the slice's device time
+-------------------------------------------------
+
+With the drawn decoder listed, column_read's one-bit slice took twice the
+device evaluation time over the same Newton iterations (profiled cut of
+100 ns at ss_cold on 2026-12-25: 2.7 to 3.4 s of load time against 1.4 to
+1.6 s with the decoder's schematic). The decoder's wide devices were drawn as
+fingers, and Magic extracts every finger as a transistor of its own, 776
+against the schematic's 320. netgen merges parallel fingers for LVS, but
+ngspice evaluates each one, in the slice's hundred runs and in every
+whole-macro run. The decoder is now drawn with one transistor for each device
+of the schematic: the NAND pfets' widths run across the row and every other
+device's along it, with the 6.0/0.2 word-line pfet as one gate. The block grew
+from 21.62 to 24.10 um in width, its wiring capacitance fell from 612 to
+519 fF, and decoder_select's run at tt fell from 23.7 to 9.5 CPU-seconds.
+The slice's load time per Newton iteration fell from 2.1 to 2.5 ms to 1.1 to
+1.9 ms on a shared machine.
+
