@@ -31,7 +31,9 @@ MIN_SAE_WIDTH_NS = 1.0
 # VREF search, in volts
 VREF_BELOW_VDD = 0.25
 RESOLUTION = 0.002
-FIRST_STEP = 0.008
+# Step 4 mV away from the seed first. Replayed on the seeds and flips of the hundred samples of a whole
+# sign-off, it takes 4.6 reads a search against 5.3 with 8 mV, at the same 2 mV resolution.
+FIRST_STEP = 0.004
 LIMIT_FRACTION = 0.25
 FULL_LOW_LIMIT_FRACTION = 0.5  # a stored 1 searched in full, outside the sign-off, may reach past VDD/4
 MAX_PROBES = 20
@@ -135,7 +137,13 @@ def slice_lines(program):
     word_lines = " ".join(f"wl{k}" for k in range(stimulus.WORDS))
     read_lines = " ".join(f"rwl{k}" for k in range(stimulus.WORDS))
     lines = stimulus_lines(program)
+    # Place the column first, so that its mismatch draws do not move when a periphery block changes
     lines += [
+        f"xcol {word_lines} {read_lines} bl blb pre_n sae vref out outb vdda vdd 0 bearf_column",
+        "xol out outb q vdd 0 bearf_outlatch",
+        "cq q 0 10f",
+        "xwr d0q d0b wep pre_n bl blb vdd 0 bearf_write",
+        "xhdr act_en ret_en vdd vret vdda 0 bearf_header",
         "xctrl clk clamp en_q we_q clamp_n gclk pre_n wlen rlen sae wep vdd 0 bearf_ctrl",
         "xdff_a0 a0 gclk a0q a0b vdd 0 bearf_dff",
         "xdff_a1 a1 gclk a1q a1b vdd 0 bearf_dff",
@@ -145,21 +153,15 @@ def slice_lines(program):
         "xdff_we we gclk we_q we_qb vdd 0 bearf_dff",
         "xdff_d0 d0 gclkw d0q d0b vdd 0 bearf_dff",
         f"xdec a0q a1q a2q a3q a0b a1b a2b a3b clamp_n wlen rlen {word_lines} {read_lines} vdd 0 bearf_decoder",
-        "xwr d0q d0b wep pre_n bl blb vdd 0 bearf_write",
-        f"xcol {word_lines} {read_lines} bl blb pre_n sae vref out outb vdda vdd 0 bearf_column",
-        "xol out outb q vdd 0 bearf_outlatch",
-        "cq q 0 10f",
-        "xhdr act_en ret_en vdd vret vdda 0 bearf_header",
         "* gate loads of the other fifteen bit slices and flip-flops",
         "cl_gclkw gclkw 0 40f",
         "cl_pre pre_n 0 70f",
         "cl_wep wep 0 45f",
         "cl_sae sae 0 110f",
-        f"cl_wl1 wl{ROW_ONE} 0 28f",
-        f"cl_wl0 wl{ROW_ZERO} 0 28f",
-        f"cl_rwl1 rwl{ROW_ONE} 0 37f",
-        f"cl_rwl0 rwl{ROW_ZERO} 0 37f",
-        "* write clock gate, placed last so that the mismatch draws of the devices above stay as they are",
+        f"cl_wl1 wl{ROW_ONE} 0 {model_blocks.SLICE_LOADS['wl']}",
+        f"cl_wl0 wl{ROW_ZERO} 0 {model_blocks.SLICE_LOADS['wl']}",
+        f"cl_rwl1 rwl{ROW_ONE} 0 {model_blocks.SLICE_LOADS['rwl']}",
+        f"cl_rwl0 rwl{ROW_ZERO} 0 {model_blocks.SLICE_LOADS['rwl']}",
         "xwg gclk en we gclkw vdd 0 bearf_wgate",
     ]
     return lines

@@ -61,8 +61,10 @@ CLAMP_RWL_NS = 0.6
 CLAMP_AFTER_NS = 0.3
 CLAMP_TOLERANCE = 5e-12     # RWL to SAE of the clamp read against the timing block's delay
 
-# Loads of the other fifteen bit slices, as in the column read slice
-SLICE_LOADS = {"gclk": "40f", "pre_n": "70f", "wep": "45f", "sae": "110f", "wl": "28f", "rwl": "37f"}
+# Loads of the other fifteen bit slices, as in the column read slice. A word line carries 2.47 fF a
+# cell on WL and 3.64 fF on RWL (charge into WL0 and RWL0 of the extracted column at tt), and an
+# estimated 0.55 and 0.77 fF for the 1.77 um bridge to the next pitch, which is not drawn yet.
+SLICE_LOADS = {"gclk": "40f", "pre_n": "70f", "wep": "45f", "sae": "110f", "wl": "45f", "rwl": "66f"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
