@@ -307,14 +307,20 @@ figures at 64 rows and more are optimistic.
 Drawn blocks
 ------------
 
-The column of sixteen cells, the RBL precharge and the sense amplifier, the
-write driver, the data flip-flop, the output latch and the array header are
-drawn under the kit's logic rules. Each passes DRC in the kit's KLayout deck
+Every leaf block of the macro is drawn under the kit's logic rules: the column
+of sixteen cells with the RBL precharge and the sense amplifier, the write
+driver, the data flip-flop, the output latch, the array header, the word-line
+decoder, the access control and the write clock gate. Each passes DRC in the kit's KLayout deck
 and Magic's full rules and matches its schematic in LVS. The write driver,
 flip-flop and output latch are 6.50 um wide, the column's pitch, so that
 sixteen copies abut over and under the array, and the header is a strip of
 sixteen 6.50 um segments that brings VDDA into every column, with its drivers
-and the VRET header at one end.
+and the VRET header at one end. The decoder has sixteen row slices at the
+cell's 3.58 um pitch whose WL and RWL leave on the cells' own met1 tracks, so
+that the first column abuts it, with the two predecoders below the rows. The
+control, which also holds the clamp inverter and the replica row drivers with
+their drawn gate loads, and the write clock gate are compact blocks for the
+corner beside the flip-flops.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +343,15 @@ and the VRET header at one end.
    * - bearf_header
      - 109.22 x 10.20 um
      - along the array, VDDA into each column
+   * - bearf_decoder
+     - 24.10 x 86.46 um
+     - left of the array, row slices abutting the first column
+   * - bearf_ctrl
+     - CTRL_SIZE
+     - in the corner beside the flip-flops and write drivers
+   * - bearf_wgate
+     - 7.75 x 11.92 um
+     - beside the data flip-flops' clock row
 
 The latch pairs and the isolation pair of the sense amplifier are drawn as
 common-centroid groups with dummies.
@@ -366,16 +381,28 @@ common-centroid groups with dummies.
    The array header, sixteen segments at the column's pitch with the drivers
    and the VRET header at the right.
 
+.. figure:: bearf_decoder_layout.png
+
+   The word-line decoder, sixteen row slices above the predecoders.
+
+.. figure:: bearf_ctrl_layout.png
+
+   The access control.
+
+.. figure:: bearf_wgate_layout.png
+
+   The write clock gate.
+
 Not drawn or characterised yet
 ------------------------------
 
-- The decoder, the control and the sequencer are not drawn and are simulated
-  from their netlists, and the whole macro has no layout, LEF or Liberty view.
-  Two columns side by side break the n-well spacing between their sense
-  tiles, which the assembled macro must resolve.
-- column_read's one-bit slice simulates the drawn column extracted, but its
-  flip-flops, write driver, output latch and header from their schematics.
+- The macro is not assembled yet: each block is drawn and extracted on its
+  own, and the whole-macro benches join the extractions with ideal wires.
+  There is no layout of the whole macro, no LEF and no Liberty view. Two
+  columns side by side break the n-well spacing between their sense tiles,
+  which the assembled macro must resolve. The sequencer is not drawn.
 - The model's stored-1 side is not yet within 15% of the transistors.
-- At sf and 0 C, a crossing outside the corners, VRET sinks about 35 nA in
-  retention, so a regulator that only sources would see VDDA drift slightly
-  above VRET.
+- At sf and 0 C, a crossing outside the corners, the off VDD header leaks
+  32 nA more into VDDA than the array draws in retention, so a VRET regulator
+  that only sources gives nothing and VDDA drifts above VRET by about 3 mV a
+  millisecond until the array's leakage matches (doc/records.rst).

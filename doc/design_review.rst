@@ -258,3 +258,78 @@ design or in its benches.
        corner, and the savings above came before the blocks joined the
        whole-macro runs.
      - .ci/run's printed cost; cpu_time.rst
+
+Review of the fourth landing
+----------------------------
+
+A fifth review ran a clean clone of the landed macro in an empty environment,
+read the netlists, the pending list and the configurations, and then read the
+plan for the row periphery and the assembled macro against them. The cases
+below were fixed in the design, its benches or its build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The pending row on column_read's periphery claimed that a command
+       bench receives the extraction of one block only, so the one-bit
+       slice simulated its flip-flops, write driver, output latch and header
+       from their schematics. signoff hands a command bench the extraction of
+       every block listed in its cell key.
+     - serious
+     - column_read, model_check and column_read_low list every drawn block
+       that the slice holds (column, flip-flop, write driver, output latch,
+       header, decoder, write clock gate and control), the bench takes a
+       schematic only for a block that the netlist does not hold, and the
+       row left the pending list. The slice's word lines now carry the
+       extracted array's load, and the column comes first in the slice so
+       that its mismatch draws stay put when a periphery block changes.
+     - read_margin, model_agreement and model_agreement_stored_0 on the
+       slice; the moves are in doc/records.rst
+   * - At sf, 0 C and 1.98 V the off VDD header leaks more into VDDA than
+       the array draws, VRET sank 35 nA through the bench's resistive
+       source, and the retention bench gave no figure.
+     - moderate
+     - The bench feeds VRET through a pass device that only sources, behind
+       a bench supply's 10 nF, counts what the macro draws at its VRET pin
+       while it draws, and reports VDDA's level. The crossing gives a figure
+       with VDDA 2 mV above the setting, and the pending row is closed.
+     - retention_current at ff_hot; the crossing in doc/records.rst;
+       tests/test_supply_figures.py
+   * - bearf_core held the clamp inverter beside its instances, which a
+       drawn core would have to draw outside any listed block.
+     - moderate
+     - The clamp inverter is part of bearf_ctrl (CLAMP in, CLAMP_N out), and
+       scripts/gen_core.py writes instances only.
+     - ctrl_sequence's clamp checks; LVS of the drawn control
+   * - .ci/run and the README installed pytest and numpy into whichever
+       Python came first on PATH, which a distribution's Python refuses.
+     - moderate
+     - make creates build/venv from requirements.txt and puts it first on
+       PATH for every recipe, and .ci/run installs python3-venv from the
+       distribution if it is missing.
+     - .ci/run with only the system's directories on PATH
+   * - The sign-off's cost moves with the host, and the planned blocks and
+       the flat core did not fit the 200 CPU-minutes with margin.
+     - moderate
+     - .ci/run prints the whole run's Newton iterations beside its cost.
+       The decoder is drawn with one transistor for each schematic device,
+       because Magic extracts every finger as a transistor and the fingered
+       drawing doubled the slice's device time. column_read steps 4 mV from
+       its seed. The savings fall short of the plan's 25 CPU-minutes, as
+       doc/cpu_time.rst records.
+     - .ci/run's cost and iteration lines; doc/cpu_time.rst
+   * - ctrl_sequence, as first proposed, would have passed a control whose
+       replica loads were ideal capacitors or too light, and it launched EN
+       and WE at the falling edge instead of through the flip-flops.
+     - serious
+     - The replica word lines carry drawn gate loads matched to half a row's
+       pass and read-port gates and its extracted wire. The bench feeds EN
+       and WE through two drawn flip-flops on the control's own GCLK, drives
+       a decoder row driver onto a loaded word line from WLEN and from RLEN,
+       and orders PRE_N against those word lines over cycles in every order.
+     - ctrl_sequence in ctrl.toml at five corners

@@ -59,9 +59,11 @@ An access requested while READY is low is ignored.
 
 ## Drawn blocks
 
-Five blocks are drawn with klayout.db under the kit's logic rules, one script
-each in layout/, and `make layout` writes their GDS to build/gds/, which is not
-committed. layout/plot_layout.py draws the pictures in doc/ from it.
+Every leaf block of the macro is drawn with klayout.db under the kit's logic
+rules, one script each in layout/, which take the kit's layer numbers and
+their contact, via and label primitives from layout/kit.py. `make layout`
+writes their GDS to build/gds/, which is not committed, and
+layout/plot_layout.py draws the pictures in doc/ from it.
 
 | Block | Script | Size | Placement |
 |---|---|---|---|
@@ -70,18 +72,27 @@ committed. layout/plot_layout.py draws the pictures in doc/ from it.
 | bearf_dff | layout/draw_dff.py | 6.50 x 11.92 um | above the write driver, 22 in all |
 | bearf_outlatch | layout/draw_outlatch.py | 6.50 x 6.08 um | under each column's sense tile |
 | bearf_header | layout/draw_header.py | 109.22 x 10.20 um | a strip beside the array, VDDA into each column |
+| bearf_decoder | layout/draw_decoder.py | 24.10 x 86.46 um | left of the array, WL and RWL on the cells' tracks |
+| bearf_ctrl | layout/draw_ctrl.py | CTRL_SIZE | in the corner beside the flip-flops |
+| bearf_wgate | layout/draw_wgate.py | 7.75 x 11.92 um | beside the data flip-flops' clock row |
 
 The column holds sixteen abutting 4.73 x 3.58 um cells and, below them, a
 6.00 x 24.68 um tile with the RBL precharge and bearf_sense. The latch pairs
 and the isolation pair are each drawn as a common-centroid group, with dummies
-on their own diffusion and every terminal on a rail. Each drawn block has its
-own configuration in signoff/ (column, write, dff, outlatch and header .toml)
+on their own diffusion and every terminal on a rail. The decoder's sixteen
+row slices sit at the cell's row pitch, and every decoder device is one
+transistor, because Magic extracts each finger of a folded device as a
+transistor of its own and ngspice then evaluates each. The control holds the
+clamp inverter and two replica row drivers whose word-line loads are drawn
+gates matched to half a row. Each drawn block has its own configuration in
+signoff/ (column, write, dff, outlatch, header, decoder, ctrl and wgate .toml)
 that judges DRC in the kit's KLayout deck and Magic's full rules, LVS, a
 planted layout slip that LVS must catch, and the block's one row on the block
 alone. signoff/bearf.toml simulates every drawn block from its extraction
-(capacitance only) in every whole-macro bench. The decoder, the control, the
-write clock gate and the sequencer are not drawn yet and are simulated from
-their netlists.
+(capacitance only) in every whole-macro bench and in column_read's one-bit
+slice. The blocks are not assembled into one drawn macro yet, so the
+whole-macro benches join the extractions with ideal wires. The sequencer is
+not drawn and runs as kit cells or in Icarus.
 
 ## Results
 
