@@ -12,9 +12,9 @@ CONFIG := signoff/bearf.toml
 # Every configuration in signoff/, the included limits files aside
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-# Run at most six simulations at once, because a whole-macro ngspice run holds
-# about 3.6 GB and eight of them exhaust 24 GB. .ci/run sets this from the machine.
-SIGNOFF_JOBS ?= 6
+# Run at most five simulations at once, because a whole-macro ngspice run holds
+# about 3.8 GB and six of them nearly fill 24 GB. .ci/run sets this from the machine.
+SIGNOFF_JOBS ?= 5
 
 .PHONY: all venv rtl netlists layout test signoff checkerboard march check model-sweep model-agreement error-rate low-side clean
 

@@ -176,7 +176,7 @@ make check
 ```
 
 `bash .ci/run` does the same on a clean clone, sizes the number of parallel
-simulations from the cores and the memory (3.6 GB for each whole-macro run),
+simulations from the cores and the memory (4.2 GB for each whole-macro run),
 and prints the sign-off's cost in CPU-minutes and its wall time.
 
 Two targets run outside CI. `make march` runs March C- on the whole macro's
