@@ -130,8 +130,49 @@ def count_errors(waves, vdd, cycles=CYCLES):
     return errors
 
 
+def access_times(waves, vdd, cycles=CYCLES):
+    """Latest enable and precharge times over the accesses, in ns after CLK rises through half VDD."""
+    time = waves["time"]
+    found = {name: [] for name in ("rlen", "sae_half", "sae_full", "line_down", "precharge_fall")}
+    for index, kind in enumerate(cycles):
+        if kind not in ("read", "write"):
+            continue
+        start = (FIRST_EDGE_NS + index * PERIOD_NS) * 1e-9
+        stop = start + PERIOD_NS * 1e-9
+        clock = rising_crossing(time, waves["v(clk)"], vdd / 2, start - EDGE_WINDOW_NS * 1e-9, start + EDGE_WINDOW_NS * 1e-9)
+        if clock is None:
+            continue
+        marks = {"precharge_fall": None}
+        if kind == "read":
+            marks["rlen"] = rising_crossing(time, wave(waves, "RLEN"), vdd / 2, start, stop)
+            marks["sae_half"] = rising_crossing(time, wave(waves, "SAE"), vdd / 2, start, stop)
+            marks["sae_full"] = rising_crossing(time, wave(waves, "SAE"), 0.9 * vdd, start, stop)
+            lines_down = last_fall(time, waves["v(rwl0)"], 0.1 * vdd, start, stop)
+        else:
+            marks["line_down"] = last_fall(time, waves["v(wl0)"], 0.1 * vdd, start, stop)
+            lines_down = marks["line_down"]
+        if lines_down is not None:
+            marks["precharge_fall"] = falling_crossing(time, waves["v(pre_n)"], 0.9 * vdd, lines_down, stop)
+        for name, mark in marks.items():
+            if mark is not None:
+                found[name].append((mark - clock) * 1e9)
+
+    # Keep the latest of each, and the earliest SAE, which sets the read stack's swing
+    figures = {f"{name}_ns": max(values) for name, values in found.items() if values}
+    if found["sae_half"]:
+        figures["sae_half_first_ns"] = min(found["sae_half"])
+    return figures
+
+
+def judge(waves, vdd):
+    errors = count_errors(waves, vdd)
+    for name, value in access_times(waves, vdd).items():
+        print(f"{name} = {value:.3f}", flush=True)
+    return errors
+
+
 def main():
-    return block_main("ctrl_sequence", "ctrl.txt", count_errors, "checks", check_count())
+    return block_main("ctrl_sequence", "ctrl.txt", judge, "checks", check_count())
 
 
 if __name__ == "__main__":

@@ -14,14 +14,15 @@ SCHEMATIC = os.path.join(ROOT, "cells", "bearf_ctrl.spice")
 RAILS = ("VDD", "VSS")
 
 # Outputs of the delay stages, joined to the next stage inside the row so that no track loads them
-LOCAL = ("c1", "c3", "c5", "c7", "acc_d", "s1", "s3", "s5")
+LOCAL = ("c1", "c3", "c5", "acc_d", "s1", "s3", "s5")
 BRIDGED = ("c2", "c4", "c6", "d1", "s2", "s4", "s6")
 
 # Fingers of the devices wider than their row's diffusion
 FINGERS = {
-    "xgd_n": 2, "xgd_p": 2, "xwe_n": 2, "xwe_p": 2,
-    "xrwi_p": 2, "xrri_p": 2, "xrd_p": 2,
-    "xpd_p": 3, "xsd_n": 2, "xsd_p": 6,
+    "xg_p1": 2, "xg_p2": 2, "xgd_n": 2, "xgd_p": 5, "xa_p1": 2, "xa_p2": 2, "xai_p": 3,
+    "xwi_n": 2, "xwi_p": 3, "xwl_p": 2, "xwe_n": 2, "xwe_p": 2,
+    "xr_p": 2, "xrd_p": 4, "xsd_n": 2, "xsd_p": 6,
+    "xrwi_p": 2, "xrri_p": 2, "xpi_p": 2, "xpd_n": 2, "xpd_p": 5,
 }
 
 
@@ -40,26 +41,37 @@ BREAK = ("break",)
 # Lower row, upright: clock gate, chopper, access window and write enables
 ROW_CLOCK = [
     C("CLAMP_N", "CLAMP_N"), G("xcl_n", "xcl_p"), C("VSS", "VDD"),
-    G("xg_n2", "xg_p2"), C("~g1", "gclk_b"), G("xg_n1", "xg_p1"), C("gclk_b", "VDD"), BREAK,
-    C("GCLK", "GCLK"), G("xgd_n", "xgd_p"), C("VSS", "VDD"), G("xgd_n", "xgd_p"), C("GCLK", "GCLK"), BREAK,
+    G("xg_n2", "xg_p2"), C("~g1", "gclk_b"), G("xg_n1", "xg_p1"), C("gclk_b", "VDD"),
+    G("xg_n3", "xg_p1"), C("~g2", "gclk_b"), G("xg_n4", "xg_p2"), C("VSS", "VDD"), BREAK,
+    C("GCLK", "GCLK"), G("xgd_n", "xgd_p"), C("VSS", "VDD"), G("xgd_n", "xgd_p"), C("GCLK", "GCLK"),
+    G(None, "xgd_p"), C("-", "VDD"), G(None, "xgd_p"), C("-", "GCLK"), G(None, "xgd_p"), C("-", "VDD"), BREAK,
     C("c1", "c1"), G("xc1_n", "xc1_p"), C("VSS", "VDD"), G("xc2_n", "xc2_p"), C("c2", "c2"), BREAK,
     C("c3", "c3"), G("xc3_n", "xc3_p"), C("VSS", "VDD"), G("xc4_n", "xc4_p"), C("c4", "c4"), BREAK,
     C("c5", "c5"), G("xc5_n", "xc5_p"), C("VSS", "VDD"), G("xc6_n", "xc6_p"), C("c6", "c6"), BREAK,
     C("c7", "c7"), G("xc7_n", "xc7_p"), C("VSS", "VDD"),
-    G("xa_n2", "xa_p2"), C("~a1", "acc_b"), G("xa_n1", "xa_p1"), C("acc_b", "VDD"), BREAK,
-    C("acc", "acc"), G("xai_n", "xai_p"), C("VSS", "VDD"), G("xd1_n", "xd1_p"), C("d1", "d1"), BREAK,
+    G("xa_n2", "xa_p2"), C("~a1", "acc_b"), G("xa_n1", "xa_p1"), C("acc_b", "VDD"),
+    G("xa_n3", "xa_p1"), C("~a2", "acc_b"), G("xa_n4", "xa_p2"), C("VSS", "VDD"), BREAK,
+    C("-", "acc"), G(None, "xai_p"), C("-", "VDD"), G(None, "xai_p"), C("acc", "acc"),
+    G("xai_n", "xai_p"), C("VSS", "VDD"), G("xd1_n", "xd1_p"), C("d1", "d1"), BREAK,
     C("acc_d", "acc_d"), G("xd2_n", "xd2_p"), C("VSS", "VDD"),
     G("xw_n2", "xw_p2"), C("~w1", "win_b"), G("xw_n1", "xw_p1"), C("win_b", "VDD"), BREAK,
-    C("win", "win"), G("xwi_n", "xwi_p"), C("VSS", "VDD"), BREAK,
-    C("WLEN", "WLEN"), G("xwl_n", "xwl_p"), C("VSS", "VDD"), G("xwe_n", "xwe_p"), C("WEP", "WEP"),
-    G("xwe_n", "xwe_p"), C("VSS", "VDD"),
+    C("win", "win"), G("xwi_n", "xwi_p"), C("VSS", "VDD"), G("xwi_n", "xwi_p"), C("win", "win"),
+    G(None, "xwi_p"), C("-", "VDD"), BREAK,
+    C("WLEN", "WLEN"), G("xwl_n", "xwl_p"), C("VSS", "VDD"), G(None, "xwl_p"), C("-", "WLEN"), BREAK,
+    C("WEP", "WEP"), G("xwe_n", "xwe_p"), C("VSS", "VDD"), G("xwe_n", "xwe_p"), C("WEP", "WEP"),
 ]
 
-# Middle row, mirrored onto the shared VDD line: write select, sense delay and read enables
+# Middle row, mirrored onto the shared VDD line and drawn right to left, so that the enables
+# that WIN drives sit above the WIN driver: read and write enables, sense delay
 ROW_ENABLE = [
-    C("web", "web"), G("xr_n", "xr_p"), C("VSS", "VDD"),
-    G("xe_n3", "xe_p3"), C("~e2", "wr_b"), G("xe_n2", "xe_p2"), C("~e1", "VDD"),
-    G("xe_n1", "xe_p1"), C("wr_b", "wr_b"), BREAK,
+    C("RLEN", "RLEN"), G("xrd_n", "xrd_p"), C("VSS", "VDD"), G(None, "xrd_p"), C("-", "RLEN"),
+    G(None, "xrd_p"), C("-", "VDD"), G(None, "xrd_p"), C("-", "RLEN"), BREAK,
+    C("rd_b", "VDD"), G("xrl_n1", "xrl_p1"), C("~r1", "rd_b"), G("xrl_n2", "xrl_p2"), C("~r2", "VDD"),
+    G("xrl_n3", "xrl_p3"), C("~r3", "rd_b"), G("xrl_n4", "xrl_p4"), C("VSS", "VDD"), BREAK,
+    C("wr_b", "wr_b"), G("xe_n1", "xe_p1"), C("~e1", "VDD"), G("xe_n2", "xe_p2"), C("~e2", "wr_b"),
+    G("xe_n3", "xe_p3"), C("VSS", "VDD"), G("xr_n", "xr_p"), C("web", "web"),
+    G(None, "xr_p"), C("-", "VDD"), BREAK,
+    C("web_sae", "web_sae"), G("xrs_n", "xrs_p"), C("VSS", "VDD"), BREAK,
     C("s1", "s1"), G("xs1_n", "xs1_p"), C("VSS", "VDD"), G("xs2_n", "xs2_p"), C("s2", "s2"), BREAK,
     C("s3", "s3"), G("xs3_n", "xs3_p"), C("VSS", "VDD"), G("xs4_n", "xs4_p"), C("s4", "s4"), BREAK,
     C("s5", "s5"), G("xs5_n", "xs5_p"), C("VSS", "VDD"), G("xs6_n", "xs6_p"), C("s6", "s6"), BREAK,
@@ -67,26 +79,19 @@ ROW_ENABLE = [
     G("xsa_n3", "xsa_p3"), C("VSS", "sae_b"), BREAK,
     C("SAE", "SAE"), G("xsd_n", "xsd_p"), C("VSS", "VDD"), G("xsd_n", "xsd_p"), C("SAE", "SAE"),
     G(None, "xsd_p"), C("-", "VDD"), G(None, "xsd_p"), C("-", "SAE"), G(None, "xsd_p"), C("-", "VDD"),
-    G(None, "xsd_p"), C("-", "SAE"), BREAK,
-    C("VSS", "VDD"), G("xrl_n4", "xrl_p4"), C("~r3", "rd_b"), G("xrl_n3", "xrl_p3"), C("~r2", "VDD"),
-    G("xrl_n2", "xrl_p2"), C("~r1", "rd_b"), G("xrl_n1", "xrl_p1"), C("rd_b", "VDD"), BREAK,
-    C("RLEN", "RLEN"), G("xrd_n", "xrd_p"), C("VSS", "VDD"), G(None, "xrd_p"), C("-", "RLEN"),
+    G(None, "xsd_p"), C("-", "SAE"),
 ]
 
-# Upper row, upright: precharge release, replica row drivers and their loads
+# Upper row, upright: replica row drivers and their loads, then the replica detectors and the
+# precharge release at the end nearer the margin that brings ACC_B
 ROW_PRECHARGE = [
-    C("VSS", "VDD"), G("xp_n3", "xp_p3"), C("~p2", "pre_nand"), G("xp_n2", "xp_p2"), C("~p1", "VDD"),
-    G("xp_n1", "xp_p1"), C("pre_nand", "pre_nand"), BREAK,
-    C("pre_b", "pre_b"), G("xpi_n", "xpi_p"), C("VSS", "VDD"), G("xpd_n", "xpd_p"), C("PRE_N", "PRE_N"),
-    G(None, "xpd_p"), C("-", "VDD"), G(None, "xpd_p"), C("-", "PRE_N"), BREAK,
     C("VSS", "-"), G("xrw_nb", None), C("~wrep_s2", "-"), G("xrw_nm", None), C("~wrep_s1", "VDD"),
     G("xrw_nt", "xrw_p"), C("wrep_b", "wrep_b"), BREAK,
     C("wl_rep", "wl_rep"), G("xrwi_n", "xrwi_p"), C("VSS", "VDD"), G(None, "xrwi_p"), C("-", "wl_rep"), BREAK,
     C("VSS", "-"), G("xrr_nb", None), C("~rrep_s2", "-"), G("xrr_nm", None), C("~rrep_s1", "VDD"),
     G("xrr_nt", "xrr_p"), C("rrep_b", "rrep_b"), BREAK,
     C("rwl_rep", "rwl_rep"), G("xrri_n", "xrri_p"), C("VSS", "VDD"), G(None, "xrri_p"), C("-", "rwl_rep"), BREAK,
-    C("wl_clear", "wl_clear"), G("xwc_n", "xwc_p"), C("VSS", "VDD"), G("xrc_n", "xrc_p"), C("rwl_clear", "rwl_clear"),
-    BREAK, C("VSS", "-"),
+    C("VSS", "-"),
 ]
 
 # Replica word-line loads, gates on VSS under an empty p side
@@ -95,6 +100,17 @@ for _name in ["xlw_g%d" % k for k in range(4)] + ["xlw_w%d" % k for k in range(2
 ROW_PRECHARGE += [BREAK, C("VSS", "-")]
 for _name in ["xlr_g%d" % k for k in range(4)] + ["xlr_w%d" % k for k in range(2)]:
     ROW_PRECHARGE += [G(_name, None), C("VSS", "-")]
+
+ROW_PRECHARGE += [
+    BREAK,
+    C("wl_clear", "wl_clear"), G("xwc_n", "xwc_p"), C("VSS", "VDD"), G("xrc_n", "xrc_p"), C("rwl_clear", "rwl_clear"),
+    BREAK,
+    C("VSS", "VDD"), G("xp_n3", "xp_p3"), C("~p2", "pre_nand"), G("xp_n2", "xp_p2"), C("~p1", "VDD"),
+    G("xp_n1", "xp_p1"), C("pre_nand", "pre_nand"), BREAK,
+    C("-", "VDD"), G(None, "xpi_p"), C("pre_b", "pre_b"), G("xpi_n", "xpi_p"), C("VSS", "VDD"),
+    G("xpd_n", "xpd_p"), C("PRE_N", "PRE_N"), G("xpd_n", "xpd_p"), C("VSS", "VDD"),
+    G(None, "xpd_p"), C("-", "PRE_N"), G(None, "xpd_p"), C("-", "VDD"), G(None, "xpd_p"), C("-", "PRE_N"),
+]
 
 ROWS = [ROW_CLOCK, ROW_ENABLE, ROW_PRECHARGE]
 
@@ -178,10 +194,11 @@ def signal(net):
 class Row:
     """A chain of contact and gate columns with nfets along the VSS rail and pfets along the VDD line."""
 
-    def __init__(self, items, name, left=LEFT):
+    def __init__(self, items, name, left=LEFT, mirror=False):
         self.name = name
         self.items = items
         self.left = left
+        self.mirror = mirror
         gates = [item for item in items if item[0] == "g"]
         self.nmax = max(finger(item[1])[0] for item in gates if item[1])
         self.pmax = max(finger(item[2])[0] for item in gates if item[2])
@@ -266,6 +283,13 @@ class Row:
             if item[0] == "g":
                 last_gate = index
         self.right = x + DIFF_END
+
+    def visual(self, x):
+        # Map a column's place to the drawing, right to left in a mirrored row
+        return self.left + self.right - DIFF_END - x if self.mirror else x
+
+    def layout_pins(self, out):
+        return [(self.visual(x), ys, net) for x, ys, net in self.draw(out)]
 
     def side_span(self, side, width):
         if side == 0:
@@ -425,17 +449,20 @@ def rails(draw, y_vss, width, flip):
 
 
 class Frame:
-    """Drawing in a row's own frame, y from the row's VSS edge, mirrored for the upper row."""
+    """Drawing in a row's own frame, y from the row's VSS edge, flipped for the middle row."""
 
-    def __init__(self, draw, base, flip):
+    def __init__(self, draw, base, flip, row=None):
         self.draw = draw
         self.base = base
         self.flip = flip
+        self.row = row
 
     def y(self, value):
         return self.base - value if self.flip else self.base + value
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.row:
+            x0, x1 = self.row.visual(x0), self.row.visual(x1)
         self.draw.box(layer, x0, self.y(y0), x1, self.y(y1))
 
     def square(self, layer, x, y, size):
@@ -497,8 +524,9 @@ def main(path):
     # Plan the rows and list their pins
     print("draw_ctrl: placing three rows")
     names = ("lower", "middle", "upper")
-    rows = [Row(items, name) for items, name in zip(ROWS, names)]
-    pins = [row.draw(Dry()) for row in rows]
+    mirrors = (False, True, False)
+    rows = [Row(items, name, LEFT, mirror) for items, name, mirror in zip(ROWS, names, mirrors)]
+    pins = [row.layout_pins(Dry()) for row in rows]
 
     # Join each net that two rows share through a column of its own, in the margin nearer its pins
     nets = [{net for _, _, net in row_pins if net != "VDD"} for row_pins in pins]
@@ -515,8 +543,8 @@ def main(path):
 
     # Shift the rows right to make room for the left margin's columns
     shift = len(left_nets) * MARGIN_PITCH
-    rows = [Row(items, name, LEFT + shift) for items, name in zip(ROWS, names)]
-    pins = [row.draw(Dry()) for row in rows]
+    rows = [Row(items, name, LEFT + shift, mirror) for items, name, mirror in zip(ROWS, names, mirrors)]
+    pins = [row.layout_pins(Dry()) for row in rows]
     for row, row_pins in zip(rows, pins):
         print("draw_ctrl: %s row %.2f um, %d pins" % (row.name, row.right - shift, len(row_pins)))
     right = max(row.right for row in rows)
@@ -567,7 +595,7 @@ def main(path):
     # Draw the rows
     print("draw_ctrl: drawing the rows, %.2f x %.2f um" % (width, height))
     for row, frame in zip(rows, frames):
-        row.draw(frame)
+        row.draw(Frame(draw, frame.base, frame.flip, row))
 
     # Draw the VSS rails, the VDD lines and the implants and n-wells between them
     for row, frame in zip(rows, frames):

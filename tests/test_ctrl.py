@@ -188,6 +188,28 @@ def test_signal_through_the_clamp_fails(name):
     assert ctrl_sequence.count_errors(waves, VDD) == 1
 
 
+def test_access_times_of_an_ideal_control():
+    print("checking the access times read from an ideal control")
+    figures = ctrl_sequence.access_times(control_waves(), VDD)
+    expected = {"rlen_ns": 1.0, "sae_half_ns": 2.2, "sae_half_first_ns": 2.2, "sae_full_ns": 2.24,
+                "line_down_ns": 3.14, "precharge_fall_ns": 5.86}
+    assert figures == pytest.approx(expected, abs=1e-3)
+
+
+def test_access_times_keep_the_latest_and_the_first_sae():
+    print("checking a late SAE and a late RLEN in one read")
+    waves = control_waves()
+    index = first("read")
+    edge = ctrl_sequence.FIRST_EDGE_NS + index * ctrl_sequence.PERIOD_NS
+    window = cycle_window(waves, index)
+    waves["v(sae)"][window] = pulse(waves["time"], edge + 2.6, edge + 4.0)[window]
+    waves["v(rlen)"][window] = pulse(waves["time"], edge + 1.3, edge + 2.6)[window]
+    figures = ctrl_sequence.access_times(waves, VDD)
+    assert figures["sae_half_ns"] == pytest.approx(2.6, abs=1e-3)
+    assert figures["sae_half_first_ns"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["rlen_ns"] == pytest.approx(1.3, abs=1e-3)
+
+
 def test_missing_clock_edge_fails():
     print("checking a clock that misses an edge")
     waves = control_waves()
@@ -239,6 +261,7 @@ def test_main_prints_errors_last(tmp_path):
     assert result.returncode == 0
     lines = result.stdout.strip().splitlines()
     assert lines[-2:] == ["checks = 79", "errors = 0"]
+    assert "rlen_ns = 1.000" in lines and "precharge_fall_ns = 5.860" in lines
 
 
 def test_main_counts_a_late_precharge(tmp_path):
