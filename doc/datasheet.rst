@@ -347,7 +347,7 @@ corner beside the flip-flops.
      - 24.10 x 86.46 um
      - left of the array, row slices abutting the first column
    * - bearf_ctrl
-     - CTRL_SIZE
+     - 34.02 x 28.75 um
      - in the corner beside the flip-flops and write drivers
    * - bearf_wgate
      - 7.75 x 11.92 um

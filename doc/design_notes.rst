@@ -586,3 +586,54 @@ from 21.62 to 24.10 um in width, its wiring capacitance fell from 612 to
 The slice's load time per Newton iteration fell from 2.1 to 2.5 ms to 1.1 to
 1.9 ms on a shared machine.
 
+
+Drawn control slower than its schematic
+---------------------------------------
+
+The first drawing of the control passed ctrl_sequence but was much slower
+than its schematic: at ss_cold RLEN rose 2.01 ns after CLK against 1.21 ns,
+SAE reached half VDD at 4.49 against 2.70 ns, and PRE_N fell at 11.45 against
+7.34 ns, past the 8 ns by which every access window must end. With its wiring
+capacitors removed the extraction came back to the schematic's times, so the
+wire was the cause: 1 to 5 fF on each deliberately weak stage (the l=1
+chopper, the l=2 sense-delay pull-downs, the 0.42/0.2 settle inverters) and
+12 to 17 fF on the fast path (acc_b, win, rd_b, RLEN). The chain outputs now
+join the next stage inside their row, the weak detector nodes sit beside the
+gate they drive, and the sizes are set for the drawn wire: wider drivers on
+the fast path (the window driver 6/2, RLEN's pull-up 8 um, GCLK's 10 um), the
+chopper at l=0.7 and the sense delay's long nfets at l=1.07, so that RLEN and
+SAE at half VDD come within 0.1 ns of the schematic's times at tt, ss_cold
+and fs_hot and every window ends by 7.35 ns (ctrl_sequence's printed times,
+2026-12-25). Three failures were met on the way. A NAND stack drawn as two
+fingers leaves two inner nodes, which netgen does not merge, so the schematic
+lists the two stacks as devices of their own. With the faster RLEN, PRE_N
+reached 90% only after RWL passed 10% in every read, until the precharge path
+was widened. A read after a write came up to 0.25 ns late, because the drawn
+WE flip-flop's Q falls 0.2 ns later than its schematic's, until the read
+select got a stronger inverter of its own and went to the top of the NAND4.
+The control's schematic is now faster than its layout (RLEN 0.47 ns at tt),
+because its sizes are set for the drawn wire, so only the extraction gives
+the macro's timing.
+
+Address settle margin taken by the drawn decoder
+------------------------------------------------
+
+With the decoder and the address flip-flops extracted, the predecode lines
+settle 0.79 ns after CLK at tt instead of 0.57 ns, so RLEN, which the settle
+delay was sized to hold back until they have settled, now rises with them:
+the margin from the last predecode line to RLEN at half VDD fell from 0.13 to
+0.18 ns to -0.03 to +0.03 ns at tt and from 0.23 to 0.27 ns to 0.02 to 0.07 ns
+at ss_cold (A0 toggled every cycle through the extracted decoder). The
+deselected row peaks at 7 mV and the selected RWL rises 0.08 ns later, so RBL
+has that much less time before SAE. A longer settle delay with a matching
+sense delay, or a faster predecode path, restores it. It is open.
+
+Unloaded replica not caught by ctrl_sequence
+--------------------------------------------
+
+With the replica's gate loads removed, the control still passed
+ctrl_sequence at every corner: PRE_N fell 0.15 to 0.29 ns after the word lines
+on the schematic and 0.28 to 0.70 ns on the extraction, against 0.35 to
+0.59 ns with the loads. The replica lines' own drawn wire and the detectors'
+low trip points keep PRE_N behind the word lines even without the loads, so
+the loads add margin that the row does not test.

@@ -73,7 +73,7 @@ layout/plot_layout.py draws the pictures in doc/ from it.
 | bearf_outlatch | layout/draw_outlatch.py | 6.50 x 6.08 um | under each column's sense tile |
 | bearf_header | layout/draw_header.py | 109.22 x 10.20 um | a strip beside the array, VDDA into each column |
 | bearf_decoder | layout/draw_decoder.py | 24.10 x 86.46 um | left of the array, WL and RWL on the cells' tracks |
-| bearf_ctrl | layout/draw_ctrl.py | CTRL_SIZE | in the corner beside the flip-flops |
+| bearf_ctrl | layout/draw_ctrl.py | 34.02 x 28.75 um | in the corner beside the flip-flops |
 | bearf_wgate | layout/draw_wgate.py | 7.75 x 11.92 um | beside the data flip-flops' clock row |
 
 The column holds sixteen abutting 4.73 x 3.58 um cells and, below them, a
