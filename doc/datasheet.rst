@@ -402,6 +402,10 @@ Not drawn or characterised yet
   columns side by side break the n-well spacing between their sense tiles,
   which the assembled macro must resolve. The sequencer is not drawn.
 - The model's stored-1 side is not yet within 15% of the transistors.
+- With the decoder and the address flip-flops extracted, RLEN rises about
+  when the predecode lines settle instead of 0.13 to 0.27 ns after them
+  (design notes). No deselected row rises above 7 mV, but the settle margin
+  is gone.
 - At sf and 0 C, a crossing outside the corners, the off VDD header leaks
   32 nA more into VDDA than the array draws in retention, so a VRET regulator
   that only sources gives nothing and VDDA drifts above VRET by about 3 mV a

@@ -332,4 +332,8 @@ below were fixed in the design, its benches or its build.
        and WE through two drawn flip-flops on the control's own GCLK, drives
        a decoder row driver onto a loaded word line from WLEN and from RLEN,
        and orders PRE_N against those word lines over cycles in every order.
+       A replica with its loads removed still passes at every corner,
+       because the replica lines' own wire and the detectors' low trip
+       points keep PRE_N behind the word lines (design notes), so the loads
+       add margin that the row does not test.
      - ctrl_sequence in ctrl.toml at five corners
