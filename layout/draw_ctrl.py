@@ -6,8 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import (  # noqa: E402
-    BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, Drawing)
+from draw_dff import PTAP_LI, RAIL_TOP, Flipped, cut_span, draw_implants, draw_vdd_rail, draw_vss_rail  # noqa: E402
+from kit import BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, VIA, Drawing  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "cells", "bearf_ctrl.spice")
@@ -114,11 +114,7 @@ ROW_PRECHARGE += [
 
 ROWS = [ROW_CLOCK, ROW_ENABLE, ROW_PRECHARGE]
 
-# Vertical plan of a row from its VSS edge (um)
-RAIL_TOP = 0.48
-PTAP = (0.125, 0.535)
-PTAP_LI = (0.245, 0.415)
-PSDM_TOP = 0.66
+# Vertical plan of a row from its VSS edge (um), with the flip-flop's rail and tap
 NDIFF_BOTTOM = 0.81
 FIRST_LEVEL = 0.36        # n diffusion to the lower poly contact's centre
 LEVEL_PITCH = 0.54
@@ -366,8 +362,8 @@ class Row:
                 widths = [self.width_at(g, side) for g in gates if self.width_at(g, side)]
                 assert widths, "%s: contact %s has no diffusion on side %d" % (self.name, item, side)
                 y0, y1 = self.side_span(side, min(widths))
-                count = max(1, int((y1 - y0 - 0.12 + CUT) / (2 * CUT) + 1e-6))
-                low = (y0 + y1) / 2 - (2 * count - 1) * CUT / 2
+                count, margin = cut_span(y1 - y0)
+                low = y0 + margin
                 for k in range(count):
                     out.box(LICON, x - CUT / 2, low + 2 * k * CUT, x + CUT / 2, low + (2 * k + 1) * CUT)
                 top = low + (2 * count - 1) * CUT
@@ -431,42 +427,17 @@ class Row:
         return pins
 
 
-def rails(draw, y_vss, width, flip):
-    """Draw one row's VSS rail over its substrate tap."""
-    sign = -1 if flip else 1
-
-    def box(layer, x0, x1, a, b):
-        draw.box(layer, x0, y_vss + sign * a, x1, y_vss + sign * b)
-
-    box(MET1, 0, width, 0, RAIL_TOP)
-    box(TAP, 0.2, width - 0.2, PTAP[0], PTAP[1])
-    box(LI, 0.2, width - 0.2, PTAP_LI[0], PTAP_LI[1])
-    for k in range(int((width - 0.8) / 0.4) + 1):
-        x = 0.4 + 0.4 * k
-        box(LICON, x - CUT / 2, x + CUT / 2, PTAP_LI[0], PTAP_LI[1])
-        draw.square(MCON, x, y_vss + sign * sum(PTAP_LI) / 2, CUT)
-
-
-
-class Frame:
-    """Drawing in a row's own frame, y from the row's VSS edge, flipped for the middle row."""
+class Frame(Flipped):
+    """Drawing in a row's own frame, flipped for the middle row and drawn right to left with it."""
 
     def __init__(self, draw, base, flip, row=None):
-        self.draw = draw
-        self.base = base
-        self.flip = flip
+        super().__init__(draw, base, flip)
         self.row = row
-
-    def y(self, value):
-        return self.base - value if self.flip else self.base + value
 
     def box(self, layer, x0, y0, x1, y1):
         if self.row:
             x0, x1 = self.row.visual(x0), self.row.visual(x1)
-        self.draw.box(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        super().box(layer, x0, y0, x1, y1)
 
 
 class Dry:
@@ -493,14 +464,6 @@ def assign_tracks(spans):
             tracks[net] = len(ends)
             ends.append(high)
     return tracks, len(ends)
-
-
-def via_stack(draw, x, y):
-    # Join a first-metal track or rail to a second-metal column
-    draw.box(MET1, x - MCON_HALF, y - 0.16, x + MCON_HALF, y + 0.16)
-    draw.square(VIA, x, y, 0.15)
-    draw.box(MET2, x - VIA_HALF, y - 0.16, x + VIA_HALF, y + 0.16)
-
 
 
 def main(path):
@@ -599,22 +562,12 @@ def main(path):
 
     # Draw the VSS rails, the VDD lines and the implants and n-wells between them
     for row, frame in zip(rows, frames):
-        rails(draw, frame.base, width, frame.flip)
-        split = row.p_bottom - 0.2
-        frame.box(PSDM, 0, 0, width, PSDM_TOP)
-        frame.box(NSDM, 0, PSDM_TOP, width, split)
-        frame.box(PSDM, 0, split, width, row.height - 0.335)
-        frame.box(NSDM, 0, row.height - 0.335, width, row.height)
-        frame.box(NWELL, 0, split, width, row.height)
+        draw_vss_rail(frame, width)
+        draw_implants(frame, row, width)
     frames[2].box(NSDM, 0, upper.height, width, upper.height + 0.335)
     frames[2].box(NWELL, 0, upper.height, width, upper.height + 0.45)
     for y in (vdd_lower, vdd_upper):
-        draw.box(MET1, 0, y - 0.24, width, y + 0.24)
-        draw.box(TAP, 0.2, y - 0.205, width - 0.2, y + 0.205)
-        draw.box(LI, 0.2, y - 0.085, width - 0.2, y + 0.085)
-        for k in range(int((width - 0.8) / 0.4) + 1):
-            draw.square(LICON, 0.4 + 0.4 * k, y, CONTACT)
-            draw.square(MCON, 0.4 + 0.4 * k, y, CONTACT)
+        draw_vdd_rail(draw, y, width)
 
     # Run each pin to its track, or a tied gate to its row's VDD line
     print("draw_ctrl: routing the channels")
@@ -624,7 +577,7 @@ def main(path):
             ys = [frame.y(y) for y in ys]
             target = vdd_of[number] if net == "VDD" else track_y(number, tracks[net])
             draw.box(MET2, x - STUB / 2, min(ys + [target]), x + STUB / 2, max(ys + [target]))
-            via_stack(draw, x, target)
+            draw.via_pad(x, target)
         for net, (low, high) in spans.items():
             y = track_y(number, tracks[net])
             draw.box(MET1, low, y - TRACK / 2, high, y + TRACK / 2)
@@ -634,14 +587,14 @@ def main(path):
         ends = [track_y(number, plans[number][1][net]) for number in range(3) if net in plans[number][1]]
         draw.box(MET2, x - STUB / 2, min(ends), x + STUB / 2, max(ends))
         for y in ends:
-            via_stack(draw, x, y)
+            draw.via_pad(x, y)
     rails_y = (base_lower + RAIL_TOP / 2, base_middle - RAIL_TOP / 2, base_upper + RAIL_TOP / 2)
     draw.box(MET2, VSS_JOIN - STUB / 2, min(rails_y), VSS_JOIN + STUB / 2, max(rails_y))
     for y in rails_y:
-        via_stack(draw, VSS_JOIN, y)
+        draw.via_pad(VSS_JOIN, y)
     draw.box(MET2, VDD_JOIN - STUB / 2, vdd_lower, VDD_JOIN + STUB / 2, vdd_upper)
     for y in (vdd_lower, vdd_upper):
-        via_stack(draw, VDD_JOIN, y)
+        draw.via_pad(VDD_JOIN, y)
     draw.box(BOUNDARY, 0, 0, width, height)
 
     # Label the ports on their tracks, the lowest channel's where a net has several

@@ -123,12 +123,11 @@ MCON_HALF = 0.115
 VIA_HALF = 0.13
 MET2_WIDTH = 0.26
 VSS_STRAP = WIDTH - 0.13
-TAPS_X = [0.4 + 0.4 * k for k in range(int((WIDTH - 0.8) / 0.4) + 1)]
+RAILS = ("VSS", "VDD")
 
 
-def finger(name):
-    width, length = DEVICES[name]
-    return width / FINGERS.get(name, 1), length
+def taps(width):
+    return [0.4 + 0.4 * k for k in range(int((width - 0.8) / 0.4) + 1)]
 
 
 class Flipped:
@@ -156,80 +155,158 @@ def cut_span(width):
     return count, (width - span) / 2
 
 
+def draw_vss_rail(out, width):
+    # Draw a row's VSS rail over a substrate tap
+    out.box(MET1, 0, 0, width, RAIL_TOP)
+    out.box(TAP, 0.2, PTAP[0], width - 0.2, PTAP[1])
+    out.box(LI, 0.2, PTAP_LI[0], width - 0.2, PTAP_LI[1])
+    for x in taps(width):
+        out.box(LICON, x - CUT / 2, PTAP_LI[0], x + CUT / 2, PTAP_LI[1])
+        out.square(MCON, x, sum(PTAP_LI) / 2, CUT)
+
+
+def draw_vdd_rail(draw, y, width):
+    # Draw a VDD line shared by two rows over an n-well tap
+    draw.box(MET1, 0, y - 0.24, width, y + 0.24)
+    draw.box(TAP, 0.2, y - 0.205, width - 0.2, y + 0.205)
+    draw.box(LI, 0.2, y - 0.085, width - 0.2, y + 0.085)
+    for x in taps(width):
+        draw.square(LICON, x, y, CONTACT)
+        draw.square(MCON, x, y, CONTACT)
+
+
+def draw_implants(out, row, width):
+    # Draw the implants and the n-well up to a row's VDD line
+    split = row.p_bottom - 0.2
+    out.box(PSDM, 0, 0, width, PSDM_TOP)
+    out.box(NSDM, 0, PSDM_TOP, width, split)
+    out.box(PSDM, 0, split, width, row.height - 0.335)
+    out.box(NSDM, 0, row.height - 0.335, width, row.height)
+    out.box(NWELL, 0, split, width, row.height)
+
+
 class Row:
     """One row of nfets over pfets, between a VSS rail and the shared VDD line."""
+
+    devices = DEVICES
+    fingers = FINGERS
+    left_contact = LEFT_CONTACT
 
     def __init__(self, spec):
         self.spec = spec
         self.items = list(spec["chain"])
-        self.nmax = max(finger(item[2])[0] for item in self.items if item[0] == "g")
-        self.pmax = max(finger(item[3])[0] for item in self.items if item[0] == "g")
+        self.reach = {(key, side): level for key, side, level in spec.get("reach", ())}
+        self.plan()
+        self.place()
+
+    @classmethod
+    def finger(cls, name):
+        width, length = cls.devices[name]
+        return width / cls.fingers.get(name, 1), length
+
+    @classmethod
+    def check(cls, specs):
+        # Check that every device is drawn with its fingers
+        drawn = {}
+        for spec in specs:
+            for item in spec["chain"]:
+                if item[0] == "g":
+                    for name in item[2:4]:
+                        drawn[name] = drawn.get(name, 0) + 1
+        for name in cls.devices:
+            assert drawn.get(name) == cls.fingers.get(name, 1), "%s is drawn %d times" % (name, drawn.get(name, 0))
+
+    def plan(self):
+        # Stack the nfets, the three poly contact levels and the pfets from the VSS edge
+        gates = [item for item in self.items if item[0] == "g"]
+        self.nmax = max(self.finger(item[2])[0] for item in gates)
+        self.pmax = max(self.finger(item[3])[0] for item in gates)
         self.n_bottom = NDIFF_BOTTOM
         self.n_top = self.n_bottom + self.nmax
         self.levels = {k: self.n_top + FIRST_LEVEL + (k - 1) * LEVEL_PITCH for k in (1, 2, 3)}
         self.p_bottom = self.levels[3] + LAST_LEVEL
         self.p_top = self.p_bottom + self.pmax
         self.height = round((self.p_top + TAP_TO_PDIFF) * 200) / 200
-        self.place()
 
-    def widths(self, index):
-        item = self.items[index]
-        return finger(item[2])[0], finger(item[3])[0]
+    def length(self, item):
+        return max(self.finger(item[2])[1], self.finger(item[3])[1])
 
-    def lengths(self, index):
-        item = self.items[index]
-        return finger(item[2])[1], finger(item[3])[1]
+    def widths(self, item):
+        return self.finger(item[2])[0], self.finger(item[3])[0]
 
-    def strapped(self, item):
-        return item[0] == "c" and item[2] == item[3]
+    def enters_middle(self, item):
+        # A strap or a reaching contact runs li past the poly contacts
+        if item[2] == item[3] and item[2] not in RAILS:
+            return True
+        return any((item[1], side) in self.reach for side in (0, 1))
+
+    def contacts(self, item):
+        # Give the level of a gate column's poly contact, or one for each half where the two gates differ
+        if isinstance(item[4], tuple):
+            return tuple(self.levels[k] for k in item[4])
+        return (self.levels[item[4]],)
+
+    def widen(self, before, contact, gate, x):
+        # Widen a shared rail contact for a width step and for poly pads
+        needed = PAD_GAP
+        if self.widths(before) != self.widths(gate):
+            needed = max(needed, STEP_GAP + (self.length(before) + self.length(gate)) / 2)
+        return max(0.0, needed - (x - self.x[before[1]]))
 
     def place(self):
         # Space each element from the one before it
         self.x = {}
-        x = LEFT_CONTACT
+        x = self.left_contact
         previous = None
+        last_gate = None
         for index, item in enumerate(self.items):
             if item[0] == "break":
                 x += DIFF_END + DIFF_GAP + DIFF_END
                 previous = None
+                last_gate = None
                 continue
             if previous is not None:
                 prior = self.items[previous]
-                gate, contact = (index, previous) if item[0] == "g" else (previous, index)
-                half = max(self.lengths(gate)) / 2
-                step = half + GATE_SPACE + CUT / 2
-                if self.strapped(self.items[contact]):
+                gate, contact = (item, prior) if item[0] == "g" else (prior, item)
+                step = self.length(gate) / 2 + GATE_SPACE + CUT / 2
+                if self.enters_middle(contact):
                     step = max(step, STRAP_PITCH)
-                if item[0] == "g" and prior[0] == "c" and previous > 0 and self.items[previous - 1][0] == "g":
-                    # Widen a shared rail contact for a width step and for poly pads
-                    left = previous - 1
-                    gap_needed = PAD_GAP
-                    if self.widths(left) != self.widths(index):
-                        gap_needed = max(gap_needed, STEP_GAP + (max(self.lengths(left)) + max(self.lengths(index))) / 2)
-                    before = self.x[prior[1]] - self.x[self.items[left][1]]
-                    step = max(step, gap_needed - before)
                 x += step
-            self.x[item[1]] = round(x * 200) / 200
+                if item[0] == "g" and last_gate is not None:
+                    x += self.widen(self.items[last_gate], prior, item, x)
+            x = round(x * 200) / 200
+            self.x[item[1]] = x
             previous = index
+            if item[0] == "g":
+                last_gate = index
+        for key in self.x:
+            self.x[key] = round(self.x[key] * 200) / 200
         self.right = x + DIFF_END
 
-    def draw(self, out, shift):
+    def chains(self):
+        groups = [[]]
+        for item in self.items:
+            if item[0] == "break":
+                groups.append([])
+            else:
+                groups[-1].append(item)
+        return groups
+
+    def diff_span(self, side, width):
+        if side == 0:
+            return self.n_bottom, self.n_bottom + width
+        return self.p_top - width, self.p_top
+
+    def draw(self, out, width, shift=0.0):
         xs = {key: value + shift for key, value in self.x.items()}
-        items = self.items
 
         # Draw the diffusions, gate by gate and across each contact
-        chains = [[]]
-        for item in items:
-            if item[0] == "break":
-                chains.append([])
-            else:
-                chains[-1].append(item)
-        for chain in chains:
+        for chain in self.chains():
             for position, item in enumerate(chain):
                 if item[0] != "g":
                     continue
                 for side in (0, 1):
-                    width, length = finger(item[2 + side])
+                    size, length = self.finger(item[2 + side])
                     x = xs[item[1]]
                     left = xs[chain[position - 1][1]]
                     right = xs[chain[position + 1][1]]
@@ -237,67 +314,81 @@ class Row:
                     for neighbour, edge, direction in ((position - 2, left, -1), (position + 2, right, 1)):
                         if neighbour < 0 or neighbour >= len(chain):
                             ends.append(edge + direction * DIFF_END)
-                            continue
-                        other = finger(chain[neighbour][2 + side])[0]
-                        if other >= width:
+                        elif self.finger(chain[neighbour][2 + side])[0] >= size:
                             ends.append(edge)
                         else:
                             ends.append(x + direction * (length / 2 + DIFF_BEYOND_GATE))
-                    y0, y1 = self.diff_span(side, width)
+                    y0, y1 = self.diff_span(side, size)
                     out.box(DIFF, min(ends[0], x - length / 2), y0, max(ends[1], x + length / 2), y1)
 
-                    # Fill the contact between two gates at the narrower width
+                    # Fill the node between two gates at the narrower width
                     if position + 2 < len(chain):
-                        other = finger(chain[position + 2][2 + side])[0]
-                        y0, y1 = self.diff_span(side, min(width, other))
+                        other = self.finger(chain[position + 2][2 + side])[0]
+                        y0, y1 = self.diff_span(side, min(size, other))
                         out.box(DIFF, x, y0, xs[chain[position + 2][1]], y1)
 
-        # Draw the contacts and their local interconnect
-        for position, item in enumerate(items):
-            if item[0] != "c":
-                continue
-            x = xs[item[1]]
-            neighbours = [items[k] for k in (position - 1, position + 1) if 0 <= k < len(items) and items[k][0] == "g"]
-            spans = []
-            for side in (0, 1):
-                width = min(finger(gate[2 + side])[0] for gate in neighbours)
-                y0, y1 = self.diff_span(side, width)
-                count, margin = cut_span(width)
-                low = y0 + margin
-                for k in range(count):
-                    out.box(LICON, x - CUT / 2, low + 2 * k * CUT, x + CUT / 2, low + (2 * k + 1) * CUT)
-                spans.append((low - 0.08, low + (2 * count - 1) * CUT + 0.08))
-            if item[2] == item[3]:
-                out.box(LI, x - CUT / 2, spans[0][0], x + CUT / 2, spans[1][1])
-            else:
-                out.box(LI, x - CUT / 2, sum(PTAP_LI) / 2, x + CUT / 2, spans[0][1])
-                out.box(LI, x - CUT / 2, spans[1][0], x + CUT / 2, self.height)
+        # Draw the contacts and their local interconnect, leaving out an uncontacted stack node
+        self.spans = {}
+        for chain in self.chains():
+            for position, item in enumerate(chain):
+                if item[0] != "c":
+                    continue
+                x = xs[item[1]]
+                neighbours = [chain[k] for k in (position - 1, position + 1) if 0 <= k < len(chain)]
+                spans = []
+                for side in (0, 1):
+                    size = min(self.finger(gate[2 + side])[0] for gate in neighbours)
+                    y0, y1 = self.diff_span(side, size)
+                    count, margin = cut_span(size)
+                    low = y0 + margin
+                    if item[2 + side] is not None:
+                        for k in range(count):
+                            out.box(LICON, x - CUT / 2, low + 2 * k * CUT, x + CUT / 2, low + (2 * k + 1) * CUT)
+                    spans.append((low - 0.08, low + (2 * count - 1) * CUT + 0.08))
+                self.spans[item[1]] = spans
+                n_net, p_net = item[2], item[3]
+                if n_net == p_net:
+                    out.box(LI, x - CUT / 2, spans[0][0], x + CUT / 2, spans[1][1])
+                    continue
+                for side, net in ((0, n_net), (1, p_net)):
+                    if net is None:
+                        continue
+                    low, high = spans[side]
+                    if net == "VSS":
+                        low = sum(PTAP_LI) / 2
+                    elif net == "VDD":
+                        high = self.height
+                    level = self.reach.get((item[1], side))
+                    if level is not None:
+                        y = self.levels[level]
+                        low, high = min(low, y - CUT / 2), max(high, y + CUT / 2)
+                    out.box(LI, x - CUT / 2, low, x + CUT / 2, high)
 
         # Draw the gate columns and their poly contacts
         middle = self.levels[2]
-        for item in items:
+        for item in self.items:
             if item[0] != "g":
                 continue
             x = xs[item[1]]
-            n_length, p_length = finger(item[2])[1], finger(item[3])[1]
-            bottom = self.n_bottom - ENDCAP
-            top = self.p_top + ENDCAP
-            if isinstance(item[4], tuple):
-                n_level, p_level = (self.levels[k] for k in item[4])
-                out.box(POLY, x - n_length / 2, bottom, x + n_length / 2, n_level)
-                out.box(POLY, x - p_length / 2, p_level, x + p_length / 2, top)
-                contacts = (n_level, p_level)
-            else:
-                out.box(POLY, x - n_length / 2, bottom, x + n_length / 2, middle)
-                out.box(POLY, x - p_length / 2, middle, x + p_length / 2, top)
-                contacts = (self.levels[item[4]],)
+            n_length, p_length = self.finger(item[2])[1], self.finger(item[3])[1]
+            contacts = self.contacts(item)
+            n_end, p_start = contacts if len(contacts) == 2 else (middle, middle)
+            out.box(POLY, x - n_length / 2, self.n_bottom - ENDCAP, x + n_length / 2, n_end)
+            out.box(POLY, x - p_length / 2, p_start, x + p_length / 2, self.p_top + ENDCAP)
             for y in contacts:
                 out.box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
                 out.square(LICON, x, y, CUT)
                 out.box(LI, x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
                 out.square(MCON, x, y, CUT)
-        out.box(NPC, 0, self.levels[1] - 0.19, WIDTH, self.levels[3] + 0.19)
+        out.box(NPC, 0, self.levels[1] - 0.19, width, self.levels[3] + 0.19)
 
+        # Wire the row and draw its rail and implants
+        self.wire(out, xs)
+        draw_vss_rail(out, width)
+        draw_implants(out, self, width)
+        return xs
+
+    def wire(self, out, xs):
         # Draw the first-metal tracks, strap cuts and vias
         via_points = {(level, key) for level, key in self.spec["vias"]}
         for level, first, last in self.spec["segments"]:
@@ -312,28 +403,6 @@ class Row:
             out.square(VIA, x, y, 0.15)
             out.box(MET2, x - MET2_WIDTH / 2, y - 0.16, x + MET2_WIDTH / 2, y + 0.16)
 
-        # Draw the VSS rail over a substrate tap
-        out.box(MET1, 0, 0, WIDTH, RAIL_TOP)
-        out.box(TAP, 0.2, PTAP[0], WIDTH - 0.2, PTAP[1])
-        out.box(LI, 0.2, PTAP_LI[0], WIDTH - 0.2, PTAP_LI[1])
-        for x in TAPS_X:
-            out.box(LICON, x - CUT / 2, PTAP_LI[0], x + CUT / 2, PTAP_LI[1])
-            out.square(MCON, x, sum(PTAP_LI) / 2, CUT)
-
-        # Draw the implants and the n-well up to the row's VDD line
-        split = self.p_bottom - 0.2
-        out.box(PSDM, 0, 0, WIDTH, PSDM_TOP)
-        out.box(NSDM, 0, PSDM_TOP, WIDTH, split)
-        out.box(PSDM, 0, split, WIDTH, self.height - 0.335)
-        out.box(NSDM, 0, self.height - 0.335, WIDTH, self.height)
-        out.box(NWELL, 0, split, WIDTH, self.height)
-        return xs
-
-    def diff_span(self, side, width):
-        if side == 0:
-            return self.n_bottom, self.n_bottom + width
-        return self.p_top - width, self.p_top
-
 
 def main(path):
     layout = db.Layout()
@@ -341,15 +410,7 @@ def main(path):
     top = layout.create_cell("bearf_dff")
     draw = Drawing(layout, top)
 
-    # Check that every device is drawn with its fingers
-    drawn = {}
-    for spec in (ROW_LOWER, ROW_UPPER):
-        for item in spec["chain"]:
-            if item[0] == "g":
-                for name in item[2:4]:
-                    drawn[name] = drawn.get(name, 0) + 1
-    for name in DEVICES:
-        assert drawn.get(name) == FINGERS.get(name, 1), "%s is drawn %d times" % (name, drawn.get(name, 0))
+    Row.check((ROW_LOWER, ROW_UPPER))
 
     # Plan both rows and line up their m2 contacts
     print("draw_dff: placing two rows")
@@ -361,20 +422,15 @@ def main(path):
 
     # Draw the lower row upright and the upper row mirrored onto the shared VDD line
     print("draw_dff: drawing the rows")
-    low = lower.draw(Flipped(draw, 0.0, False), 0.0)
-    high = upper.draw(Flipped(draw, height, True), shift)
+    low = lower.draw(Flipped(draw, 0.0, False), WIDTH)
+    high = upper.draw(Flipped(draw, height, True), WIDTH, shift)
     vdd = lower.height
 
     def level(row, number):
         return row.levels[number] if row is lower else height - row.levels[number]
 
-    # Draw the shared VDD rail over an n-well tap
-    draw.box(MET1, 0, vdd - 0.24, WIDTH, vdd + 0.24)
-    draw.box(TAP, 0.2, vdd - 0.205, WIDTH - 0.2, vdd + 0.205)
-    draw.box(LI, 0.2, vdd - 0.085, WIDTH - 0.2, vdd + 0.085)
-    for x in TAPS_X:
-        draw.square(LICON, x, vdd, CONTACT)
-        draw.square(MCON, x, vdd, CONTACT)
+    # Draw the shared VDD rail
+    draw_vdd_rail(draw, vdd, WIDTH)
 
     # Run the clocks up to the upper row, jogging across the VDD rail
     print("draw_dff: routing second metal")
