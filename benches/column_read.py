@@ -31,9 +31,7 @@ MIN_SAE_WIDTH_NS = 1.0
 # VREF search, in volts
 VREF_BELOW_VDD = 0.25
 RESOLUTION = 0.002
-# Step 4 mV away from the seed first. Replayed on the seeds and flips of the hundred samples of a whole
-# sign-off, it takes 4.6 reads a search against 5.3 with 8 mV, at the same 2 mV resolution.
-FIRST_STEP = 0.004
+FIRST_STEP = 0.008
 LIMIT_FRACTION = 0.25
 FULL_LOW_LIMIT_FRACTION = 0.5  # a stored 1 searched in full, outside the sign-off, may reach past VDD/4
 MAX_PROBES = 20

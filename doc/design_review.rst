@@ -319,9 +319,10 @@ below were fixed in the design, its benches or its build.
      - .ci/run prints the whole run's Newton iterations beside its cost.
        The decoder is drawn with one transistor for each schematic device,
        because Magic extracts every finger as a transistor and the fingered
-       drawing doubled the slice's device time. column_read steps 4 mV from
-       its seed. The savings fall short of the plan's 25 CPU-minutes, as
-       doc/cpu_time.rst records.
+       drawing doubled the slice's device time. No saving of the plan's 25
+       CPU-minutes was found that eases no row, tolerance or sample count,
+       and the drawn periphery and the slice's extracted word-line load
+       raised the cost, as doc/cpu_time.rst records. It is open.
      - .ci/run's cost and iteration lines; doc/cpu_time.rst
    * - ctrl_sequence, as first proposed, would have passed a control whose
        replica loads were ideal capacitors or too light, and it launched EN
