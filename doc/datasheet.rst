@@ -96,30 +96,30 @@ must be settled before the rising edge, as every input must.
      - sf_hot
    * - CLK to valid Q, checkerboard
      - 6 ns
-     - 2.89 ns
-     - 4.40 ns
-     - 2.16 ns
-     - 3.63 ns
-     - 2.59 ns
+     - 2.97 ns
+     - 4.55 ns
+     - 2.22 ns
+     - 3.75 ns
+     - 2.65 ns
    * - CLK to valid Q, inverse
      - 6 ns
-     - 2.89 ns
-     - 4.40 ns
-     - 2.16 ns
-     - 3.63 ns
-     - 2.59 ns
+     - 2.96 ns
+     - 4.55 ns
+     - 2.22 ns
+     - 3.75 ns
+     - 2.65 ns
    * - Precharge gap after the word lines, checkerboard
      - 0.1 ns
-     - 0.327 ns
-     - 0.595 ns
-     - 0.211 ns
-     - 0.403 ns
-     - 0.357 ns
+     - 0.436 ns
+     - 0.569 ns
+     - 0.362 ns
+     - 0.543 ns
+     - 0.400 ns
 
 Access time is taken at the latest Q bit to reach 10% of its rail. The
 whole-macro decks run with a relaxed tolerance that reads access times about
-5% long. The design's own target, 4.8 ns at ss_cold with every drawn block
-extracted, is met. The precharge gap is the smallest time from the last WL or
+5% long. The design's own target, 4.8 ns at ss_cold with every leaf block
+drawn and extracted, is met. The precharge gap is the smallest time from the last WL or
 RWL below 10% of VDD to PRE_N below 90% of VDD over every write and read of
 the checkerboard bench.
 
@@ -150,14 +150,14 @@ Results
 -------
 
 Every figure comes from the whole sign-off run of 2026-12-25 at commit
-25bf981 (``bash .ci/run`` on a clean clone with an empty environment), signed
-off with SIGNOFF PASS for every configuration. In every whole-macro bench the
-column, the write drivers, the flip-flops, the output latches and the header
-are the drawn ones with their extracted capacitance; the cell alone, the
-control, the decoder and the write clock gate are simulated from their
-netlists. The cell has not changed since the run of 2026-12-24 at 9a4ce49,
-whose hold SNM values at every corner are given; the run at 25bf981 gave the
-same worst values.
+a5de080 (``bash .ci/run`` on a clean clone with an empty environment). Every
+block configuration signed off with SIGNOFF PASS, and bearf.toml with SIGNOFF
+OPEN: active power and the model's agreement are not met and stand in
+signoff/pending. In every whole-macro bench and in column_read's slice every
+drawn block is simulated with its extracted capacitance; the cell alone is
+simulated from its netlist. The cell has not changed since the run of
+2026-12-24 at 9a4ce49, whose hold SNM values at every corner are given; the
+run at a5de080 gave the same worst values.
 
 .. list-table::
    :header-rows: 1
@@ -181,19 +181,19 @@ same worst values.
    * - Read margin, mean - 3 sigma of 20 samples
      - 100 mV
      - 289 mV
-     - 275 mV
-     - 302 mV
-     - 281 mV
-     - 297 mV
-     - extracted column
+     - 263 mV
+     - 306 mV
+     - 260 mV
+     - 301 mV
+     - drawn blocks in the slice
    * - Model against transistors, worst of 20 samples
      - 15%
-     - 6.1%
-     - 12.3%
-     - 10.0%
-     - 6.8%
-     - 7.7%
-     - extracted column
+     - 9.3%
+     - 22.5% (open)
+     - 11.8%
+     - 21.7%
+     - 9.1%
+     - drawn blocks in the slice
    * - Hold SNM at 1.2 V, mean - 3 sigma of 30 samples
      - 100 mV
      - 380 mV
@@ -213,7 +213,7 @@ same worst values.
    * - Wake-up to first correct read
      - 500 ns
      - 108 ns
-     - 109 ns
+     - 110 ns
      - 107 ns
      - 109 ns
      - 108 ns
@@ -226,7 +226,8 @@ same worst values.
      - 0
      - 0
      - extracted column
-   * - Write driver, flip-flop, output latch and header alone, failed checks
+   * - Write driver, flip-flop, output latch, header, decoder, control and
+       write clock gate alone, failed checks
      - 0
      - 0
      - 0
@@ -245,12 +246,12 @@ same worst values.
      - Source
    * - Retention current from VDD and VRET drawn from the rail, CLK running
      - 3 uA
-     - 1.14 uA, with the sequencer
+     - 1.15 uA, with the sequencer
      - ff_hot
      - drawn blocks and kit cells
    * - Active power, alternating writes and reads
      - 0.5 mW
-     - 0.458 mW, with the sequencer
+     - 0.519 mW, with the sequencer (open)
      - tt
      - drawn blocks and kit cells
    * - Read current over the RBL leakage of 15 unselected cells
@@ -261,7 +262,11 @@ same worst values.
 
 The retention current and the active power include the sequencer, whose
 kit cells are simulated from their extracted layouts. With CLK running in
-retention, the sequencer's clock gate draws about 0.85 uA of the 1.14 uA.
+retention, the sequencer's clock gate draws about 0.85 uA of the 1.15 uA.
+Active power exceeds its limit with the decoder, the control and the write
+clock gate drawn: the control's drawn wire adds about 26 uW, the decoder's
+14 uW and the write clock gate's 4 uW, and the control's drivers, widened to
+keep its timing against that wire, about 17 uW.
 
 .. figure:: bearf_butterfly.png
 
@@ -284,9 +289,11 @@ path, the isolation pfet's clamp level and the offset of standalone sense
 amplifiers. On a stored 0 the latch sees VDD plus the kicks less the leakage
 droop, and on a stored 1 the larger of the discharged RBL and the clamp level.
 Every column_read sample runs it and prints agreement_pct against the
-transistors' margin: 12.3% at worst over the 100 samples of the whole run at
-25bf981, against a limit of 15%, with the stored-0 side's error on its own
-(model_agreement_stored_0) at the same worst value.
+transistors' margin. Over the 100 samples of the whole run at a5de080 the
+stored-0 side's error (model_agreement_stored_0) is 13.7% at worst, within
+its 15%, but where the stored-1 side binds (15 samples, at ss_cold and
+fs_hot) the model reads that side high and picks the other side in 12 of
+them, so the agreement is 22.5% at worst against a limit of 15%.
 
 .. figure:: bearf_model_margin.png
 
@@ -401,7 +408,11 @@ Not drawn or characterised yet
   There is no layout of the whole macro, no LEF and no Liberty view. Two
   columns side by side break the n-well spacing between their sense tiles,
   which the assembled macro must resolve. The sequencer is not drawn.
-- The model's stored-1 side is not yet within 15% of the transistors.
+- Active power is 0.519 mW at tt, over its 0.5 mW limit, with the periphery
+  drawn.
+- The model's stored-1 side is not yet within 15% of the transistors, and
+  with the slice's word lines loaded as the extracted array loads them that
+  side binds in some samples, so the model's agreement misses its limit.
 - With the decoder and the address flip-flops extracted, RLEN rises about
   when the predecode lines settle instead of 0.13 to 0.27 ns after them
   (design notes). No deselected row rises above 7 mV, but the settle margin

@@ -637,3 +637,36 @@ on the schematic and 0.28 to 0.70 ns on the extraction, against 0.35 to
 0.59 ns with the loads. The replica lines' own drawn wire and the detectors'
 low trip points keep PRE_N behind the word lines even without the loads, so
 the loads add margin that the row does not test.
+
+Active power over its limit with the periphery drawn
+----------------------------------------------------
+
+With the decoder, the control and the write clock gate extracted, active
+power at tt rose from 0.458 to 0.519 mW, over the 0.5 mW limit (clean-clone
+runs at 8f169bd and 0f43316, 2026-12-25). Power runs at tt with one block's
+schematic in place of its extraction gave 0.493 mW for the control, 0.505 mW
+for the decoder and 0.514 mW for the write clock gate, so the control's drawn
+wire adds about 26 uW, the decoder's 14 uW and the write clock gate's 4 uW,
+and the control's drivers, widened to keep its timing against its wire,
+about 17 uW more than its first sizes. In the control's own bench the retimed
+drawing drew 448 uW against 544 uW for its first drawing, whose slow edges
+drew more crossover current, so the widened drivers are not the whole cost.
+The control's nodes that switch in every cycle (GCLK, acc_b, win, the
+chopper and the sense delay) carry 2 to 17 fF of wire each. Shorter wiring
+there, or a window with slower edges and smaller drivers, is the repair, and
+the row stands in signoff/pending until then.
+
+Model agreement with the array's word-line load
+-----------------------------------------------
+
+The one-bit slice had its other fifteen columns' word-line loads at 28 fF on
+WL and 37 fF on RWL, estimates from before the column was drawn. The
+extracted column gives 2.47 fF a cell on WL and 3.64 fF on RWL, with an
+estimated 0.55 and 0.77 fF for the bridge to the next pitch, 45 and 66 fF for
+fifteen columns. With those loads the read word line rises later against
+SAE, the stored-1 side binds in 15 of the 100 samples at ss_cold and fs_hot,
+and the model, whose stored-1 side reads 30 to 50% high there, misses the
+agreement row (22.5% worst at ss_cold, run at a5de080). The stored-0 side's
+error stays within 15%. The model's second state for the latch input, which
+follows RBL through the isolation pfet in time, is the repair, and the row
+stands in signoff/pending until then.

@@ -312,3 +312,80 @@ stored-0 side's shift every time, so it was searched in none and no stored-1
 agreement figure was printed. The stored-1 figures of the run at 9a4ce49 are
 above; the full search of that side (``make low-side``) was not rerun on the
 drawn periphery.
+
+Read margin with every drawn block in the slice
+-----------------------------------------------
+
+column_read's one-bit slice now lists every drawn block that it holds, so
+its flip-flops, write driver, output latch, header, decoder, control and
+write clock gate are simulated extracted beside the column. In the same
+change the slice's word lines of the other fifteen columns carry the
+extracted array's load (45 fF on WL and 66 fF on RWL, against 28 and 37 fF
+before), the column comes first in the slice so that its mismatch draws no
+longer move with the periphery, and the control was retimed against its
+drawn wire. The table compares the whole run at 8f169bd (the landed design,
+run on 2026-12-25 on this machine) with the whole run at a5de080, both
+clean-clone runs of ``.ci/run``. read_margin is the mean less 3 sigma of 20
+samples. The move holds all of those changes together, which were not run
+apart at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 8f169bd
+     - a5de080
+     - Move
+     - Least RBL swing at SAE
+     - Stored-1 side binds
+     - Model, worst sample
+     - Stored-0 side's error, worst
+   * - tt
+     - 289.4 mV
+     - 288.7 mV
+     - -0.7 mV
+     - 1179 mV
+     - 0 of 20
+     - 9.3%
+     - 9.3%
+   * - ss_cold
+     - 274.6 mV
+     - 262.9 mV
+     - -11.7 mV
+     - 906 mV
+     - 11 of 20
+     - 22.5%
+     - 13.7%
+   * - ff_hot
+     - 301.5 mV
+     - 306.0 mV
+     - +4.5 mV
+     - 1338 mV
+     - 0 of 20
+     - 11.8%
+     - 11.8%
+   * - fs_hot
+     - 281.4 mV
+     - 259.9 mV
+     - -21.5 mV
+     - 691 mV
+     - 4 of 20
+     - 21.7%
+     - 13.3%
+   * - sf_hot
+     - 297.3 mV
+     - 300.6 mV
+     - +3.3 mV
+     - 1582 mV
+     - 0 of 20
+     - 9.1%
+     - 9.1%
+
+With the heavier read word line, RWL rises later against SAE, RBL has fallen
+less for a stored 1 when the amplifier fires, and the stored-1 side binds in
+15 of the 100 samples, at ss_cold and fs_hot, where it bound in none at
+8f169bd. The model picks the stored-0 side in 12 of those 15
+samples, and its stored-1 side is 32% high at ss_cold and 49% high at fs_hot
+in the worst sample, so model_agreement misses its 15% at ss_cold (three
+samples, 22.5% worst) and stands in signoff/pending. The stored-0 side's
+error stays within its 15% row on every sample.

@@ -98,58 +98,61 @@ not drawn and runs as kit cells or in Icarus.
 
 Every figure below comes from the whole sign-off run `env -i PATH="$PATH"
 HOME="$(mktemp -d)" bash .ci/run` on a clean clone of this repository at
-commit 25bf981 on 2026-12-25 (six simulations at once on 8 cores, 25 minutes
-and 138.9 CPU-minutes), whose verdicts were SIGNOFF PASS for bearf.toml,
-column.toml, write.toml, dff.toml, outlatch.toml and header.toml. The
-clean-clone run at 66a3b7c, which changed only documents, gave the same
-figures and verdicts at a cost of 191.1 CPU-minutes on a slower host
-(doc/cpu_time.rst). In every
-whole-macro bench the column, write drivers, flip-flops, output latches and
-header are the drawn ones, extracted with their capacitance; the cell alone
-(hold SNM, leak ratio), the control, the decoder and the write clock gate are
-simulated from their netlists, which is why signoff labels those rows "met on
-the schematic". The stretch rows are printed and gate nothing.
+commit a5de080 on 2026-12-25 (five simulations at once on 8 cores, 36 minutes
+and 162.4 CPU-minutes, 1,739,369 Newton iterations in the runs that count
+them). Its verdicts were SIGNOFF OPEN for bearf.toml, whose two failing rows
+stand in signoff/pending, and SIGNOFF PASS for column, write, dff, outlatch,
+header, decoder, ctrl and wgate. In every whole-macro bench and in
+column_read's slice every drawn block is simulated from its extraction with
+its capacitance; the cell alone (hold SNM, leak ratio) is simulated from its
+netlist, which is why signoff labels those rows "met on the schematic". The
+stretch rows are printed and gate nothing.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | pattern_typical, checkerboard errors | 0 bits | 0 at every corner | all five | drawn blocks |
 | inverse errors | 0 bits | 0 at every corner | all five | drawn blocks |
-| access_time | 6 ns | 4.40 ns (2.16 to 4.40), inverse the same | ss_cold | drawn blocks |
-| read_margin, mean - 3 sigma of 20 samples | 100 mV | 275 mV (275 to 302 over the corners) | ss_cold | drawn column |
-| model_agreement, each of 20 samples | 15 % | 12.3% worst (0.04 to 12.3) | ss_cold | model against drawn column |
-| model_agreement_stored_0 (project row) | 15 % | 12.3% worst | ss_cold | model against drawn column |
-| precharge_after_word_lines (project row) | 0.1 ns | 0.211 ns (0.211 to 0.595) | ff_hot | drawn blocks |
+| access_time | 6 ns | 4.55 ns (2.22 to 4.55) | ss_cold | drawn blocks |
+| read_margin, mean - 3 sigma of 20 samples | 100 mV | 260 mV (260 to 306 over the corners) | fs_hot | drawn blocks in the slice |
+| model_agreement, each of 20 samples | 15 % | **22.5% worst, 3 of 100 samples over (open)** | ss_cold | model against the slice |
+| model_agreement_stored_0 (project row) | 15 % | 13.7% worst | ss_cold | model against the slice |
+| precharge_after_word_lines (project row) | 0.1 ns | 0.362 ns (0.362 to 0.569) | ff_hot | drawn blocks |
 | column_rw errors (column.toml) | 0 bits | 0 at every corner | all five | drawn column |
 | write_flip, dff_capture, outlatch_capture, header_switch errors | 0 | 0 at every corner | all five | each drawn block alone |
+| decoder_select, ctrl_sequence, wgate_clock errors | 0 | 0 at every corner | all five | each drawn block alone |
 | hold_snm, mean - 3 sigma of 30 samples | 100 mV | 308 mV | sf_hot | schematic cell |
 | hold_snm_1v0 (stretch) | 60 mV | 217 mV | sf_hot | schematic cell |
-| wake_time | 500 ns | 109 ns (107 to 109) | ss_cold | drawn blocks |
-| retention_current, with the sequencer | 3 uA | 1.14 uA | ff_hot | drawn blocks, extracted kit cells |
-| active_power, with the sequencer | 0.5 mW | 0.458 mW | tt | drawn blocks, extracted kit cells |
+| wake_time | 500 ns | 110 ns (107 to 110) | ss_cold | drawn blocks |
+| retention_current, with the sequencer | 3 uA | 1.15 uA | ff_hot | drawn blocks, extracted kit cells |
+| active_power, with the sequencer | 0.5 mW | **0.519 mW (open)** | tt | drawn blocks, extracted kit cells |
 | leak_ratio (stretch) | 1000 | 9.3e7 | ff_hot | schematic cell |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic |
 | sequencer setup and hold slack, route violations | 0 ns, 0 ns, 0 | 2.138 ns, 0.104 ns, 0 | slow and fast | flow |
 
+Two rows of the specification that were met with the periphery simulated
+from its schematics are not met with it drawn. Active power is 0.519 mW at
+tt against 0.5 mW: the control's drawn wire adds about 26 uW, the decoder's
+14 uW and the write clock gate's 4 uW, and the control's drivers, widened to
+keep its timing against that wire, about 17 uW (design notes). The model's
+agreement misses at ss_cold because the slice's word lines now carry the
+extracted array's load, so the stored-1 side binds in 15 of the 100 samples,
+where the model's stored-1 side reads high (doc/records.rst). Both stand in
+signoff/pending.
+
 Every drawn block is clean in KLayout's and Magic's DRC and matches its
 schematic in LVS (column 537 um2, write driver 42.5, flip-flop 77.5, output
-latch 39.5, header 1114), and each planted layout slip is caught by LVS. The
-whole-macro decks run with a looser reltol and step limit, which read access
-times about 5% long (see the design notes). Access time meets the design's
-target of 4.8 ns at ss_cold with every drawn block extracted. Of the 1.14 uA
-in retention, the sequencer's clock gate draws about 0.85 uA with CLK
-running, over its budget of 0.45 uA (design notes). The planted faults (the
-hold SNM slip, the one-flop synchroniser, the SAE delay slip caught by the
-model check and the five layout slips) are all caught. The model's stored-1
-side is 62 to 85 mV high against a full search on the transistors
-(doc/records.rst). The stored-0 side binds in most mismatch samples but not
-in all of them: in the whole run at 9a4ce49 the stored-1 side bound at
-ss_cold sample 6 and fs_hot sample 12, and the model picked the other side in
-both. column_read therefore prints the model's error on each side and whether
-it picks the binding side, and the stored-0 side's error is a project row
-(model_agreement_stored_0, 15% on every sample). In the run at 25bf981 the
-stored-0 side bound, and the model picked it, in all 100 samples.
-signoff/pending lists every open item, doc/design_notes.rst the failures met
-on the way, and doc/cpu_time.rst the CPU time of every bench.
+latch 39.5, header 1114, decoder 2084, control 978, write clock gate 92.4),
+and each planted layout slip is caught by LVS. The whole-macro decks run with
+a looser reltol and step limit, which read access times about 5% long (see
+the design notes). Access time meets the design's target of 4.8 ns at
+ss_cold with every leaf block extracted, and the write-end gap stays at
+0.362 ns or more. Retention at sf, 0 C and 1.98 V, a crossing outside the
+corners, is 0.799 uA with VRET fed by a pass device that only sources
+(doc/records.rst). The planted faults (the hold SNM slip, the one-flop
+synchroniser, the SAE delay slip caught by the model check on the schematics
+and the eight layout slips) are all caught. signoff/pending lists every open
+item, doc/design_notes.rst the failures met on the way, and doc/cpu_time.rst
+the CPU time of every bench.
 
 ## Running it
 
