@@ -21,7 +21,11 @@ gate beside it, which slows every bench somewhat). The run at a5de080 cost
 162.4 CPU-minutes, with every leaf block drawn and extracted in every
 whole-macro run and in the slice, and three more configurations. A run at
 0f43316 on the same machine, with another process beside it for part of the
-run and column_read's first search step at 4 mV, cost 188.7.
+run and column_read's first search step at 4 mV, cost 188.7. A second
+clean-clone run at a5de080, with only the operating system's directories on
+PATH, gave the same verdicts and exactly the same 1,739,369 Newton iterations
+and cost 177.0 CPU-minutes in 39 minutes, so the same work costs 9% more
+from one run to the next on this machine.
 
 .. list-table::
    :header-rows: 1

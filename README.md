@@ -100,7 +100,9 @@ Every figure below comes from the whole sign-off run `env -i PATH="$PATH"
 HOME="$(mktemp -d)" bash .ci/run` on a clean clone of this repository at
 commit a5de080 on 2026-12-25 (five simulations at once on 8 cores, 36 minutes
 and 162.4 CPU-minutes, 1,739,369 Newton iterations in the runs that count
-them). Its verdicts were SIGNOFF OPEN for bearf.toml, whose two failing rows
+them). A second clean-clone run at the same commit with only the operating
+system's directories on PATH gave the same verdicts and Newton iterations at
+177.0 CPU-minutes. The verdicts were SIGNOFF OPEN for bearf.toml, whose two failing rows
 stand in signoff/pending, and SIGNOFF PASS for column, write, dff, outlatch,
 header, decoder, ctrl and wgate. In every whole-macro bench and in
 column_read's slice every drawn block is simulated from its extraction with
