@@ -1,7 +1,5 @@
 BEARF access control through write, read, idle and clamped cycles
 .include $ROOT/benches/bench_lib.spice
-.include $ROOT/cells/bearf_decoder.spice
-.include $ROOT/cells/bearf_wgate.spice
 .include $ROOT/cells/bearf_cell.spice
 .option num_threads=1
 
@@ -44,17 +42,12 @@ xwgate gclk en we gclkw vdd 0 bearf_wgate
 xgclkw_n 0 gclkw 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.34 ps=54.34
 xgclkw_p vdd gclkw vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* decoder, addressing row 0, on WLEN, RLEN and CLAMP_N
+* drawn decoder, addressing row 0, on WLEN, RLEN and CLAMP_N, its enable wires in its extraction
 xdec 0 0 0 0 vdd vdd vdd vdd clamp_n wlen rlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 bearf_decoder
 
-* enable wires along the decoder's sixteen rows
-* 57.3 um of met1 at 0.224 fF/um, the figure of the extracted column's word
-* line (1.46 fF over its 6.50 um pitch).
-cwlen wlen 0 12.8f
-crlen rlen 0 12.8f
 
 * row 0 of the array on WL0 and RWL0: sixteen cells with their bit lines precharged
 * The row's wire is the extracted column's, 1.46 fF on WL0 and 2.07 fF on RWL0

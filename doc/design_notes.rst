@@ -670,3 +670,32 @@ agreement row (22.5% worst at ss_cold, run at a5de080). The stored-0 side's
 error stays within 15%. The model's second state for the latch input, which
 follows RBL through the isolation pfet in time, is the repair, and the row
 stands in signoff/pending until then.
+
+Sign-off runs sized for a smaller whole-macro run
+-------------------------------------------------
+
+.ci/run sized its parallel runs at 3.6 GB each, but a whole-macro run held
+3.8 GB on 2026-12-25, and six of them with small block runs beside them left
+no memory free on the 23 GB machine, where the kernel kills ngspice. .ci/run
+now sizes the runs at 4.2 GB each, five at once on this machine, and the
+Makefile's default is five.
+
+SAE delay slip no longer seen by the model check
+------------------------------------------------
+
+Once the control was drawn and listed in bearf.toml, the model check
+simulated its extraction, so the planted slip in the control's schematic
+changed nothing that the check saw, and the slip's old patch no longer
+applied to the retimed netlist. The fault's command now runs the model check
+on the schematics. There the slip of two slow stages fires SAE before RBL
+moves, and the model check stops with "the cell does not conduct"; a slip of
+one stage left 233 mV on the stored-1 side, which the check does not catch.
+
+Control bench on the decoder's schematic
+----------------------------------------
+
+ctrl_sequence first drove the decoder's and the write clock gate's
+schematics, with an estimated 12.8 fF of enable wire on WLEN and RLEN. Both
+blocks are now listed in ctrl.toml with their layouts, so the bench drives
+their extractions, whose own wiring replaces the estimate (ctrl_sequence
+passes at all five corners, 2026-12-25).
