@@ -2,24 +2,6 @@ BEARF write clock gate driving sixteen data flip-flop clocks
 .include $ROOT/benches/bench_lib.spice
 .option num_threads=1
 
-* clock gate of the control on GCLK, with CLAMP_N high
-* The sizes are those of bearf_ctrl's clock gate, and the chopper's first stage
-* and the access NAND are its other gate loads on GCLK.
-.subckt bench_gclk CLK GCLK VDD VSS
-xg_p1 gclk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up of bearf_ctrl
-xg_p2 gclk_b VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND2 pull-up of bearf_ctrl, CLAMP_N high
-xg_n1 gclk_b CLK g1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 stack of bearf_ctrl
-xg_n2 g1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND2 stack of bearf_ctrl, CLAMP_N high
-xgd_p GCLK gclk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ GCLK driver of bearf_ctrl
-xgd_n GCLK gclk_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GCLK driver of bearf_ctrl
-xc1_p c1 GCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ chopper's first stage, a load on GCLK
-xc1_n c1 GCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ chopper's first stage, a load on GCLK
-xa_p1 acc_b GCLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ access NAND input, a load on GCLK
-xa_n1 acc_b GCLK a1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ access NAND input, a load on GCLK
-xa_p2 acc_b VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ access NAND pull-up, held on
-xa_n2 a1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ access NAND stack, held off
-.ends bench_gclk
-
 * supplies from a ramp
 vvdd vdd 0 pwl(0 0 2n {vdd})
 vvdd_tb vdd_tb 0 pwl(0 0 2n {vdd})
@@ -42,8 +24,9 @@ vd d_src 0 pwl(0 {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd} 70n {vdd} 70.2n 0 90n
 xdrv_d d_src d vdd_tb 0 bearf_tb_driver
 xdrv_db d db vdd_tb 0 bearf_tb_driver
 
-* GCLK from the control's gate, with the six address and control flip-flops on it
-xgclk clk gclk vdd 0 bench_gclk
+* GCLK from the drawn control with the clamp off, its EN and WE from their registers,
+* with the six address and control flip-flops on it
+xctrl clk 0 en_q we_q clamp_n gclk pre_n wlen rlen sae wep vdd 0 bearf_ctrl
 xdff_a0 d gclk a0_q a0_qb vdd 0 bearf_dff
 xdff_a1 db gclk a1_q a1_qb vdd 0 bearf_dff
 xdff_a2 d gclk a2_q a2_qb vdd 0 bearf_dff

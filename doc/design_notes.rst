@@ -699,3 +699,12 @@ schematics, with an estimated 12.8 fF of enable wire on WLEN and RLEN. Both
 blocks are now listed in ctrl.toml with their layouts, so the bench drives
 their extractions, whose own wiring replaces the estimate (ctrl_sequence
 passes at all five corners, 2026-12-25).
+
+Write clock gate bench on a stale copy of the clock gate
+--------------------------------------------------------
+
+wgate_clock made GCLK from a copy of the control's clock gate inside the
+bench, and once the control was retimed (GCLK driver 4 to 10 um, two NAND
+stacks) the copy no longer matched it. The bench now takes GCLK from the
+drawn control itself, listed in wgate.toml with its layout, and passes at all
+five corners (2026-12-25).
