@@ -138,7 +138,10 @@ cycle, turns the retention header on and stops its own clock. Keep CLK running
 for at least four cycles after READY falls, because a clock stopped earlier
 leaves VDDA floating. Lower SLEEP to wake: the sequence runs backwards, and
 READY rises at a falling edge once VDDA has settled for two cycles. An access
-requested while READY is low is ignored, and Q keeps its last value.
+requested while READY is low is ignored, and Q keeps its last value. Hold EN,
+WE, A[3:0] and D[15:0] static while READY is low. The input flip-flops stay
+transparent while the clock is gated, so every input edge draws current from
+VDD, and the retention current is given for static inputs.
 
 .. figure:: bearf_wakeup.png
 
@@ -244,7 +247,8 @@ run at a5de080 gave the same worst values.
      - Figure
      - Corner
      - Source
-   * - Retention current from VDD and VRET drawn from the rail, CLK running
+   * - Retention current from VDD and VRET drawn from the rail, CLK running,
+       inputs static
      - 3 uA
      - 1.15 uA, with the sequencer
      - ff_hot

@@ -338,3 +338,8 @@ below were fixed in the design, its benches or its build.
        points keep PRE_N behind the word lines (design notes), so the loads
        add margin that the row does not test.
      - ctrl_sequence in ctrl.toml at five corners
+   * - Retention current was measured with static inputs only, though the
+       documents let the bus switch while READY is low.
+     - minor
+     - Datasheet and README require static inputs in retention.
+     - datasheet, Retention and wake-up

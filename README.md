@@ -55,7 +55,10 @@ carry no junction areas.
 CLK must keep running for at least four cycles after READY falls. The
 sequencer turns the retention header on at the second falling edge after
 READY falls, and a clock stopped before then leaves the array rail floating.
-An access requested while READY is low is ignored.
+An access requested while READY is low is ignored. Hold EN, WE, A[3:0] and
+D[15:0] static in retention, because the retention current is given for
+static inputs and every input edge draws current through the open input
+latches.
 
 ## Drawn blocks
 
