@@ -139,9 +139,9 @@ for at least four cycles after READY falls, because a clock stopped earlier
 leaves VDDA floating. Lower SLEEP to wake: the sequence runs backwards, and
 READY rises at a falling edge once VDDA has settled for two cycles. An access
 requested while READY is low is ignored, and Q keeps its last value. Hold EN,
-WE, A[3:0] and D[15:0] static while READY is low. The input flip-flops stay
-transparent while the clock is gated, so every input edge draws current from
-VDD, and the retention current is given for static inputs.
+WE, A[3:0] and D[15:0] static while READY is low. The master latches of the
+input flip-flops stay open while the clock is gated low, so every input edge
+draws current from VDD, and the retention current is given for static inputs.
 
 .. figure:: bearf_wakeup.png
 

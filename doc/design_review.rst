@@ -338,8 +338,20 @@ below were fixed in the design, its benches or its build.
        points keep PRE_N behind the word lines (design notes), so the loads
        add margin that the row does not test.
      - ctrl_sequence in ctrl.toml at five corners
-   * - Retention current was measured with static inputs only, though the
-       documents let the bus switch while READY is low.
+
+Retention with switching inputs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - Retention current carried no input condition, though the documents
+       let inputs switch while READY is low.
      - minor
      - Datasheet and README require static inputs in retention.
-     - datasheet, Retention and wake-up
+     - Nothing in CI. The retention bench holds inputs static.
