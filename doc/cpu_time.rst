@@ -27,6 +27,14 @@ PATH, gave the same verdicts and exactly the same 1,739,369 Newton iterations
 and cost 177.0 CPU-minutes in 39 minutes, so the same work costs 9% more
 from one run to the next on this machine.
 
+On 2026-12-26, two clean-clone runs on the same machine, with five
+simulations at once and nothing beside them, cost 208.0 CPU-minutes at
+bfc3a75 (46 minutes) and 213.2 at 9298b12 (47 minutes). Their changes over
+5e3efa6 touch documents alone, and both ran the same 1,750,376 Newton
+iterations as the run at 5e3efa6, which cost 166.0 CPU-minutes in 37 minutes.
+The same work therefore cost up to 28% more from one day to the next, and
+both runs exceed the sign-off's budget of 200 CPU-minutes.
+
 .. list-table::
    :header-rows: 1
 
