@@ -16,7 +16,7 @@ CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard sign
 # about 3.8 GB and six of them nearly fill 24 GB. .ci/run sets this from the machine.
 SIGNOFF_JOBS ?= 5
 
-.PHONY: all venv rtl netlists layout test signoff checkerboard march check model-sweep model-agreement error-rate low-side clean
+.PHONY: all venv rtl netlists layout implants test signoff checkerboard march check model-sweep model-agreement error-rate low-side clean
 
 all: venv rtl netlists layout
 
@@ -61,9 +61,14 @@ build/gds/bearf_%.gds: layout/draw_%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
+# The kit's enclosure of diffusion and tap by psdm and nsdm, which the sign-off's
+# DRC decks leave out, on every drawn block
+implants: layout
+	$(PYTHON_EXE) layout/check_implants.py $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
+
 # Unit tests of the project's own measurements and generators
 test: venv
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m pytest -q tests
 
 # Whole sign-off run of every configuration at every corner
 signoff: all
@@ -104,7 +109,7 @@ low-side-%: all
 error-rate: venv
 	SPICE_USERINIT_DIR=$(MODEL_SPICEINIT) $(PYTHON) scripts/error_rate.py
 
-check: test signoff
+check: test implants signoff
 
 clean:
 	rm -rf build spec

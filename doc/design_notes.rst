@@ -708,3 +708,15 @@ bench, and once the control was retimed (GCLK driver 4 to 10 um, two NAND
 stacks) the copy no longer matched it. The bench now takes GCLK from the
 drawn control itself, listed in wgate.toml with its layout, and passes at all
 five corners (2026-12-25).
+
+Column tap outside its p implant
+--------------------------------
+
+The cell tile's substrate tap ran its full 4.73 um width, flush with the ends
+of the psdm over it, so every VSS rail of the column broke the kit's 0.125 um
+enclosure of tap by psdm at both ends. The sign-off's KLayout deck has no
+implant enclosure rule and Magic does not draw the implants as layers, so
+neither showed it. The tap stops 0.125 um short of the tile's sides, which
+leaves the extracted column unchanged, and layout/check_implants.py
+(``make implants``, in CI) judges the enclosure of diffusion and tap by psdm
+and nsdm on every drawn block.

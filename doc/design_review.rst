@@ -355,3 +355,23 @@ Retention with switching inputs
      - minor
      - Datasheet and README require static inputs in retention.
      - Nothing in CI. The retention bench holds inputs static.
+
+Implant enclosure of the drawn blocks
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The column's substrate tap ended flush with its psdm at both sides of
+       the cell tile, short of the kit's 0.125 um enclosure, and neither the
+       sign-off's KLayout deck nor Magic's rules judge implant enclosure.
+     - moderate
+     - The tap stops 0.125 um short of the tile's sides. A check of the
+       project's own judges the enclosure of diffusion and tap by psdm and
+       nsdm on every drawn block.
+     - ``make implants`` in CI; tests/test_check_implants.py

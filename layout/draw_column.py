@@ -21,6 +21,7 @@ TILE_HEIGHT = 3.58
 RAIL_HALF = 0.2
 TAP_HALF = 0.145
 IMPLANT_TAP_HALF = 0.27
+TAP_END = 0.125  # the substrate tap's inset from the tile's sides
 RWL_LINE = (0.36, 0.59)
 WL_LINE = (0.73, 0.96)
 MAIN_DIFF = (1.12, 1.72)
@@ -98,7 +99,8 @@ def cell_tile(layout):
     draw.box(BOUNDARY, 0, 0, width, height)
 
     # Draw the substrate tap and VSS rail on the bottom edge
-    draw.box(TAP, 0, -TAP_HALF, width, TAP_HALF)
+    # The tap stops short of the sides so that the psdm over it encloses it by the kit's 0.125 um.
+    draw.box(TAP, TAP_END, -TAP_HALF, width - TAP_END, TAP_HALF)
     draw.box(LI, 0, -0.165, width, 0.165)
     draw.box(MET1, 0, -RAIL_HALF, width, RAIL_HALF)
 

@@ -1,0 +1,111 @@
+# BEARF implant enclosure check
+"""Finds diffusion and tap that their source-drain implant encloses by less than 0.125 um.
+
+The kit's rules ask psdm and nsdm to enclose diffusion and tap by 0.125 um,
+except at an edge where diffusion and tap butt. The KLayout deck that signoff
+runs has no such rule and Magic does not draw the implants as layers of their
+own, so this check stands in for both on every drawn block. It reports under
+the names psd.5a (psdm) and nsd.5a (nsdm).
+
+Each layout is flattened and merged. The part of diffusion or tap inside an
+implant that lies within 0.125 um of the implant's edge is a violation,
+less the part within 0.125 um of an edge where diffusion and tap butt. The
+implant is shrunk with octagon corners, so at an inner corner of the implant
+the check is stricter than a circle by at most 10 nm.
+
+Usage: check_implants.py LAYOUT.gds [LAYOUT.gds ...]
+Exit status 0 when every layout is clean, 1 when one has a violation, and 2
+when a layout can't be judged (missing, unreadable, no single top cell, or no
+diffusion or tap at all).
+"""
+import os
+import sys
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+IMPLANTS = (("psd.5a", (94, 20), "psdm"), ("nsd.5a", (93, 44), "nsdm"))
+
+# The kit's enclosure of diffusion or tap by either implant (um)
+ENCLOSURE = 0.125
+
+# Octagon corners in Region.sized
+OCTAGON = 1
+
+
+class LayoutError(Exception):
+    pass
+
+
+def merged(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise LayoutError("%s: no such layout" % path)
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutError("%s: can't read the layout: %s" % (path, str(error).splitlines()[0]))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError("%s: %d top cells, where one is needed" % (path, len(tops)))
+    return layout, tops[0]
+
+
+def violations(path):
+    """Returns the layout's top cell name and a list of (rule, box in um) for every violation."""
+    layout, top = read(path)
+    diff = merged(layout, top, DIFF)
+    tap = merged(layout, top, TAP)
+    if diff.is_empty() and tap.is_empty():
+        raise LayoutError("%s: no diffusion or tap to judge" % path)
+    distance = int(round(ENCLOSURE / layout.dbu))
+    active = (diff + tap).merged()
+
+    # Excuse the band around every edge where diffusion and tap butt
+    butting = diff.edges() & tap.edges()
+    excused = butting.extended(distance, distance, distance, distance, False).merged()
+
+    found = []
+    for rule, layer, _ in IMPLANTS:
+        implant = merged(layout, top, layer)
+        band = (active & implant) - implant.sized(-distance, OCTAGON) - excused
+        for polygon in band.merged().each():
+            box = polygon.bbox()
+            found.append((rule, tuple(round(v * layout.dbu, 3) for v in (box.left, box.bottom, box.right, box.top))))
+    found.sort(key=lambda item: (item[0], item[1][1], item[1][0]))
+    return top.name, found
+
+
+def main(argv):
+    if not argv:
+        print("usage: check_implants.py LAYOUT.gds [LAYOUT.gds ...]", file=sys.stderr)
+        return 2
+    status = 0
+    for path in argv:
+        try:
+            name, found = violations(path)
+        except LayoutError as error:
+            print("check_implants: ERROR %s" % error, flush=True)
+            status = 2
+            continue
+        for rule, (x0, y0, x1, y1) in found:
+            implant = dict((r, text) for r, _, text in IMPLANTS)[rule]
+            print("check_implants: %s %s: %s encloses diffusion or tap by less than %.3f um from (%.3f, %.3f) to (%.3f, %.3f)"
+                  % (name, rule, implant, ENCLOSURE, x0, y0, x1, y1))
+        print("check_implants: %s: %d violations" % (name, len(found)), flush=True)
+        if found:
+            status = max(status, 1)
+    print("check_implants: %s" % {0: "PASS", 1: "FAIL", 2: "ERROR"}[status], flush=True)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
