@@ -11,7 +11,8 @@ Each layout is flattened and merged. The part of diffusion or tap inside an
 implant that lies within 0.125 um of the implant's edge is a violation,
 less the part within 0.125 um of an edge where diffusion and tap butt. The
 implant is shrunk with octagon corners, so at an inner corner of the implant
-the check is stricter than a circle by at most 10 nm.
+the check is stricter than a circle by up to 10.4 nm. Diffusion or tap that
+lies outside both implants is not judged here.
 
 Usage: check_implants.py LAYOUT.gds [LAYOUT.gds ...]
 Exit status 0 when every layout is clean, 1 when one has a violation, and 2

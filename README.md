@@ -93,9 +93,9 @@ that judges DRC in the kit's KLayout deck and Magic's full rules, LVS, a
 planted layout slip that LVS must catch, and the block's one row on the block
 alone. Neither deck judges the kit's 0.125 um enclosure of diffusion and tap
 by psdm and nsdm, so `make implants` runs layout/check_implants.py on every
-drawn block, and CI runs it. signoff/bearf.toml simulates every drawn block from its extraction
-(capacitance only) in every whole-macro bench and in column_read's one-bit
-slice. The blocks are not assembled into one drawn macro yet, so the
+drawn block, and CI runs it. signoff/bearf.toml simulates every drawn block
+from its extraction (capacitance only) in every whole-macro bench and in
+column_read's one-bit slice. The blocks are not assembled into one drawn macro yet, so the
 whole-macro benches join the extractions with ideal wires. The sequencer is
 not drawn and runs as kit cells or in Icarus.
 
