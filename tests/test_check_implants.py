@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases" / "implants"
 WRITER = r"""
 import sys
 import klayout.db as db
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44), "met1": (68, 20)}
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44), "met1": (68, 20),
+          "poly": (66, 20), "npc": (95, 20)}
 layout = db.Layout()
 layout.dbu = 0.001
 cell = layout.create_cell("case")
@@ -54,9 +55,9 @@ def found(stdout):
     """(rule, (x0, y0, x1, y1)) of every violation line"""
     items = []
     for line in stdout.splitlines():
-        if " encloses " in line:
+        if " from (" in line:
             rule = line.split()[2].rstrip(":")
-            numbers = line.split(" from ")[1].replace("(", "").replace(")", "").replace(" to ", ",").split(",")
+            numbers = line.split(" from (")[1].replace(")", "").replace(" to (", ",").split(",")
             items.append((rule, tuple(float(v) for v in numbers)))
     return items
 
@@ -97,6 +98,32 @@ def test_only_butting_edges_are_excused(tmp_path):
         ("psd.5a", (2.4, 0.0, 2.5, 0.5)),
         ("psd.5a", (0.0, 0.475, 0.475, 0.5)),
     ]
+
+
+def test_npc_near_or_over_a_gate_fails(tmp_path):
+    status, stdout = check(gds(tmp_path, "npc_gate"))
+    assert status == 1
+    # 0.085 um above, an overlap, 0 um, 0.0849 um at a corner (two edge pairs) and 0.085 um
+    # to the left fail; 0.09 um above, 0.0905 um at a corner and npc over field poly pass
+    assert found(stdout) == [
+        ("npc.4", (12.55, -0.067, 12.61, 0.007)),
+        ("npc.4", (12.543, -0.06, 12.617, 0.0)),
+        ("npc.4", (18.315, 0.02, 18.4, 0.45)),
+        ("npc.4", (6.4, 0.45, 6.55, 0.5)),
+        ("npc.4", (0.37, 0.5, 0.58, 0.585)),
+        ("npc.4", (9.31, 0.5, 9.64, 0.5)),
+    ]
+    lines = [line for line in stdout.splitlines() if " from (" in line]
+    assert [line.split(" npc.4: ")[1].split(" from (")[0] for line in lines] == [
+        "npc is 0.0849 um from a gate, less than 0.090 um,",
+        "npc is 0.0849 um from a gate, less than 0.090 um,",
+        "npc is 0.0850 um from a gate, less than 0.090 um,",
+        "npc overlaps a gate",
+        "npc is 0.0850 um from a gate, less than 0.090 um,",
+        "npc is 0.0000 um from a gate, less than 0.090 um,",
+    ]
+    assert "case: 6 violations" in stdout
+    assert stdout.strip().endswith("FAIL")
 
 
 def test_every_layout_is_judged_and_the_worst_status_kept(tmp_path):
