@@ -61,8 +61,8 @@ build/gds/bearf_%.gds: layout/draw_%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-# The kit's enclosure of diffusion and tap by psdm and nsdm, which the sign-off's
-# DRC decks leave out, on every drawn block
+# The kit's enclosure of diffusion and tap by psdm and nsdm and its spacing of npc
+# to a gate, which the sign-off's DRC decks leave out, on every drawn block
 implants: layout
 	$(PYTHON_EXE) layout/check_implants.py $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
 

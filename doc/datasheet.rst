@@ -323,8 +323,9 @@ of sixteen cells with the RBL precharge and the sense amplifier, the write
 driver, the data flip-flop, the output latch, the array header, the word-line
 decoder, the access control and the write clock gate. Each passes DRC in the kit's KLayout deck
 and Magic's full rules and matches its schematic in LVS. Each also meets the
-kit's 0.125 um enclosure of diffusion and tap by psdm and nsdm, which neither
-deck judges, in the project's own check (``make implants``). The write driver,
+kit's 0.125 um enclosure of diffusion and tap by psdm and nsdm and its
+0.09 um spacing of npc to every gate, which neither deck judges, in the
+project's own check (``make implants``). The write driver,
 flip-flop and output latch are 6.50 um wide, the column's pitch, so that
 sixteen copies abut over and under the array, and the header is a strip of
 sixteen 6.50 um segments that brings VDDA into every column, with its drivers

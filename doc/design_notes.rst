@@ -720,3 +720,16 @@ neither showed it. The tap stops 0.125 um short of the tile's sides, which
 leaves the extracted column unchanged, and layout/check_implants.py
 (``make implants``, in CI) judges the enclosure of diffusion and tap by psdm
 and nsdm on every drawn block.
+
+Npc window too near the gate
+----------------------------
+
+The npc window over a poly contact reached 0.19 um from the licon's center,
+0.105 um past its edge, so where the licon sat 0.19 um from the diffusion the
+window came 0.085 um from the gate, short of the kit's 0.09 um. The column's
+data-contact window and the flip-flop's npc band used the same reach, so the
+fault was in five blocks. Magic derives its own npc and the sign-off's
+KLayout deck judges only npc width and spacing, so neither showed it. These
+windows now reach 0.185 um, the kit's 0.1 um enclosure of the licon exactly,
+which leaves the extracted netlists unchanged, and layout/check_implants.py
+judges npc spacing to every gate.

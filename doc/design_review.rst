@@ -356,8 +356,8 @@ Retention with switching inputs
      - Datasheet and README require static inputs in retention.
      - Nothing in CI. The retention bench holds inputs static.
 
-Implant enclosure of the drawn blocks
--------------------------------------
+Implant enclosure and npc spacing of the drawn blocks
+-----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +375,8 @@ Implant enclosure of the drawn blocks
        project's own judges the enclosure of diffusion and tap by psdm and
        nsdm on every drawn block.
      - ``make implants`` in CI; tests/test_check_implants.py
+   * - Npc windows 0.19 um from a poly licon's center came 0.085 um from
+       gates, short of the kit's 0.09 um, and neither deck judges drawn npc.
+     - minor
+     - These windows reach 0.185 um, the licon plus 0.1 um.
+     - ``make implants`` in CI

@@ -8,7 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sense_tile  # noqa: E402
 
 from kit import (  # noqa: E402
-    BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, Drawing, nm,
+    BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NPC_REACH, NSDM, NWELL, POLY, PSDM, TAP, VIA,
+    Drawing, nm,
 )
 
 ROWS = 16
@@ -156,7 +157,7 @@ def cell_tile(layout):
     draw.poly_contact(place["q_gate"] - 0.05, Q_TRACK, npc=False)
     draw.poly_contact(place["qb_gate"] + 0.05, QB_TRACK, npc=False)
     draw.poly_contact(place["data_contact"], Q_TRACK, npc=False)
-    draw.box(NPC, place["data_contact"] - 0.19, Q_TRACK - 0.19, place["q_gate"] + 0.14, QB_TRACK + 0.19)
+    draw.box(NPC, place["data_contact"] - NPC_REACH, Q_TRACK - NPC_REACH, place["q_gate"] + 0.14, QB_TRACK + NPC_REACH)
 
     # Draw the diffusion contacts
     for name in ("bl", "q", "middle", "qb", "blb"):

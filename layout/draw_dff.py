@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import (  # noqa: E402
-    BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA, Drawing)
+    BOUNDARY, CONTACT, DIFF, LI, LICON, MCON, MET1, MET2, NPC, NPC_REACH, NSDM, NWELL, POLY, PSDM, TAP, VIA, Drawing)
 
 # Device sizes of cells/bearf_dff.spice: w, l (um)
 DEVICES = {
@@ -380,7 +380,7 @@ class Row:
                 out.square(LICON, x, y, CUT)
                 out.box(LI, x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
                 out.square(MCON, x, y, CUT)
-        out.box(NPC, 0, self.levels[1] - 0.19, width, self.levels[3] + 0.19)
+        out.box(NPC, 0, self.levels[1] - NPC_REACH, width, self.levels[3] + NPC_REACH)
 
         # Wire the row and draw its rail and implants
         self.wire(out, xs)

@@ -28,6 +28,11 @@ LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)
 # Contact and via sizes (um)
 CONTACT = 0.17
 
+# Reach of an npc window from a poly licon's center (um): the kit's 0.1 um
+# enclosure of the licon exactly, so that a licon 0.19 um from diffusion leaves
+# its npc 0.09 um from the gate, the kit's least spacing of npc to a gate
+NPC_REACH = CONTACT / 2 + 0.1
+
 
 def nm(value):
     # Convert um to database units on the 5 nm grid
@@ -63,7 +68,7 @@ class Drawing:
         self.box(POLY, x - poly_x, y - poly_y, x + poly_x, y + poly_y)
         self.box(LI, x - across, y - along, x + across, y + along)
         if npc:
-            self.box(NPC, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+            self.box(NPC, x - NPC_REACH, y - NPC_REACH, x + NPC_REACH, y + NPC_REACH)
 
     # Stack a cut from li to met1
     def mcon(self, x, y):

@@ -92,8 +92,9 @@ signoff/ (column, write, dff, outlatch, header, decoder, ctrl and wgate .toml)
 that judges DRC in the kit's KLayout deck and Magic's full rules, LVS, a
 planted layout slip that LVS must catch, and the block's one row on the block
 alone. Neither deck judges the kit's 0.125 um enclosure of diffusion and tap
-by psdm and nsdm, so `make implants` runs layout/check_implants.py on every
-drawn block, and CI runs it. signoff/bearf.toml simulates every drawn block
+by psdm and nsdm or its 0.09 um spacing of the drawn npc to every gate, so
+`make implants` runs layout/check_implants.py on every drawn block, and CI
+runs it. signoff/bearf.toml simulates every drawn block
 from its extraction (capacitance only) in every whole-macro bench and in
 column_read's one-bit slice. The blocks are not assembled into one drawn macro yet, so the
 whole-macro benches join the extractions with ideal wires. The sequencer is
@@ -146,8 +147,8 @@ extracted array's load, so the stored-1 side binds in 15 of the 100 samples,
 where the model's stored-1 side reads high (doc/records.rst). Both stand in
 signoff/pending.
 
-Every drawn block is clean in KLayout's and Magic's DRC and in the implant
-enclosure check, and matches its schematic in LVS (column 537 um2, write
+Every drawn block is clean in KLayout's and Magic's DRC and in the check of
+implant enclosure and npc spacing to gate, and matches its schematic in LVS (column 537 um2, write
 driver 42.5, flip-flop 77.5, output latch 39.5, header 1114, decoder 2084,
 control 978, write clock gate 92.4),
 and each planted layout slip is caught by LVS. The whole-macro decks run with
@@ -180,8 +181,8 @@ packages of requirements.txt, and every recipe runs with it first on PATH:
 make checkerboard
 ```
 
-Run the tests, the implant enclosure check and the whole sign-off of every
-configuration, as CI does:
+Run the tests, the implant enclosure and npc spacing check and the whole
+sign-off of every configuration, as CI does:
 
 ```
 make check
@@ -246,7 +247,7 @@ results are in doc/records.rst.
 | Folder | Content |
 |---|---|
 | cells/ | One subcircuit per block; bearf_core.spice, bearf_decoder.spice and bearf_seq_gates.spice are generated |
-| layout/ | The layout scripts in klayout.db, one for each drawn block, the implant enclosure check and the plot script |
+| layout/ | The layout scripts in klayout.db, one for each drawn block, the implant enclosure and npc spacing check and the plot script |
 | rtl/, tb/ | The sequencer and its Icarus testbenches |
 | benches/ | ngspice decks, the column_read command, the model's block decks and the readout scripts |
 | model/ | The read-margin and error-rate model |
