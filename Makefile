@@ -52,7 +52,7 @@ layout: $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS))
 build/gds/bearf_column.gds: layout/sense_tile.py
 build/gds/bearf_decoder.gds: scripts/gen_decoder.py
 build/gds/bearf_wgate.gds: layout/draw_dff.py
-build/gds/bearf_ctrl.gds: cells/bearf_ctrl.spice
+build/gds/bearf_ctrl.gds: cells/bearf_ctrl.spice layout/draw_dff.py
 
 # Every block takes its layers and drawing primitives from one module, the column's tracks from its script
 $(patsubst %,build/gds/bearf_%.gds,$(LAYOUT_BLOCKS)): layout/kit.py layout/draw_column.py

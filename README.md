@@ -94,9 +94,9 @@ planted layout slip that LVS must catch, and the block's one row on the block
 alone. Neither deck judges the kit's 0.125 um enclosure of diffusion and tap
 by psdm and nsdm or its 0.09 um spacing of the drawn npc to every gate, so
 `make implants` runs layout/check_implants.py on every drawn block, and CI
-runs it. signoff/bearf.toml simulates every drawn block
-from its extraction (capacitance only) in every whole-macro bench and in
-column_read's one-bit slice. The blocks are not assembled into one drawn macro yet, so the
+runs it. signoff/bearf.toml simulates every drawn block from its extraction
+(capacitance only) in every whole-macro bench and in column_read's one-bit
+slice. The blocks are not assembled into one drawn macro yet, so the
 whole-macro benches join the extractions with ideal wires. The sequencer is
 not drawn and runs as kit cells or in Icarus.
 
@@ -148,20 +148,19 @@ where the model's stored-1 side reads high (doc/records.rst). Both stand in
 signoff/pending.
 
 Every drawn block is clean in KLayout's and Magic's DRC and in the check of
-implant enclosure and npc spacing to gate, and matches its schematic in LVS (column 537 um2, write
-driver 42.5, flip-flop 77.5, output latch 39.5, header 1114, decoder 2084,
-control 978, write clock gate 92.4),
-and each planted layout slip is caught by LVS. The whole-macro decks run with
-a looser reltol and step limit, which read access times about 5% long (see
-the design notes). Access time meets the design's target of 4.8 ns at
-ss_cold with every leaf block extracted, and the write-end gap stays at
-0.362 ns or more. Retention at sf, 0 C and 1.98 V, a crossing outside the
-corners, is 0.799 uA with VRET fed by a pass device that only sources
-(doc/records.rst). The planted faults (the hold SNM slip, the one-flop
-synchroniser, the SAE delay slip caught by the model check on the schematics
-and the eight layout slips) are all caught. signoff/pending lists every open
-item, doc/design_notes.rst the failures met on the way, and doc/cpu_time.rst
-the CPU time of every bench.
+implant enclosure and npc spacing to gate, and matches its schematic in LVS
+(column 537 um2, write driver 42.5, flip-flop 77.5, output latch 39.5, header
+1114, decoder 2084, control 978, write clock gate 92.4), and each planted
+layout slip is caught by LVS. The whole-macro decks run with a looser reltol
+and step limit, which read access times about 5% long (see the design notes).
+Access time meets the design's target of 4.8 ns at ss_cold with every leaf
+block extracted, and the write-end gap stays at 0.362 ns or more. Retention at
+sf, 0 C and 1.98 V, a crossing outside the corners, is 0.799 uA with VRET fed
+by a pass device that only sources (doc/records.rst). The planted faults (the
+hold SNM slip, the one-flop synchroniser, the SAE delay slip caught by the
+model check on the schematics and the eight layout slips) are all caught.
+signoff/pending lists every open item, doc/design_notes.rst the failures met
+on the way, and doc/cpu_time.rst the CPU time of every bench.
 
 ## Running it
 
